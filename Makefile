@@ -1,0 +1,33 @@
+PYTHON ?= python3
+VENV := .venv
+CONFIG := signoff/sawtail.toml
+
+.PHONY: setup test pattern signoff stimulus build tables
+
+setup: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+test: setup
+	$(VENV)/bin/python -m pytest -q tests
+
+# main job: the whole macro's pattern at typical
+pattern: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) pattern --corner tt
+
+signoff: setup build
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
+
+# generated bench inputs
+stimulus:
+	$(PYTHON) -m sawtail.stimulus
+
+# rebuilt copies that signoff compares with the committed ones
+build:
+	$(PYTHON) -m sawtail.stimulus build/benches
+
+tables:
+	cd sizing && $(PYTHON) tables.py 6

@@ -1,0 +1,1 @@
+"""Stimulus and measurements of the sawtail benches."""

@@ -1,0 +1,137 @@
+"""Figures that the benches compute from waveforms: read results, access, stray wordlines, leakage and margin."""
+
+import numpy as np
+
+
+def crossings(time, values, level, direction=0):
+    """Interpolated times where values cross level: direction 1 rising, -1 falling, 0 both."""
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction:
+        index = index[above[index + 1] == (direction > 0)]
+    start, end = values[index], values[index + 1]
+    return time[index] + (level - start) / (end - start) * (time[index + 1] - time[index])
+
+
+def value_at(time, values, moment):
+    if not time[0] <= moment <= time[-1]:
+        raise ValueError(f"{moment:.4g} s lies outside the waveform ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return float(np.interp(moment, time, values))
+
+
+def rising_edges(table, clock, vdd):
+    edges = crossings(table.time, table[clock], vdd / 2, 1)
+    if not len(edges):
+        raise ValueError(f"{clock} never rises")
+    return edges
+
+
+def read_results(table, clock, vdd, reads, outputs):
+    """Errors and worst access over reads, a list of (cycle, expected bits).
+
+    Cycle c runs from the c-th rising clock edge to the next one. The schedule must make every read switch every
+    output, so that a bench that reads nothing counts every bit wrong. A bit is right when its output crosses half
+    supply exactly once in its cycle and ends the cycle within 20% of the expected rail. Access is the clock's
+    rising 50% point to the output's 50% point, over every bit read right.
+    """
+    edges = rising_edges(table, clock, vdd)
+    right, access = 0, []
+    for cycle, expected in reads:
+        if len(expected) != len(outputs):
+            raise ValueError(f"cycle {cycle} expects {len(expected)} bits of {len(outputs)} outputs")
+        if cycle + 1 >= len(edges):
+            raise ValueError(f"the run ends before cycle {cycle} is over")
+        start, end = edges[cycle], edges[cycle + 1]
+        inside = (table.time >= start) & (table.time <= end)
+        for name, bit in zip(outputs, expected):
+            output = table[name]
+            final = value_at(table.time, output, end)
+            switched = crossings(table.time[inside], output[inside], vdd / 2)
+            level = final > 0.8 * vdd if bit else final < 0.2 * vdd
+            if level and len(switched) == 1:
+                right += 1
+                access += [time - start for time in switched]
+    bits = len(reads) * len(outputs)
+    return bits - right, max(access) if access else None
+
+
+def stray_wordline(table, clock, vdd, wordlines, selected):
+    """Highest voltage of any wordline outside the cycles that select it.
+
+    selected maps a wordline to the cycles that raise it; before the first edge every wordline is idle, and the last
+    edge's cycle runs to the end of the run.
+    """
+    edges = np.append(rising_edges(table, clock, vdd), np.inf)
+    cycle = np.searchsorted(edges, table.time, side="right") - 1
+    worst = None
+    for name in wordlines:
+        idle = ~np.isin(cycle, list(selected.get(name, ())))
+        if np.any(idle):
+            peak = float(np.max(table[name][idle]))
+            worst = peak if worst is None else max(worst, peak)
+    if worst is None:
+        raise ValueError("no wordline is ever idle")
+    return worst
+
+
+def average(time, values, start, end):
+    """Time average over [start, end], by the trapezoid rule on the simulator's own steps."""
+    if not time[0] <= start < end <= time[-1]:
+        raise ValueError(f"the window {start:.4g} to {end:.4g} s lies outside the run")
+    grid = np.union1d(time[(time > start) & (time < end)], [start, end])
+    return float(np.trapezoid(np.interp(grid, time, values), grid) / (end - start))
+
+
+def leakage_ratio(time, held_on, standby, settle=0.02):
+    """Read-port current with Ntail held on over the current in standby, from the last quarter of the run.
+
+    The standby current must be settled: its averages over the last two quarters may differ by settle at most,
+    since the virtual ground charges slowly through leakage alone.
+    """
+    span = time[-1] - time[0]
+    quarters = [time[0] + span * share for share in (0.5, 0.75, 1.0)]
+    early = abs(average(time, standby, quarters[0], quarters[1]))
+    late = abs(average(time, standby, quarters[1], quarters[2]))
+    if late <= 0:
+        raise ValueError("the standby read-port current is zero")
+    if abs(early - late) > settle * late:
+        raise ValueError(f"the standby current has not settled ({early:.4g} A, then {late:.4g} A)")
+    return abs(average(time, held_on, quarters[1], quarters[2])) / late
+
+
+def sense_time(table, enable, vdd, after=0.0, share=0.5):
+    edges = crossings(table.time, table[enable], vdd * share, 1)
+    edges = edges[edges > after]
+    if not len(edges):
+        raise ValueError(f"{enable} never rises after {after:.4g} s")
+    return float(edges[0])
+
+
+def split_at_sense(table, enable, bitline, reference, vdd, after=0.0, share=0.5):
+    """Bitline less reference where the sense enable first rises through share of the supply after a given time."""
+    moment = sense_time(table, enable, vdd, after, share)
+    return value_at(table.time, table[bitline], moment) - value_at(table.time, table[reference], moment)
+
+
+def offset(trials):
+    """Input offset from reference trials, a list of (split at sense enable, decided one).
+
+    The amplifier decides one when the split exceeds its offset. The offset is the middle of the gap between the
+    largest split that decided zero and the smallest that decided one; the trials must hold both outcomes, in order.
+    """
+    ones = [split for split, one in trials if one]
+    zeros = [split for split, one in trials if not one]
+    if not ones or not zeros:
+        raise ValueError("the reference trials never changed the decision")
+    if max(zeros) >= min(ones):
+        raise ValueError("the decisions do not change in one place along the split")
+    return (max(zeros) + min(ones)) / 2
+
+
+def margins(split_zero, split_one, offset_volts):
+    """Margins of a stored 0 and a stored 1 in volts.
+
+    split_zero and split_one are bitline less reference at sense enable when reading a 0 and a 1. A 0 is read right
+    while the split stays below the offset, a 1 while it stays above.
+    """
+    return offset_volts - split_zero, split_one - offset_volts

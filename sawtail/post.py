@@ -1,0 +1,46 @@
+"""Figures of the pattern and leakage benches, printed as 'name = value' after their decks.
+
+Usage: python3 -m sawtail.post pattern|leakage, in a signoff run (SIGNOFF_DIR and SIGNOFF_VDD set).
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from sawtail import measure, stimulus, waveform
+
+OUTPUTS = [f"v(q{bit})" for bit in range(stimulus.BITS)]
+
+
+def pattern(folder, vdd):
+    table = waveform.read(folder / "pattern.raw")
+    cycles = stimulus.pattern_cycles()
+    reads = stimulus.expected_reads(cycles, stimulus.initial_array(cycles))
+    errors, access = measure.read_results(table, "v(clk)", vdd, reads, OUTPUTS)
+    selected = {}
+    for index, cycle in enumerate(cycles):
+        if cycle["write"]:
+            selected.setdefault(f"v(xmacro.wwl{cycle['write'][0]})", []).append(index)
+        if cycle["read"] is not None:
+            selected.setdefault(f"v(xmacro.rwl{cycle['read']})", []).append(index)
+    wordlines = [f"v(xmacro.{kind}wl{row})" for kind in "wr" for row in range(stimulus.ROWS)]
+    print(f"errors = {errors}")
+    if access is not None:
+        print(f"access_ns = {access * 1e9:.4f}")
+    print(f"stray_wordline_v = {measure.stray_wordline(table, 'v(clk)', vdd, wordlines, selected):.4f}")
+
+
+def leakage(folder, vdd):
+    table = waveform.read(folder / "leakage.raw")
+    ratio = measure.leakage_ratio(table.time, table["i(vheld_on)"], table["i(vstandby)"])
+    print(f"standby_na = {abs(table['i(vstandby)'][-1]) * 1e9:.4f}")
+    print(f"ratio = {ratio:.4f}")
+
+
+def main(bench):
+    folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    {"pattern": pattern, "leakage": leakage}[bench](folder, vdd)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])

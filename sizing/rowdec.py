@@ -1,0 +1,238 @@
+"""Wordline decoder timing, replica tracking and glitches at every corner."""
+
+import csv
+import io
+import os
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import kit
+
+BLOCK = kit.ROOT / "spice" / "sawtail_rowdec.spice"
+CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+OUT = Path(__file__).resolve().parent / "tables" / "rowdec.csv"
+
+# pass-gate (write) or read-port gates on every wordline, plus the wire
+GATES = {"write": 32, "read": 16}
+WIRE = "10f"
+
+# Rows never selected carry a linear stand-in for their gates, to keep the run short.
+GATE_CAP = 0.5
+
+# one address a cycle, chosen so that unselected rows start with discharged stacks
+SEQUENCE = (0, 1, 5, 15, 10, 3)
+PERIOD = 5e-9
+HIGH = 0.45 * PERIOD
+FIRST = 1.5e-9
+SLEW = 100e-12
+SETTLE = 1.4e-9
+
+
+def rises():
+    return [FIRST + index * PERIOD for index in range(len(SEQUENCE))]
+
+
+def address_wave(bit, vdd):
+    # Each address bit moves in the middle of the low phase of EN.
+    points = [(0.0, (SEQUENCE[0] >> bit) & 1)]
+    for index in range(1, len(SEQUENCE)):
+        change = rises()[index] - SETTLE
+        points.append((change, points[-1][1]))
+        points.append((change + SLEW, (SEQUENCE[index] >> bit) & 1))
+    return " ".join(f"{time:.4g} {level * vdd}" for time, level in points)
+
+
+def deck(corner, load):
+    vdd = corner["vdd"]
+    wordlines = " ".join(f"WL{row}" for row in range(16))
+    lines = [
+        kit.header(corner),
+        f".include {Path(os.environ['PDK_ROOT'], CELLS)}",
+        f".include {BLOCK}",
+        "vdd VDD 0 {vdd}",
+        "vss VSS 0 0",
+        f"vclk clk 0 pulse(0 {vdd} {FIRST - 0.15e-9:.4g} {SLEW:.4g} {SLEW:.4g} {HIGH - SLEW:.4g} {PERIOD:.4g})",
+        "xbuffer clk VSS VSS VDD VDD enbuf sky130_fd_sc_hd__buf_4",
+        "cen enbuf VSS 5f",
+        "ven enbuf EN 0",
+    ]
+    for bit in range(4):
+        lines.append(f"va{bit} A{bit} 0 pwl({address_wave(bit, vdd)})")
+    lines.append(f"xdec A0 A1 A2 A3 EN {wordlines} WLR VDD VSS sawtail_rowdec")
+    junctions = kit.junctions(0.42)
+    for row in range(16):
+        lines.append(f"cw{row} WL{row} VSS {WIRE}")
+        if row not in SEQUENCE:
+            lines.append(f"cg{row} WL{row} VSS {GATES[load] * GATE_CAP}f")
+            continue
+        for gate in range(GATES[load]):
+            lines.append(f"XMg{row}_{gate} VSS WL{row} VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 {junctions}")
+    probes = " ".join(["v(EN)", "i(ven)", "i(va0)", "v(WLR)", "v(A0)", "v(A2)"]
+                      + [f"v(WL{row})" for row in range(16)]
+                      + [f"v(xdec.low{line}) v(xdec.high{line})" for line in range(4)]
+                      + [f"v(xdec.xrow{row}.gate)" for row in range(16)])
+    stop = FIRST + len(SEQUENCE) * PERIOD - 1e-9
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 2p {stop:.4g} 0 10p",
+        f"wrdata waves.txt {probes}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+def read_waves(path):
+    rows = path.read_text().split("\n")
+    names = rows[0].split()
+    data = [[float(word) for word in row.split()] for row in rows[1:] if row.strip()]
+    return {name.lower(): [entry[column] for entry in data] for column, name in enumerate(names)}
+
+
+def crossing(time, wave, level, rising, after, before=1.0):
+    """Interpolated time of the first crossing of level in (after, before), or None."""
+    for index in range(1, len(time)):
+        if time[index] <= after:
+            continue
+        if time[index - 1] >= before:
+            break
+        low, high = wave[index - 1], wave[index]
+        if (rising and low < level <= high) or (not rising and low > level >= high):
+            return time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1])
+    return None
+
+
+def peak(time, wave, start, stop):
+    return max(value for moment, value in zip(time, wave) if start <= moment <= stop)
+
+
+def trough(time, wave, start, stop):
+    return min(value for moment, value in zip(time, wave) if start <= moment <= stop)
+
+
+def sample(time, wave, moment):
+    return wave[min(range(len(time)), key=lambda index: abs(time[index] - moment))]
+
+
+def charge(time, current, start, stop):
+    """Charge carried by a current between start and stop."""
+    total = 0.0
+    for index in range(1, len(time)):
+        if start <= time[index - 1] and time[index] <= stop:
+            total += 0.5 * (current[index] + current[index - 1]) * (time[index] - time[index - 1])
+    return total
+
+
+def measure(name, corner, load):
+    with tempfile.TemporaryDirectory() as folder:
+        kit.run(deck(corner, load), folder, title=f"rowdec {load} load at {name}")
+        waves = read_waves(Path(folder) / "waves.txt")
+    vdd = corner["vdd"]
+    time = waves["time"]
+    enable = waves["v(en)"]
+    replica = waves["v(wlr)"]
+    result = {"corner": name, "load": load}
+    rise, fall, replica_rise, lag_half, lag_off, levels = [], [], [], [], [], []
+    toggle_glitch, address_glitch, predecode, dip = 0.0, 0.0, 0.0, 0.0
+
+    for index, (start, row) in enumerate(zip(rises(), SEQUENCE)):
+        wordline = waves[f"v(wl{row})"]
+        en_rise = crossing(time, enable, vdd / 2, True, start - 0.5e-9)
+        en_fall = crossing(time, enable, vdd / 2, False, en_rise)
+        wl_rise = crossing(time, wordline, vdd / 2, True, en_rise)
+        wl_fall = crossing(time, wordline, vdd / 2, False, wl_rise)
+        wl_off = crossing(time, wordline, 0.3, False, wl_fall)
+        wlr_rise = crossing(time, replica, vdd / 2, True, en_rise)
+        wlr_fall = crossing(time, replica, vdd / 2, False, wlr_rise)
+        wlr_off = crossing(time, replica, 0.3, False, wlr_fall)
+        if None in (en_rise, en_fall, wl_rise, wl_fall, wl_off, wlr_rise, wlr_fall, wlr_off):
+            raise RuntimeError(f"missing edge in cycle {index} at {name} with the {load} load")
+        rise.append(wl_rise - en_rise)
+        fall.append(wl_fall - en_fall)
+        replica_rise.append(wlr_rise - wl_rise)
+        lag_half.append(wlr_fall - wl_fall)
+        lag_off.append(wlr_off - wl_off)
+        levels.append(sample(time, wordline, en_fall) / vdd)
+
+        # unselected rows while EN toggles, then every row while the next address arrives
+        change = start + PERIOD - SETTLE
+        for other in range(16):
+            wave = waves[f"v(wl{other})"]
+            if other != row:
+                toggle_glitch = max(toggle_glitch, peak(time, wave, en_rise - 0.3e-9, change))
+                gate = waves[f"v(xdec.xrow{other}.gate)"]
+                dip = max(dip, vdd - trough(time, gate, en_rise - 0.3e-9, change))
+            if index + 1 < len(SEQUENCE):
+                address_glitch = max(address_glitch, peak(time, wave, change, start + PERIOD - 0.1e-9))
+
+        # address to the last predecoded line
+        if index:
+            address = start - SETTLE + SLEW / 2
+            for line in range(4):
+                for group in ("low", "high"):
+                    wave = waves[f"v(xdec.{group}{line})"]
+                    for rising in (True, False):
+                        moment = crossing(time, wave, vdd / 2, rising, address, address + 1.2e-9)
+                        if moment is not None:
+                            predecode = max(predecode, moment - address)
+
+    # input charge over the first rising edges of EN and A0 (a source delivers negative current)
+    start = rises()[0] - 0.3e-9
+    enable_charge = charge(time, waves["i(ven)"], start, start + 1.0e-9)
+    start = rises()[1] - SETTLE - 0.1e-9
+    address_charge = -charge(time, waves["i(va0)"], start, start + 1.0e-9)
+
+    result.update({
+        "en_wl_rise_ns": max(rise) * 1e9,
+        "en_wl_fall_ns": max(fall) * 1e9,
+        "wlr_rise_lag_ns": min(replica_rise) * 1e9,
+        "wlr_fall_lag_ns": min(lag_half) * 1e9,
+        "wlr_off_lag_ns": min(lag_off) * 1e9,
+        "wl_high_frac": min(levels),
+        "glitch_en_mv": toggle_glitch * 1e3,
+        "glitch_addr_mv": address_glitch * 1e3,
+        "gate_dip_mv": dip * 1e3,
+        "predecode_ns": predecode * 1e9,
+        "en_cap_ff": enable_charge / vdd * 1e15,
+        "a0_cap_ff": address_charge / vdd * 1e15,
+    })
+    return result
+
+
+def main():
+    corners = kit.corners()
+    jobs = [(name, corners[name], load) for name in corners for load in GATES]
+    with ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(lambda job: measure(*job), jobs))
+
+    columns = list(results[0])
+    table = io.StringIO()
+    writer = csv.DictWriter(table, columns, lineterminator="\n")
+    writer.writeheader()
+    for result in results:
+        writer.writerow({key: f"{value:.4g}" if isinstance(value, float) else value for key, value in result.items()})
+    OUT.write_text("# generated by sizing/rowdec.py\n" + table.getvalue())
+    print(table.getvalue(), end="")
+
+    failures = []
+    for result in results:
+        where = f"{result['corner']} {result['load']}"
+        if result["load"] == "write" and result["corner"] == "ss_cold" and result["en_wl_rise_ns"] > 0.45:
+            failures.append(f"{where}: EN to WL {result['en_wl_rise_ns']:.3f} ns")
+        if result["wlr_fall_lag_ns"] < 0 or result["wlr_off_lag_ns"] < 0:
+            failures.append(f"{where}: WLR falls before a wordline")
+        if max(result["glitch_en_mv"], result["glitch_addr_mv"]) > 300:
+            failures.append(f"{where}: unselected wordline above 0.3 V")
+        if result["wl_high_frac"] < 0.95:
+            failures.append(f"{where}: selected wordline short of vdd")
+    print("\n".join(failures) or "all corners pass")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

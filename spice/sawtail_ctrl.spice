@@ -1,0 +1,72 @@
+* Clock, input latches and read/write enables of the register file
+.subckt sawtail_ctrl CLK WE RE WADDR0 WADDR1 WADDR2 WADDR3 RADDR0 RADDR1 RADDR2 RADDR3 D0 D1 D2 D3
++ D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DONE0 DONE1 DONE2 DONE3 DONE4 DONE5 DONE6 DONE7 DONE8
++ DONE9 DONE10 DONE11 DONE12 DONE13 DONE14 DONE15 WWLR RWLR WEN WWLEN REN PRE_B NTAIL_EN SE_START
++ WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14
++ DL15 VDD VSS
+
+* clock
+xclock CLK VSS VSS VDD VDD CLKI sky130_fd_sc_hd__clkbuf_4 $ fans out to four gates and the hold reset
+cclocki CLKI VSS 5f $ estimated wire load
+
+* latch enable
+* The latches stay closed until both replica wordlines have fallen, so pins that change
+* early in the low phase cannot reach a wordline or write bitline of the row still selected.
+xgate CLKI WWLR RWLR VSS VSS VDD VDD GATE sky130_fd_sc_hd__nor3_4 $ replicas fall last, so they take the inner pMOS
+xgatebuffer GATE VSS VSS VDD VDD GATE_N sky130_fd_sc_hd__inv_8 $ 26 latch enables across the array
+cgate GATE_N VSS 30f $ estimated wire load
+
+* input latches, one decoder or driver input each
+xlatchwe WE GATE_N VSS VSS VDD VDD WE_L sky130_fd_sc_hd__dlxtn_1
+xlatchre RE GATE_N VSS VSS VDD VDD RE_L sky130_fd_sc_hd__dlxtn_1
+xlatchwa0 WADDR0 GATE_N VSS VSS VDD VDD WA0 sky130_fd_sc_hd__dlxtn_1
+xlatchwa1 WADDR1 GATE_N VSS VSS VDD VDD WA1 sky130_fd_sc_hd__dlxtn_1
+xlatchwa2 WADDR2 GATE_N VSS VSS VDD VDD WA2 sky130_fd_sc_hd__dlxtn_1
+xlatchwa3 WADDR3 GATE_N VSS VSS VDD VDD WA3 sky130_fd_sc_hd__dlxtn_1
+xlatchra0 RADDR0 GATE_N VSS VSS VDD VDD RA0 sky130_fd_sc_hd__dlxtn_1
+xlatchra1 RADDR1 GATE_N VSS VSS VDD VDD RA1 sky130_fd_sc_hd__dlxtn_1
+xlatchra2 RADDR2 GATE_N VSS VSS VDD VDD RA2 sky130_fd_sc_hd__dlxtn_1
+xlatchra3 RADDR3 GATE_N VSS VSS VDD VDD RA3 sky130_fd_sc_hd__dlxtn_1
+xlatchd0 D0 GATE_N VSS VSS VDD VDD DL0 sky130_fd_sc_hd__dlxtn_1
+xlatchd1 D1 GATE_N VSS VSS VDD VDD DL1 sky130_fd_sc_hd__dlxtn_1
+xlatchd2 D2 GATE_N VSS VSS VDD VDD DL2 sky130_fd_sc_hd__dlxtn_1
+xlatchd3 D3 GATE_N VSS VSS VDD VDD DL3 sky130_fd_sc_hd__dlxtn_1
+xlatchd4 D4 GATE_N VSS VSS VDD VDD DL4 sky130_fd_sc_hd__dlxtn_1
+xlatchd5 D5 GATE_N VSS VSS VDD VDD DL5 sky130_fd_sc_hd__dlxtn_1
+xlatchd6 D6 GATE_N VSS VSS VDD VDD DL6 sky130_fd_sc_hd__dlxtn_1
+xlatchd7 D7 GATE_N VSS VSS VDD VDD DL7 sky130_fd_sc_hd__dlxtn_1
+xlatchd8 D8 GATE_N VSS VSS VDD VDD DL8 sky130_fd_sc_hd__dlxtn_1
+xlatchd9 D9 GATE_N VSS VSS VDD VDD DL9 sky130_fd_sc_hd__dlxtn_1
+xlatchd10 D10 GATE_N VSS VSS VDD VDD DL10 sky130_fd_sc_hd__dlxtn_1
+xlatchd11 D11 GATE_N VSS VSS VDD VDD DL11 sky130_fd_sc_hd__dlxtn_1
+xlatchd12 D12 GATE_N VSS VSS VDD VDD DL12 sky130_fd_sc_hd__dlxtn_1
+xlatchd13 D13 GATE_N VSS VSS VDD VDD DL13 sky130_fd_sc_hd__dlxtn_1
+xlatchd14 D14 GATE_N VSS VSS VDD VDD DL14 sky130_fd_sc_hd__dlxtn_1
+xlatchd15 D15 GATE_N VSS VSS VDD VDD DL15 sky130_fd_sc_hd__dlxtn_1
+
+* write enables
+xwen WE_L VSS VSS VDD VDD WEN sky130_fd_sc_hd__buf_4 $ 16 write drivers and wire, about 45 fF
+xwrite CLKI WE_L VSS VSS VDD VDD WWLEN sky130_fd_sc_hd__and2_4 $ write decoder enable, about 30 fF
+
+* read done, off the access path
+xdonea DONE0 DONE1 DONE2 DONE3 VSS VSS VDD VDD DONEA sky130_fd_sc_hd__and4_1
+xdoneb DONE4 DONE5 DONE6 DONE7 VSS VSS VDD VDD DONEB sky130_fd_sc_hd__and4_1
+xdonec DONE8 DONE9 DONE10 DONE11 VSS VSS VDD VDD DONEC sky130_fd_sc_hd__and4_1
+xdoned DONE12 DONE13 DONE14 DONE15 VSS VSS VDD VDD DONED sky130_fd_sc_hd__and4_1
+xalldone DONEA DONEB DONEC DONED VSS VSS VDD VDD ALLDONE sky130_fd_sc_hd__and4_1
+
+* hold
+* HOLD is set once every column is done and cleared while the clock is low. DONE must be
+* low again by the next rising edge, or HOLD sets at once and blocks that read.
+xtie VSS VSS VDD VDD HIGH TIELOW sky130_fd_sc_hd__conb_1
+xhold HIGH ALLDONE CLKI VSS VSS VDD VDD HOLD sky130_fd_sc_hd__dlrtp_1
+
+* read enables
+* Four parallel inverters off one NAND keep PRE_B, NTAIL_EN and SE_START level with REN.
+xread HOLD CLKI RE_L VSS VSS VDD VDD READ_B sky130_fd_sc_hd__nand3b_4 $ clock on the middle input, hold on the inner one
+cread READ_B VSS 10f $ estimated wire load
+xren READ_B VSS VSS VDD VDD REN sky130_fd_sc_hd__inv_4 $ read decoder enable, about 30 fF
+xprecharge READ_B VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__inv_4 $ 16 precharge gates and wire, about 50 fF
+xntail READ_B VSS VSS VDD VDD NTAIL_EN sky130_fd_sc_hd__inv_4 $ 16 footers and wire, about 50 fF
+xsestart READ_B VSS VSS VDD VDD SE_START sky130_fd_sc_hd__inv_4 $ delay line input, about 35 fF
+.ends sawtail_ctrl

@@ -1,0 +1,188 @@
+import numpy as np
+import pytest
+
+from sawtail import measure
+from sawtail.waveform import Table
+
+VDD = 1.8
+PERIOD = 5e-9
+FIRST = 3e-9
+STEP = 1e-12
+TIME = np.arange(0, 19e-9, STEP)
+
+
+def ramp(start, level_from, level_to, edge=50e-12):
+    """A signal moving linearly from one level to another, starting at the given time."""
+    share = np.clip((TIME - start) / edge, 0, 1)
+    return level_from + (level_to - level_from) * share
+
+
+def clock(duty=0.45):
+    signal = np.zeros_like(TIME)
+    for cycle in range(4):
+        rise = FIRST + cycle * PERIOD
+        signal += ramp(rise, 0, VDD) - ramp(rise + duty * PERIOD, 0, VDD)
+    return signal
+
+
+def step(changes, start_level):
+    """An output that switches rail at each given time (centred on the 50% point)."""
+    signal, level = np.full_like(TIME, start_level), start_level
+    for moment in changes:
+        signal += ramp(moment - 25e-12, 0, VDD - 2 * level)
+        level = VDD - level
+    return signal
+
+
+def table(**signals):
+    names = ["time", *signals]
+    return Table(names, np.column_stack([TIME, *signals.values()]))
+
+
+def test_crossings_rising_and_falling():
+    signal = clock()
+    rising = measure.crossings(TIME, signal, VDD / 2, 1)
+    falling = measure.crossings(TIME, signal, VDD / 2, -1)
+    assert rising[0] == pytest.approx(FIRST + 25e-12, abs=1e-13)
+    assert falling[0] == pytest.approx(FIRST + 0.45 * PERIOD + 25e-12, abs=1e-13)
+
+
+def test_access_from_rising_clock_edge():
+    # the outputs switch 1.5 and 1.2 ns after the rising edge of cycle 0; the falling edge is 2.25 ns after it
+    edge = FIRST + 25e-12
+    waves = table(clk=clock(), q0=step([edge + 1.5e-9], 0), q1=step([edge + 1.2e-9], VDD))
+    errors, access = measure.read_results(waves, "clk", VDD, [(0, [1, 0])], ["q0", "q1"])
+    assert errors == 0
+    assert access == pytest.approx(1.5e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("first,second", [(1.2e-9, 2.4e-9), (2.4e-9, 1.2e-9)])
+def test_access_takes_the_worst_in_either_order(first, second):
+    edge = FIRST + 25e-12
+    waves = table(clk=clock(), q0=step([edge + first], 0), q1=step([edge + second], 0))
+    errors, access = measure.read_results(waves, "clk", VDD, [(0, [1, 1])], ["q0", "q1"])
+    assert errors == 0
+    assert access == pytest.approx(2.4e-9, abs=2e-12)
+
+
+def test_access_over_several_reads_in_either_order():
+    edge = FIRST + 25e-12
+    waves = table(clk=clock(), q0=step([edge + 1.0e-9, edge + PERIOD + 2.0e-9, edge + 2 * PERIOD + 1.1e-9], 0))
+    reads = [(0, [1]), (1, [0]), (2, [1])]
+    assert measure.read_results(waves, "clk", VDD, reads, ["q0"]) == (0, pytest.approx(2.0e-9, abs=2e-12))
+    assert measure.read_results(waves, "clk", VDD, reads[::-1], ["q0"]) == (0, pytest.approx(2.0e-9, abs=2e-12))
+
+
+def test_wrong_value_counts_as_error():
+    edge = FIRST + 25e-12
+    waves = table(clk=clock(), q0=step([edge + 1.5e-9], 0), q1=step([], 0))
+    errors, access = measure.read_results(waves, "clk", VDD, [(0, [1, 1])], ["q0", "q1"])
+    assert errors == 1
+    assert access == pytest.approx(1.5e-9, abs=2e-12)
+
+
+def test_output_that_switches_twice_is_an_error():
+    edge = FIRST + 25e-12
+    waves = table(clk=clock(), q0=step([edge + 0.5e-9, edge + 1.0e-9, edge + 1.5e-9], 0))
+    errors, _ = measure.read_results(waves, "clk", VDD, [(0, [1])], ["q0"])
+    assert errors == 1
+
+
+def test_nothing_read_reports_every_bit():
+    waves = table(clk=clock(), q0=step([], 0), q1=step([], VDD))
+    errors, access = measure.read_results(waves, "clk", VDD, [(0, [1, 0]), (1, [0, 1])], ["q0", "q1"])
+    assert errors == 4
+    assert access is None
+
+
+def test_read_past_the_run_fails():
+    waves = table(clk=clock(), q0=step([], 0))
+    with pytest.raises(ValueError):
+        measure.read_results(waves, "clk", VDD, [(3, [1])], ["q0"])
+
+
+def test_clock_that_never_rises_fails():
+    waves = table(clk=np.zeros_like(TIME), q0=step([], 0))
+    with pytest.raises(ValueError):
+        measure.read_results(waves, "clk", VDD, [(0, [1])], ["q0"])
+
+
+def test_stray_wordline_outside_selected_cycles():
+    edge = FIRST + 25e-12
+    selected = ramp(edge + 0.2e-9, 0, VDD) - ramp(edge + 2.5e-9, 0, VDD)
+    glitch = ramp(edge + PERIOD + 1e-9, 0, 0.2) - ramp(edge + PERIOD + 1.1e-9, 0, 0.2)
+    wordline = selected + glitch
+    other = ramp(edge + 2 * PERIOD + 1e-9, 0, 0.1) - ramp(edge + 2 * PERIOD + 1.1e-9, 0, 0.1)
+    waves = table(clk=clock(), wl0=wordline, wl1=other)
+    assert measure.stray_wordline(waves, "clk", VDD, ["wl0", "wl1"], {"wl0": [0]}) == pytest.approx(0.2)
+    assert measure.stray_wordline(waves, "clk", VDD, ["wl1", "wl0"], {"wl0": [0]}) == pytest.approx(0.2)
+    assert measure.stray_wordline(waves, "clk", VDD, ["wl0"], {"wl0": [1]}) == pytest.approx(VDD)
+
+
+def test_leakage_ratio_of_settled_currents():
+    time = np.linspace(0, 4e-6, 4001)
+    standby = -10e-9 * (1 + np.exp(-time / 0.2e-6))
+    held_on = np.full_like(time, -100e-9)
+    assert measure.leakage_ratio(time, held_on, standby) == pytest.approx(10, rel=1e-3)
+    assert measure.leakage_ratio(time, standby, held_on) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_leakage_not_settled_fails():
+    time = np.linspace(0, 4e-6, 4001)
+    standby = -10e-9 * (1 + np.exp(-time / 2e-6))
+    with pytest.raises(ValueError):
+        measure.leakage_ratio(time, np.full_like(time, -100e-9), standby)
+
+
+def test_leakage_of_zero_fails():
+    time = np.linspace(0, 4e-6, 4001)
+    with pytest.raises(ValueError):
+        measure.leakage_ratio(time, np.full_like(time, -100e-9), np.zeros_like(time))
+
+
+def test_average_uses_uneven_steps():
+    time = np.array([0, 1e-9, 1.1e-9, 4e-9])
+    values = np.array([0, 0, 3, 3])
+    expected = (0.5 * 0.1e-9 * 3 + 2.9e-9 * 3) / 4e-9
+    assert measure.average(time, values, 0, 4e-9) == pytest.approx(expected)
+
+
+def test_split_at_sense_enable():
+    # the bitline falls 1 mV/ps from 1 ns and sense enable rises at 1.1 ns and again at 6.1 ns
+    bitline = VDD - np.clip(TIME - 1e-9, 0, None) * 1e9
+    enable = ramp(1.1e-9 - 25e-12, 0, VDD) - ramp(3e-9, 0, VDD) + ramp(6.1e-9 - 25e-12, 0, VDD)
+    waves = table(se=enable, rbl=bitline, vref=np.full_like(TIME, VDD - 0.2))
+    assert measure.split_at_sense(waves, "se", "rbl", "vref", VDD) == pytest.approx(0.1, abs=1e-3)
+    assert measure.split_at_sense(waves, "se", "rbl", "vref", VDD, after=5e-9) == pytest.approx(-4.9, abs=1e-3)
+
+
+def test_offset_between_decisions_in_either_order():
+    trials = [(0.0, True), (-0.02, False), (-0.01, True), (-0.015, False), (-0.0125, False)]
+    assert measure.offset(trials) == pytest.approx(-0.01125)
+    assert measure.offset(trials[::-1]) == pytest.approx(-0.01125)
+
+
+def test_offset_without_both_decisions_fails():
+    with pytest.raises(ValueError):
+        measure.offset([(0.0, True), (-0.02, True)])
+
+
+def test_offset_with_mixed_decisions_fails():
+    with pytest.raises(ValueError):
+        measure.offset([(0.0, False), (-0.02, True)])
+
+
+def test_margins_take_the_offset_with_its_sign():
+    # bitline 300 mV below the reference for a 0, 190 mV above it for a 1, offset +10 mV
+    margin0, margin1 = measure.margins(-0.3, 0.19, 0.01)
+    assert margin0 == pytest.approx(0.31)
+    assert margin1 == pytest.approx(0.18)
+
+
+def test_split_where_sense_enable_starts_to_rise():
+    # sense enable rises from 1.0 to 1.1 ns, so it passes 10% of the supply at 1.01 ns
+    bitline = VDD - np.clip(TIME - 1e-9, 0, None) * 1e9
+    enable = ramp(1.0e-9, 0, VDD, edge=100e-12)
+    waves = table(se=enable, rbl=bitline, vref=np.full_like(TIME, VDD - 0.2))
+    assert measure.split_at_sense(waves, "se", "rbl", "vref", VDD, share=0.1) == pytest.approx(0.19, abs=1e-3)
+    assert measure.split_at_sense(waves, "se", "rbl", "vref", VDD) == pytest.approx(0.15, abs=1e-3)

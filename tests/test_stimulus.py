@@ -1,0 +1,58 @@
+from sawtail import stimulus
+
+
+def test_pattern_reads_every_bit_of_every_row_twice():
+    cycles = stimulus.pattern_cycles()
+    reads = stimulus.expected_reads(cycles, stimulus.initial_array(cycles))
+    assert len(reads) * stimulus.BITS == 512
+    rows = [cycles[cycle]["read"] for cycle, _ in reads]
+    assert sorted(rows) == sorted(list(range(16)) * 2)
+
+
+def test_pattern_reads_checkerboard_then_inverse():
+    cycles = stimulus.pattern_cycles()
+    reads = stimulus.expected_reads(cycles, stimulus.initial_array(cycles))
+    for number, (cycle, bits) in enumerate(reads):
+        row = cycles[cycle]["read"]
+        assert bits == stimulus.checkerboard(row, inverse=number >= 16)
+
+
+def test_every_read_switches_every_output():
+    cycles = stimulus.pattern_cycles()
+    reads = stimulus.expected_reads(cycles, stimulus.initial_array(cycles))
+    for (_, before), (_, after) in zip(reads, reads[1:]):
+        assert all(a != b for a, b in zip(before, after))
+
+
+def test_every_write_flips_its_cells():
+    cycles = stimulus.pattern_cycles()
+    array = stimulus.initial_array(cycles)
+    for cycle in cycles:
+        if cycle["write"]:
+            row, data = cycle["write"]
+            assert all(old != new for old, new in zip(array[row], data))
+            array[row] = data
+
+
+def test_neighbouring_rows_overlap():
+    cycles = stimulus.pattern_cycles()
+    both = [cycle for cycle in cycles if cycle["write"] and cycle["read"] is not None]
+    assert len(both) >= 30
+    assert all(cycle["write"][0] != cycle["read"] for cycle in both)
+    assert sum(abs(cycle["write"][0] - cycle["read"]) == 1 for cycle in both) >= 16
+
+
+def test_power_schedule_is_seeded_and_alternates():
+    assert stimulus.power_cycles() == stimulus.power_cycles()
+    assert stimulus.power_cycles(1) != stimulus.power_cycles(2)
+    kinds = ["write" if cycle["write"] else "read" for cycle in stimulus.power_cycles()]
+    assert kinds == ["write", "read"] * (stimulus.POWER_CYCLES // 2)
+
+
+def test_inputs_change_just_after_the_rising_edge():
+    lines = stimulus.sources(stimulus.pattern_cycles(), 0.45)
+    data = next(line for line in lines if line.startswith("vsrc_d0 "))
+    times = [float(word[:-1]) for word in data.split("(")[1].split()[2::2]]
+    edges = [stimulus.edge_time(cycle) for cycle in range(40)]
+    for moment in times[::2]:
+        assert any(0 < moment - edge <= 0.5 for edge in edges)
