@@ -7,8 +7,8 @@
 .meas tran supply_current avg i(vmacro) from={power_from} to={power_to}
 .meas tran average_mw param='-supply_current*vdd*1000'
 
+* Batch mode runs the .tran itself, and a second run in .control would make the param measure fail.
 .control
 set num_threads=1
-run
 .endc
 .end

@@ -93,3 +93,27 @@ findings). A row marked open names the part that will cover it once that part is
      - The power estimate left out the clock energy of the input storage.
      - Estimate restated at about 0.8 mW.
      - power bench
+   * - S1
+     - serious
+     - The user's flip-flops put the next cycle's data and address on the pins soon after the
+       rising edge. Latches that open at the falling edge could pass them to the write drivers and
+       the decoder while the written row's WWL was still high, and overwrite that row.
+     - The latch gate is the NOR of CLKI and both replica wordlines (inverted), so the latches
+       open only after the wordlines have fallen.
+     - sizing/ctrl.py (latch outputs move only after both replicas fall, every corner), and the
+       pattern bench, whose inputs change 0.3 ns after each rising edge (checkerboard row)
+   * - S2
+     - serious
+     - The overlapped March C- reads row 6 in the same cycle that writes row 5, so a coupling
+       fault from row 5 to row 6 can be read before it acts and then be overwritten.
+     - Not built yet. The self-test must finish each write before the next row is read, and its
+       bench must inject coupling faults between adjacent rows in both directions.
+     - open: the self-test bench (listed in signoff/pending)
+   * - S3
+     - serious
+     - A read ended early by DONE, at a fast corner and 55% duty, could restart while CLK was still
+       high, and a sense enable already in the delay line could then capture a precharged bitline.
+     - A HOLD latch in sawtail_ctrl (dlrtp) is set when all 16 DONE outputs are high and cleared
+       while CLK is low, and REN is gated by it.
+     - sizing/ctrl.py (HOLD check at every corner), and the project row read_hold_55 (pattern at
+       55% duty, ff_hot)

@@ -1,0 +1,25 @@
+Sense amplifier kickback and hysteresis
+=======================================
+
+The first StrongARM had its input pair straight on the floating read bitline. When SE rose, the
+input device pulled charge off RBL while the decoupled VREF hardly moved, which gave an offset of
+134 mV at tt and a wrong read with 50 mV of input. Dummy devices with their gates on IN and VREF
+and their source and drain on SE now return that charge.
+
+Two more faults showed up in the sizing runs (sizing/sense.py). With the NAND hold latch directly
+on the latch outputs the decision moved by 27 mV with the stored state, so matched buffers now
+isolate the two. With a 1 um latch nMOS the offset sigma was 23.5 mV, because latch mismatch
+reached the input almost unattenuated; a weak tail with a delayed boost and a 2.4/0.5 input pair
+bring it to 7.4 mV over 100 samples at tt.
+
+The dummies overcompensate on the real bitline capacitance: the margin bench sees the decision
+change when RBL is about 100 mV below VREF at the start of SE (tt, nominal die). The margin bench
+measures this offset and subtracts it, and the bisection spans 0.6 V for that reason.
+
+The same effect widens the mismatch spread. On the real bitline the offset of the 20 fixed-seed
+samples at tt spans -213 to -64 mV with a sigma of 38 mV (margin bench, ``signoff sim
+signoff/sawtail.toml margin --corner tt``), against 7.4 mV with the bitline driven by a source.
+The mismatch of the dummies against the input pair acts on a floating 24 fF node. Both margins
+still meet their rows at tt at code 3, but the trim step that the plan assumed (60 mV plus three
+sigma, about 90 mV) will have to be recomputed from this spread, or the dummies resized, before
+the trim table is built.
