@@ -29,5 +29,7 @@ stimulus:
 build:
 	$(PYTHON) -m sawtail.stimulus build/benches
 
+# sizing tables of every block at every corner (a few minutes)
 tables:
-	cd sizing && $(PYTHON) tables.py 6
+	cd sizing && $(PYTHON) tables.py 2
+	cd sizing && for script in cell sense rowdec wdrv delay ctrl; do $(PYTHON) $$script.py || exit 1; done
