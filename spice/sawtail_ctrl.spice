@@ -16,33 +16,63 @@ xgate CLKI WWLR RWLR VSS VSS VDD VDD GATE sky130_fd_sc_hd__nor3_4 $ replicas fal
 xgatebuffer GATE VSS VSS VDD VDD GATE_N sky130_fd_sc_hd__inv_8 $ 26 latch enables across the array
 cgate GATE_N VSS 30f $ estimated wire load
 
+* input hold delays
+* The latches close 0.43 ns after the CLK pin rises at ss_cold, so each input is delayed by about
+* 0.33 ns there to keep the hold time short against user flip-flops that launch on the same edge.
+xholdwe WE VSS VSS VDD VDD WE_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdre RE VSS VSS VDD VDD RE_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdwa0 WADDR0 VSS VSS VDD VDD WADDR0_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdwa1 WADDR1 VSS VSS VDD VDD WADDR1_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdwa2 WADDR2 VSS VSS VDD VDD WADDR2_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdwa3 WADDR3 VSS VSS VDD VDD WADDR3_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdra0 RADDR0 VSS VSS VDD VDD RADDR0_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdra1 RADDR1 VSS VSS VDD VDD RADDR1_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdra2 RADDR2 VSS VSS VDD VDD RADDR2_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdra3 RADDR3 VSS VSS VDD VDD RADDR3_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdd0 D0 VSS VSS VDD VDD D0_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdd1 D1 VSS VSS VDD VDD D1_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdd2 D2 VSS VSS VDD VDD D2_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdd3 D3 VSS VSS VDD VDD D3_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdd4 D4 VSS VSS VDD VDD D4_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdd5 D5 VSS VSS VDD VDD D5_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdd6 D6 VSS VSS VDD VDD D6_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdd7 D7 VSS VSS VDD VDD D7_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdd8 D8 VSS VSS VDD VDD D8_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdd9 D9 VSS VSS VDD VDD D9_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdd10 D10 VSS VSS VDD VDD D10_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdd11 D11 VSS VSS VDD VDD D11_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdd12 D12 VSS VSS VDD VDD D12_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdd13 D13 VSS VSS VDD VDD D13_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdd14 D14 VSS VSS VDD VDD D14_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdd15 D15 VSS VSS VDD VDD D15_D sky130_fd_sc_hd__dlygate4sd1_1
+
 * input latches, one decoder or driver input each
-xlatchwe WE GATE_N VSS VSS VDD VDD WE_L sky130_fd_sc_hd__dlxtn_1
-xlatchre RE GATE_N VSS VSS VDD VDD RE_L sky130_fd_sc_hd__dlxtn_1
-xlatchwa0 WADDR0 GATE_N VSS VSS VDD VDD WA0 sky130_fd_sc_hd__dlxtn_1
-xlatchwa1 WADDR1 GATE_N VSS VSS VDD VDD WA1 sky130_fd_sc_hd__dlxtn_1
-xlatchwa2 WADDR2 GATE_N VSS VSS VDD VDD WA2 sky130_fd_sc_hd__dlxtn_1
-xlatchwa3 WADDR3 GATE_N VSS VSS VDD VDD WA3 sky130_fd_sc_hd__dlxtn_1
-xlatchra0 RADDR0 GATE_N VSS VSS VDD VDD RA0 sky130_fd_sc_hd__dlxtn_1
-xlatchra1 RADDR1 GATE_N VSS VSS VDD VDD RA1 sky130_fd_sc_hd__dlxtn_1
-xlatchra2 RADDR2 GATE_N VSS VSS VDD VDD RA2 sky130_fd_sc_hd__dlxtn_1
-xlatchra3 RADDR3 GATE_N VSS VSS VDD VDD RA3 sky130_fd_sc_hd__dlxtn_1
-xlatchd0 D0 GATE_N VSS VSS VDD VDD DL0 sky130_fd_sc_hd__dlxtn_1
-xlatchd1 D1 GATE_N VSS VSS VDD VDD DL1 sky130_fd_sc_hd__dlxtn_1
-xlatchd2 D2 GATE_N VSS VSS VDD VDD DL2 sky130_fd_sc_hd__dlxtn_1
-xlatchd3 D3 GATE_N VSS VSS VDD VDD DL3 sky130_fd_sc_hd__dlxtn_1
-xlatchd4 D4 GATE_N VSS VSS VDD VDD DL4 sky130_fd_sc_hd__dlxtn_1
-xlatchd5 D5 GATE_N VSS VSS VDD VDD DL5 sky130_fd_sc_hd__dlxtn_1
-xlatchd6 D6 GATE_N VSS VSS VDD VDD DL6 sky130_fd_sc_hd__dlxtn_1
-xlatchd7 D7 GATE_N VSS VSS VDD VDD DL7 sky130_fd_sc_hd__dlxtn_1
-xlatchd8 D8 GATE_N VSS VSS VDD VDD DL8 sky130_fd_sc_hd__dlxtn_1
-xlatchd9 D9 GATE_N VSS VSS VDD VDD DL9 sky130_fd_sc_hd__dlxtn_1
-xlatchd10 D10 GATE_N VSS VSS VDD VDD DL10 sky130_fd_sc_hd__dlxtn_1
-xlatchd11 D11 GATE_N VSS VSS VDD VDD DL11 sky130_fd_sc_hd__dlxtn_1
-xlatchd12 D12 GATE_N VSS VSS VDD VDD DL12 sky130_fd_sc_hd__dlxtn_1
-xlatchd13 D13 GATE_N VSS VSS VDD VDD DL13 sky130_fd_sc_hd__dlxtn_1
-xlatchd14 D14 GATE_N VSS VSS VDD VDD DL14 sky130_fd_sc_hd__dlxtn_1
-xlatchd15 D15 GATE_N VSS VSS VDD VDD DL15 sky130_fd_sc_hd__dlxtn_1
+xlatchwe WE_D GATE_N VSS VSS VDD VDD WE_L sky130_fd_sc_hd__dlxtn_1
+xlatchre RE_D GATE_N VSS VSS VDD VDD RE_L sky130_fd_sc_hd__dlxtn_1
+xlatchwa0 WADDR0_D GATE_N VSS VSS VDD VDD WA0 sky130_fd_sc_hd__dlxtn_1
+xlatchwa1 WADDR1_D GATE_N VSS VSS VDD VDD WA1 sky130_fd_sc_hd__dlxtn_1
+xlatchwa2 WADDR2_D GATE_N VSS VSS VDD VDD WA2 sky130_fd_sc_hd__dlxtn_1
+xlatchwa3 WADDR3_D GATE_N VSS VSS VDD VDD WA3 sky130_fd_sc_hd__dlxtn_1
+xlatchra0 RADDR0_D GATE_N VSS VSS VDD VDD RA0 sky130_fd_sc_hd__dlxtn_1
+xlatchra1 RADDR1_D GATE_N VSS VSS VDD VDD RA1 sky130_fd_sc_hd__dlxtn_1
+xlatchra2 RADDR2_D GATE_N VSS VSS VDD VDD RA2 sky130_fd_sc_hd__dlxtn_1
+xlatchra3 RADDR3_D GATE_N VSS VSS VDD VDD RA3 sky130_fd_sc_hd__dlxtn_1
+xlatchd0 D0_D GATE_N VSS VSS VDD VDD DL0 sky130_fd_sc_hd__dlxtn_1
+xlatchd1 D1_D GATE_N VSS VSS VDD VDD DL1 sky130_fd_sc_hd__dlxtn_1
+xlatchd2 D2_D GATE_N VSS VSS VDD VDD DL2 sky130_fd_sc_hd__dlxtn_1
+xlatchd3 D3_D GATE_N VSS VSS VDD VDD DL3 sky130_fd_sc_hd__dlxtn_1
+xlatchd4 D4_D GATE_N VSS VSS VDD VDD DL4 sky130_fd_sc_hd__dlxtn_1
+xlatchd5 D5_D GATE_N VSS VSS VDD VDD DL5 sky130_fd_sc_hd__dlxtn_1
+xlatchd6 D6_D GATE_N VSS VSS VDD VDD DL6 sky130_fd_sc_hd__dlxtn_1
+xlatchd7 D7_D GATE_N VSS VSS VDD VDD DL7 sky130_fd_sc_hd__dlxtn_1
+xlatchd8 D8_D GATE_N VSS VSS VDD VDD DL8 sky130_fd_sc_hd__dlxtn_1
+xlatchd9 D9_D GATE_N VSS VSS VDD VDD DL9 sky130_fd_sc_hd__dlxtn_1
+xlatchd10 D10_D GATE_N VSS VSS VDD VDD DL10 sky130_fd_sc_hd__dlxtn_1
+xlatchd11 D11_D GATE_N VSS VSS VDD VDD DL11 sky130_fd_sc_hd__dlxtn_1
+xlatchd12 D12_D GATE_N VSS VSS VDD VDD DL12 sky130_fd_sc_hd__dlxtn_1
+xlatchd13 D13_D GATE_N VSS VSS VDD VDD DL13 sky130_fd_sc_hd__dlxtn_1
+xlatchd14 D14_D GATE_N VSS VSS VDD VDD DL14 sky130_fd_sc_hd__dlxtn_1
+xlatchd15 D15_D GATE_N VSS VSS VDD VDD DL15 sky130_fd_sc_hd__dlxtn_1
 
 * write enables
 xwen WE_L VSS VSS VDD VDD WEN sky130_fd_sc_hd__buf_4 $ 16 write drivers and wire, about 45 fF
