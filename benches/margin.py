@@ -21,10 +21,10 @@ READ_ONE, WRITTEN_ZERO, READ_ZERO, WRITTEN_ONE = 5, 6, 9, 10
 CYCLES = [{"write": (WRITTEN_ZERO, [0] * 16), "read": READ_ONE},
           {"write": (WRITTEN_ONE, [1] * 16), "read": READ_ZERO}]
 STORED = {row: 0 for row in range(16)} | {READ_ONE: 1, WRITTEN_ZERO: 1, READ_ZERO: 0, WRITTEN_ONE: 0}
-# Bisection of the reference from 0.25 V below to 0.35 V above the supply: the kickback dummies lift a
-# floating bitline by about 0.1 V during evaluation, so the offset on the real bitline is large and negative.
-TRIALS = 8
-LOW_DROP, HIGH_RISE = 0.25, 0.35
+# Bisection of the split from 0.1 V above to 0.4 V below the reference. The kickback dummies lift a floating
+# bitline during evaluation, so the offset on the real bitline is large and negative (about -100 mV at tt and -200 mV at fs_hot).
+TRIALS = 7
+LOW_DROP, HIGH_RISE = 0.1, 0.4
 TRIAL_NS = 2.8
 
 # The one-column bench loads the wordlines and column controls with what the other 15 columns would add.
@@ -76,18 +76,24 @@ def control(vdd):
     first_stop = stimulus.edge_time(1) + TRIAL_NS
     trial_stop = stimulus.edge_time(0) + TRIAL_NS
     decided_at = (trial_stop - 0.05) * 1e-9
-    # The bounds live in the const plot, since every tran makes a new current plot.
+    # The bounds live in the const plot, since every tran makes a new current plot. Each step sets the reference
+    # through vref_drop and a reset, so that VREF also starts at its new value instead of charging the MIM
+    # capacitor through the source resistance during the read.
     lines = [".control", "set num_threads=1", "setplot const",
-             f"let low = {vdd - LOW_DROP:.4f}", f"let high = {vdd + HIGH_RISE:.4f}",
+             f"let one = {LOW_DROP:.4f}", f"let zero = {-HIGH_RISE:.4f}",
+             f"tran 0.1n {trial_stop:.3f}n uic", "write one.raw",
              f"tran 0.1n {first_stop:.3f}n uic", "write reads.raw"]
     for trial in range(TRIALS):
-        lines += ["let middle = (const.low + const.high) / 2",
-                  "alter vref_source dc = $&middle",
+        lines += ["let middle = (const.one + const.zero) / 2",
+                  "alterparam vref_drop = $&middle",
+                  "reset",
                   f"tran 0.1n {trial_stop:.3f}n uic",
                   f"write offset{trial}.raw",
                   f"meas tran decided find v(q0) at={decided_at:.4e}",
-                  "let middle = (const.low + const.high) / 2",
-                  f"if decided > {vdd / 2:.4f}", "let const.low = middle", "else", "let const.high = middle", "end"]
+                  "let middle = (const.one + const.zero) / 2",
+                  f"if decided > {vdd / 2:.4f}", "let const.one = middle", "else", "let const.zero = middle", "end"]
+    # a last read of the 1 at the nominal reference, which must repeat the first one exactly
+    lines += ["alterparam vref_drop = 0.2", "reset", f"tran 0.1n {trial_stop:.3f}n uic", "write repeat.raw"]
     return lines + [".endc"]
 
 
@@ -108,10 +114,18 @@ def main():
     first, second = stimulus.edge_time(0) * 1e-9, stimulus.edge_time(1) * 1e-9
     folder = simulate(vdd)
 
-    # both reads at the nominal reference
-    table = waveform.read(folder / "reads.raw")
+    # Both reads at the nominal reference. The 1 is taken from a run as long as the bisection steps, because the
+    # split moves by about 2 mV with the simulator's time steps when the run is longer.
+    table = waveform.read(folder / "one.raw")
     split_one = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, first, SENSE_SHARE)
+    table = waveform.read(folder / "reads.raw")
     split_zero = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, second, SENSE_SHARE)
+
+    # The reset between steps must keep the mismatch sample, so the nominal read of the 1 must come back.
+    table = waveform.read(folder / "repeat.raw")
+    repeat = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, first, SENSE_SHARE)
+    if abs(repeat - split_one) > 1e-4:
+        raise RuntimeError(f"the repeated read of the 1 split {repeat * 1e3:.2f} mV, not {split_one * 1e3:.2f} mV")
 
     # offset from the bisection steps
     trials = []

@@ -99,7 +99,9 @@ findings). A row marked open names the part that will cover it once that part is
        rising edge. Latches that open at the falling edge could pass them to the write drivers and
        the decoder while the written row's WWL was still high, and overwrite that row.
      - The latch gate is the NOR of CLKI and both replica wordlines (inverted), so the latches
-       open only after the wordlines have fallen.
+       open only after the wordlines have fallen. Each input also passes a delay cell ahead of its
+       latch, because the latches close 0.43 ns after the CLK pin rises at ss_cold and the pattern
+       bench showed that data changed 0.3 ns after the edge got through there.
      - sizing/ctrl.py (latch outputs move only after both replicas fall, every corner), and the
        pattern bench, whose inputs change 0.3 ns after each rising edge (checkerboard row)
    * - S2
