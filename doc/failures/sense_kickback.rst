@@ -13,13 +13,14 @@ reached the input almost unattenuated; a weak tail with a delayed boost and a 2.
 bring it to 7.4 mV over 100 samples at tt.
 
 The dummies overcompensate on the real bitline capacitance: the margin bench sees the decision
-change when RBL is about 100 mV below VREF at the start of SE (tt, nominal die). The margin bench
-measures this offset and subtracts it, and the bisection spans 0.6 V for that reason.
+change when RBL is about 100 mV below VREF at the start of SE (tt, nominal die, ``signoff sim
+signoff/sawtail.toml margin --corner tt --samples 0``). The margin bench
+measures this offset and subtracts it, and its bisection spans 0.5 V for that reason.
 
-The same effect widens the mismatch spread. On the real bitline the offset of the 20 fixed-seed
-samples at tt spans -213 to -64 mV with a sigma of 38 mV (margin bench, ``signoff sim
-signoff/sawtail.toml margin --corner tt``), against 7.4 mV with the bitline driven by a source.
-The mismatch of the dummies against the input pair acts on a floating 24 fF node. Both margins
-still meet their rows at tt at code 3, but the trim step that the plan assumed (60 mV plus three
-sigma, about 90 mV) will have to be recomputed from this spread, or the dummies resized, before
-the trim table is built.
+The same effect widens the mismatch spread. Over the 20 fixed-seed samples of the margin bench
+the offset on the real bitline has a mean of -123 mV and a sigma of 40 mV at tt, and a sigma of 36
+to 48 mV at the other corners (CI run of ``signoff run signoff/sawtail.toml``, schematic), against
+7.4 mV with the bitline driven by a source. The mismatch of the dummies against the input pair
+acts on a floating 24 fF node. Both margins still meet their rows at code 3, but the trim step
+that the plan assumed (60 mV plus three sigma, about 90 mV) will have to be recomputed from this
+spread, or the dummies resized, before the trim table is built.

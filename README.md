@@ -49,23 +49,35 @@ A read and a write of the same row in one cycle return undefined read data.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads), from the
-signoff run named in the table. Nothing is drawn or extracted yet, so the rows that the
-specification holds on the extracted column are judged on the schematic for now.
+Every figure below comes from the schematic (transistors with estimated wire loads) and was made
+by the CI run of `signoff run -j 5 signoff/sawtail.toml` on a clean clone (run on 2026-12-23).
+Nothing is drawn or extracted yet, so the rows that the specification holds on the extracted
+column are judged on the schematic for now.
 
-| Row | Figure | Limit | Corner | Value | Run |
-|---|---|---|---|---|---|
-| function_tt | pattern.errors | 0 bits | tt | 0 | `signoff sim signoff/sawtail.toml pattern --corner tt` |
-| access | pattern.access_ns | at most 3.5 ns | tt | 1.56 ns | same run |
-| stray_wordline (project row) | pattern.stray_wordline_v | at most 0.3 V | tt | 0.166 V | same run |
-| read_hold_55 (project row) | pattern55.errors | 0 bits | ff_hot | 0 | `signoff sim signoff/sawtail.toml pattern55 --corner ff_hot` |
-| read_margin_0 | margin.margin0_mv, mean - 3 sigma of 20 samples | at least 60 mV | tt | 527 mV | `signoff sim signoff/sawtail.toml margin --corner tt` |
-| read_margin_1 | margin.margin1_mv, mean - 3 sigma of 20 samples | at least 60 mV | tt | 171 mV | same run |
-| standby_leakage_ratio | leakage.ratio | at least 3 | ff_hot | 58.6 | `signoff sim signoff/sawtail.toml leakage --corner ff_hot` |
-| supply_power | power.average_mw | at most 2.5 mW | tt | 1.12 mW | `signoff sim signoff/sawtail.toml power --corner tt` |
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| function_tt, checkerboard (pattern.errors) | 0 bits | 0 | 0 | 0 | 0 | 0 |
+| access (pattern.access_ns) | at most 3.5 ns | 1.55 | 2.47 | 1.15 | 1.87 | 2.05 |
+| read_margin_0 (margin0_mv, mean - 3 sigma, 20 samples) | at least 60 mV | 649 | 929 | 641 | 804 | 342 |
+| read_margin_1 (margin1_mv, mean - 3 sigma, 20 samples) | at least 60 mV | 174 | 255 | 168 | 146 | 258 |
+| standby_leakage_ratio (leakage.ratio) | at least 3, ff_hot | | | 58.6 | | |
+| supply_power (power.average_mw) | at most 2.5 mW, tt | 1.14 mW | | | | |
+| stray_wordline, project row (pattern.stray_wordline_v) | at most 0.3 V | 0.166 | 0.154 | 0.173 | 0.170 | 0.132 |
+| read_hold_55, project row (pattern55.errors) | 0 bits, ff_hot | | | 0 | | |
+
+The stretch rows are printed and gate nothing: access_stretch (2.5 ns) is met at every corner,
+worst 2.47 ns at ss_cold. leakage_ratio_stretch (10) reads 122 at tt, 58.6 at
+ff_hot, 5,029 at sf_cold and 75 at fs_hot. At ss_cold the standby current is about 1e-22 A, below
+what the transient resolves, so the leakage bench's settling check rejects the run and the row is
+printed as not measured there.
+
+The sense amplifier's offset on the real bitline has a mean of -110 to -200 mV and a sigma of
+about 36 to 48 mV over the corners (margin bench), far from the 8 mV sigma that the plan assumed.
+The note doc/failures/sense_kickback.rst explains why. Both margins still meet their rows at code 3.
 
 Until the production trim table exists, every bench runs at sense-enable code 3, set once in
-sawtail/trim.py.
+sawtail/trim.py. The planted fault with Ntail's enable inverted in sawtail_ctrl
+(tests/faults/ntail_enable_inverted.patch) is caught by the standby_leakage_ratio row.
 
 ## Sign-off
 
@@ -87,6 +99,9 @@ make test       # tests of the measurement and stimulus code
 
 `make signoff` runs every bench at every corner, and `.ci/run` does what CI does: it installs
 what it needs, runs the tests and then `signoff run` on every configuration in signoff/.
+The CI run that made the results took 57 minutes on 8 cores (247 CPU minutes, five signoff jobs
+at a time), well over the 30 minutes aimed for. The 100 margin samples take about 140 CPU minutes
+of it, and each of the six whole-macro pattern runs about 7.
 
 ## Layout of the repository
 
