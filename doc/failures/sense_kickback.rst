@@ -22,5 +22,5 @@ the offset on the real bitline has a mean of -123 mV and a sigma of 40 mV at tt,
 to 48 mV at the other corners (CI run of ``signoff run signoff/sawtail.toml``, schematic), against
 7.4 mV with the bitline driven by a source. The mismatch of the dummies against the input pair
 acts on a floating 24 fF node. Both margins still meet their rows at code 3, but the trim step
-that the plan assumed (60 mV plus three sigma, about 90 mV) will have to be recomputed from this
+budgeted so far (60 mV plus three sigma, about 90 mV) will have to be recomputed from this
 spread, or the dummies resized, before the trim table is built.
