@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of sawtail was reviewed before any circuit was designed, by readers who had only the
-specification and the plan. A second reading of the plan later added three cases (S1 to S3). Each
+The plan of sawtail was reviewed against the specification before any circuit was designed, and
+a second reading of the plan later added three cases (S1 to S3). Each
 row gives the failing case, its severity, the fix that is now in the design, and the bench or run
 that shows the fix. Findings are numbered as in the plan review (sawtail plan review, table of
 findings). A row marked open names the part that will cover it once that part is built.
