@@ -5,7 +5,10 @@ The plan of sawtail was reviewed against the specification before any circuit wa
 a second reading of the plan later added three cases (S1 to S3). Each
 row gives the failing case, its severity, the fix that is now in the design, and the bench or run
 that shows the fix. Findings are numbered as in the plan review (sawtail plan review, table of
-findings). A row marked open names the part that will cover it once that part is built.
+findings). A row marked open names the part that will cover it once that part is built. Times and
+voltages in the failing cases of R1 to R13 are the plan review's hand estimates from the kit's
+Liberty and models, not simulations. The design's own figures, all from the schematic, are in the
+README with the runs that made them.
 
 .. list-table::
    :header-rows: 1
@@ -100,8 +103,9 @@ findings). A row marked open names the part that will cover it once that part is
        the decoder while the written row's WWL was still high, and overwrite that row.
      - The latch gate is the NOR of CLKI and both replica wordlines (inverted), so the latches
        open only after the wordlines have fallen. Each input also passes a delay cell ahead of its
-       latch, because the latches close 0.43 ns after the CLK pin rises at ss_cold and the pattern
-       bench showed that data changed 0.3 ns after the edge got through there.
+       latch, because the latches close 0.43 ns after the CLK pin rises at ss_cold (sizing/ctrl.py,
+       schematic) and the pattern bench in CI (schematic) showed that data changed 0.3 ns after
+       the edge got through there.
      - sizing/ctrl.py (latch outputs move only after both replicas fall, every corner), and the
        pattern bench, whose inputs change 0.3 ns after each rising edge (checkerboard row)
    * - S2

@@ -72,7 +72,7 @@ what the transient resolves, so the leakage bench's settling check rejects the r
 printed as not measured there.
 
 The sense amplifier's offset on the real bitline has a mean of -110 to -200 mV and a sigma of
-about 36 to 48 mV over the corners (margin bench), far from the 8 mV sigma of the offset budget.
+about 36 to 48 mV over the corners (margin bench in the same CI run, schematic), far from the 8 mV sigma of the offset budget.
 The note doc/failures/sense_kickback.rst explains why. Both margins still meet their rows at code 3.
 
 Until the production trim table exists, every bench runs at sense-enable code 3, set once in
