@@ -41,8 +41,8 @@ README with the runs that made them.
    * - R4
      - serious
      - Kickback of 16 StrongARMs onto an undecoupled VREF moved it by up to 0.5 V.
-     - A MIM capacitor of about 1 pF on VREF in the top level, a 1 kOhm source in every bench,
-       and the offset measured on the real bitline.
+     - A MIM capacitor of about 1 pF on VREF in the top level and in the margin bench, a 1 kOhm
+       source in every bench, and the offset measured on the real bitline.
      - margin bench with 16 sense amplifiers on VREF
    * - R5
      - serious

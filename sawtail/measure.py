@@ -128,6 +128,14 @@ def offset(trials):
     return (max(zeros) + min(ones)) / 2
 
 
+def latch_decision(high, low, vdd):
+    """True where a sense latch ends holding a one: its two outputs must end at least half the supply apart."""
+    split = float(high[-1] - low[-1])
+    if abs(split) < vdd / 2:
+        raise ValueError(f"the sense latch had not decided by the end of the run ({split:.3f} V)")
+    return split > 0
+
+
 def margins(split_zero, split_one, offset_volts):
     """Margins of a stored 0 and a stored 1 in volts.
 

@@ -18,8 +18,8 @@ XMinb db VREF tail VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=
 * When the tail falls, the input channel draws charge from the floating bitline but hardly moves
 * the decoupled VREF, which alone is an offset of 130 mV. The dummies give that charge back because
 * their channels vanish as SE rises. Both inputs carry one to keep the pair symmetric.
-XMka SE IN SE VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.4 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ zero offset at tt, -11 to +20 mV over corners
-XMkb SE VREF SE VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.4 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ zero offset at tt, -11 to +20 mV over corners
+XMka SE IN SE VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.4 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ zero offset at tt, -14 to +22 mV over corners
+XMkb SE VREF SE VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.4 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ zero offset at tt, -14 to +22 mV over corners
 
 * regenerative latch
 XMna outa outb da VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 um2, second to the input pair in offset
@@ -28,6 +28,11 @@ XMpa outa outb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMpb outb outa VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ engage late, under 1 mV of offset
 
 * reset while SE is low, min size, settled 0.9 ns after SE falls at ss_cold
+* The tail is reset too. Left floating, it charged through the input pair for as long as the column
+* was idle, from 0 V after a read to 1.4 V at rest (tt), and the decision threshold moved by 15 mV
+* between a read 2 ns after the tail was discharged and one at rest (margin bench, tt, sample 1).
+* Held at VDD, it starts every read from the same state.
+XMrt tail SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, as the other reset devices
 XMra outa SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrb outb SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrda da SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

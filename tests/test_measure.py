@@ -172,6 +172,18 @@ def test_offset_with_mixed_decisions_fails():
         measure.offset([(0.0, False), (-0.02, True)])
 
 
+def test_latch_decision_from_its_final_state():
+    rising, falling = np.linspace(0, VDD, 5), np.linspace(VDD, 0, 5)
+    assert measure.latch_decision(rising, falling, VDD) is True
+    # outputs swapped: the other decision
+    assert measure.latch_decision(falling, rising, VDD) is False
+
+
+def test_undecided_latch_fails():
+    with pytest.raises(ValueError):
+        measure.latch_decision(np.array([0.9, 1.1]), np.array([0.9, 0.7]), VDD)
+
+
 def test_margins_take_the_offset_with_its_sign():
     # bitline 300 mV below the reference for a 0, 190 mV above it for a 1, offset +10 mV
     margin0, margin1 = measure.margins(-0.3, 0.19, 0.01)

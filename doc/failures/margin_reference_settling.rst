@@ -10,8 +10,9 @@ signoff/sawtail.toml`` (schematic) the decisions were no longer monotonic in the
 -264 mV read 1 and one of -255 mV read 0), so the bench could not give an offset. With VREF settled, the same
 sample reads an offset of -97 mV (``signoff sim signoff/sawtail.toml margin --corner sf_cold``).
 
-Each step now sets ``vref_drop`` with ``alterparam`` and a ``reset``, so that VREF starts at its
-new value. A last read at the nominal reference must repeat the first one to 0.1 mV, which shows
-that the reset kept the mismatch sample. The nominal read of the 1 is taken from a run as long as
-the bisection steps, because a longer run moved the split by about 2 mV through the simulator's
-time steps alone (sample 1 of that sf_cold ``signoff sim`` run, repeated by hand with ngspice).
+A later check found that the bench had no MIM capacitor on VREF at that time
+(doc/failures/margin_reference_decoupling.rst). The hand estimate above assumed a capacitor that
+the bench did not have, so the cause given here was never shown. The bench then set each step
+with ``alterparam`` and a ``reset``, which gave monotonic decisions in every sample of the next CI
+run. It now has the capacitor and starts every run from an operating point, so VREF starts at the
+source's level in every step.

@@ -12,15 +12,29 @@ isolate the two. With a 1 um latch nMOS the offset sigma was 23.5 mV, because la
 reached the input almost unattenuated; a weak tail with a delayed boost and a 2.4/0.5 input pair
 bring it to 7.4 mV over 100 samples at tt.
 
-The dummies overcompensate on the real bitline capacitance: the margin bench sees the decision
-change when RBL is about 100 mV below VREF at the start of SE (tt, nominal die, ``signoff sim
-signoff/sawtail.toml margin --corner tt --samples 0``, schematic). The margin bench
-measures this offset and subtracts it, and its bisection spans 0.5 V for that reason.
+The margin bench later reported offsets of about -100 to -200 mV on the real bitline, with
+sigmas of 36 to 48 mV, and this note blamed the dummies. Most of the mean came from the bench,
+whose VREF had no decoupling capacitor (doc/failures/margin_reference_decoupling.rst).
 
-The same effect widens the mismatch spread. Over the 20 fixed-seed samples of the margin bench
-the offset on the real bitline has a mean of -123 mV and a sigma of 40 mV at tt, and a sigma of 36
-to 48 mV at the other corners (CI run of ``signoff run signoff/sawtail.toml``, schematic), against
-7.4 mV with the bitline driven by a source. The mismatch of the dummies against the input pair
-acts on a floating 24 fF node. Both margins still meet their rows at code 3, but the trim step
-budgeted so far (60 mV plus three sigma, about 90 mV) will have to be recomputed from this
-spread, or the dummies resized, before the trim table is built.
+The same margin bench showed that the amplifier's tail remembered how long the column had been
+idle. The tail floated while SE was low and charged through the input pair, from 0 V after a read
+to 1.4 V at rest (tt). The decision threshold of sample 1 at tt moved by 15 mV between a run that
+started at rest and one that started 2 ns after the tail was discharged (margin bench runs by
+hand with ngspice on the deck of ``signoff sim signoff/sawtail.toml margin --corner tt``, 20 ps steps,
+schematic). A minimum pMOS now holds the tail at VDD while SE is low, and both starts then give the
+same threshold. The tail swing grew with it, so the dummies grew from 0.9 to 1.05 um to bring the
+offset at tt back to zero: -0.75 mV at tt, -14 to +22 mV over the corners, and a sigma of 5.4 mV
+over 20 samples at tt (sizing/sense.py, schematic, 18 fF floating input).
+
+The spread on the real column is still far wider than on the sizing bench. The first four samples
+of each corner have offsets from -58 to +11 mV, with a sigma of 18 to 24 mV within each corner, and
+the same sample sits at the same place at every corner (``signoff sim signoff/sawtail.toml margin
+--corner C --samples 4`` at each corner, schematic). The waveforms of one step (fs_hot, sample 2,
+split -32 mV as SE starts to rise) show why. As SE rises, the dummies lift the 24 fF bitline by
+108 mV within 100 ps, while the 16 dummies on VREF lift the 1 pF reference by only 35 mV. The
+input then draws the bitline back down. The difference that the latch sees swings from -32 mV to
++41 mV and back to -13 mV in the 200 ps in which it decides, so a few percent of mismatch in these
+charges, or in the latch's speed, moves the decision by tens of millivolts. The offset budget of
+8 mV (one sigma) is not met on the column. Making the reference side see the same capacitance as
+the bitline, for example with a reference sampled onto a local capacitor during the precharge, is
+the next step; it is listed in signoff/pending.
