@@ -33,7 +33,8 @@ def pattern(folder, vdd):
 def leakage(folder, vdd):
     table = waveform.read(folder / "leakage.raw")
     ratio = measure.leakage_ratio(table.time, table["i(vheld_on)"], table["i(vstandby)"])
-    print(f"standby_na = {abs(table['i(vstandby)'][-1]) * 1e9:.4f}")
+    # under 50 fA at tt, so printed in picoamperes to four significant digits
+    print(f"standby_pa = {abs(table['i(vstandby)'][-1]) * 1e12:.4g}")
     print(f"ratio = {ratio:.4f}")
 
 
