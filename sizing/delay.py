@@ -18,7 +18,8 @@ OUT = Path(__file__).resolve().parent / "tables" / "delay.csv"
 # Read bitline current per corner (uA) into 20 fF
 READ_CURRENT = {"tt": 95, "ss_cold": 61, "ff_hot": 134, "sf_cold": 100, "fs_hot": 52}
 BITLINE = 20e-15
-LOAD = 120e-15
+# SE load: 16 sense amplifiers at 11.1 fF of SE charge each (sizing/tables/sense.csv, tt) and 20 fF of wire
+LOAD = 200e-15
 MINIMUM_STEP_MV = 90
 
 

@@ -54,7 +54,7 @@ XMRESTOREN DELAYED RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=
 
 * AND with IN
 * IN pulls GATE_B up directly, so OUT falls with IN and the sense amplifiers reset at once.
-* pull-up, OUT falls within 160 ps of IN at ss_cold
+* pull-up, OUT falls within 170 ps of IN at ss_cold
 XMGATEINA GATE_B IN VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGATEINB GATE_B IN VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGATEINC GATE_B IN VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -63,7 +63,7 @@ XMGATED GATE_B DELAYED VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0
 XMGATEND GATE_B DELAYED GATEMID VSS sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 ad=1.5 as=1.5 pd=20.3 ps=20.3
 XMGATENIN GATEMID IN VSS VSS sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 ad=1.5 as=1.5 pd=20.3 ps=20.3
 
-* output driver, edge under 90 ps at ss_cold into the 16 sense amplifiers
+* output driver, edge under 110 ps at ss_cold into the 16 sense amplifiers and their wire
 XMOUTP0 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMOUTN0 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMOUTP1 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
