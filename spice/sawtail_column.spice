@@ -23,7 +23,7 @@ xr15 WWL15 RWL15 WBL WBLB RBL vvss VDD VSS sawtail_cell
 XMtail vvss NTAIL_EN VSSR VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 87% of the unfooted read current, standby ratio 59 at ff_hot
 
 * read bitline precharge
-XMpre RBL PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, RBL within 10 mV in 2.23 ns at sf_cold
+XMpre RBL PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, RBL within 10 mV in 2.29 ns at sf_cold
 
 xsa RBL VREF SE Q DONE VDD VSS sawtail_sense
 
