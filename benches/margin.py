@@ -112,6 +112,7 @@ def control(vdd):
                   f"tran {step.format(stop=stimulus.edge_time(0) + READ_NS)}",
                   f"write offset{trial}.raw",
                   "let last = length(time) - 1",
+                  # an amplifier still undecided when its read ended counts as a zero here
                   "let decided = v(xcol.xsa.setb_b)[last] - v(xcol.xsa.seta_b)[last]",
                   "let middle = (const.one + const.zero) / 2",
                   "if decided > 0", "let const.one = middle", "else", "let const.zero = middle", "end"]
@@ -145,9 +146,10 @@ def main():
     for trial in range(TRIALS):
         table = waveform.read(folder / f"offset{trial}.raw")
         split = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, first, SENSE_SHARE)
-        one = measure.latch_decision(table["v(xcol.xsa.setb_b)"], table["v(xcol.xsa.seta_b)"], vdd)
-        trials.append((split, one))
-        print(f"trial {trial}: split {split * 1e3:.2f} mV, decided {int(one)}, stopped at {table.time[-1] * 1e9:.3f} ns")
+        decision = measure.latch_decision(table["v(xcol.xsa.setb_b)"], table["v(xcol.xsa.seta_b)"], vdd)
+        trials.append((split, decision))
+        shown = "undecided when the read ended" if decision is None else f"decided {int(decision)}"
+        print(f"trial {trial}: split {split * 1e3:.2f} mV, {shown}, stopped at {table.time[-1] * 1e9:.3f} ns")
     offset = measure.offset(trials)
     margin0, margin1 = measure.margins(split_zero, split_one, offset)
     print(f"split0_mv = {split_zero * 1e3:.3f}")

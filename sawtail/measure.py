@@ -114,25 +114,40 @@ def split_at_sense(table, enable, bitline, reference, vdd, after=0.0, share=0.5)
 
 
 def offset(trials):
-    """Input offset from reference trials, a list of (split at sense enable, decided one).
+    """Input offset from reference trials, a list of (split at sense enable, decision).
 
-    The amplifier decides one when the split exceeds its offset. The offset is the middle of the gap between the
-    largest split that decided zero and the smallest that decided one; the trials must hold both outcomes, in order.
+    The decision is True for one, False for zero and None where the amplifier had not decided when its read ended.
+    The amplifier decides one when the split exceeds its offset. An undecided trial lies at the offset to within
+    the few millivolts that the latch cannot resolve in its read, so the offset is the mean split of the undecided
+    trials where there are any, and otherwise the middle of the gap between the largest split that decided zero
+    and the smallest that decided one. Every undecided trial must lie in that gap, and the trials must either hold
+    both decisions or one decision and an undecided trial.
     """
-    ones = [split for split, one in trials if one]
-    zeros = [split for split, one in trials if not one]
+    ones = [split for split, decision in trials if decision is True]
+    zeros = [split for split, decision in trials if decision is False]
+    undecided = [split for split, decision in trials if decision is None]
+    if ones and zeros and max(zeros) >= min(ones):
+        raise ValueError("the decisions do not change in one place along the split")
+    low, high = max(zeros, default=-np.inf), min(ones, default=np.inf)
+    if not ones and not zeros:
+        raise ValueError("no reference trial was decided")
+    if any(not low < split < high for split in undecided):
+        raise ValueError("an undecided trial lies outside the gap between the decisions")
+    if undecided:
+        return float(np.mean(undecided))
     if not ones or not zeros:
         raise ValueError("the reference trials never changed the decision")
-    if max(zeros) >= min(ones):
-        raise ValueError("the decisions do not change in one place along the split")
-    return (max(zeros) + min(ones)) / 2
+    return (low + high) / 2
 
 
 def latch_decision(high, low, vdd):
-    """True where a sense latch ends holding a one: its two outputs must end at least half the supply apart."""
+    """True where a sense latch ends holding a one, False for a zero, None where it had not decided.
+
+    A decided latch has its two outputs at least half the supply apart at the end of the run.
+    """
     split = float(high[-1] - low[-1])
     if abs(split) < vdd / 2:
-        raise ValueError(f"the sense latch had not decided by the end of the run ({split:.3f} V)")
+        return None
     return split > 0
 
 

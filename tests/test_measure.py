@@ -179,9 +179,28 @@ def test_latch_decision_from_its_final_state():
     assert measure.latch_decision(falling, rising, VDD) is False
 
 
-def test_undecided_latch_fails():
+def test_undecided_latch_has_no_decision():
+    # reset before it decided: both outputs high
+    assert measure.latch_decision(np.array([0.9, 1.8]), np.array([0.9, 1.79]), VDD) is None
+
+
+def test_offset_at_an_undecided_trial():
+    trials = [(0.02, True), (-0.05, False), (-0.02, False), (-0.0005, True), (-0.01, None), (-0.005, True)]
+    assert measure.offset(trials) == pytest.approx(-0.01)
+
+
+def test_undecided_trial_alone_on_one_side_gives_the_offset():
+    assert measure.offset([(0.02, True), (0.01, None)]) == pytest.approx(0.01)
+
+
+def test_undecided_trial_outside_the_gap_fails():
     with pytest.raises(ValueError):
-        measure.latch_decision(np.array([0.9, 1.1]), np.array([0.9, 0.7]), VDD)
+        measure.offset([(0.02, True), (-0.05, False), (0.03, None)])
+
+
+def test_offset_without_any_decided_trial_fails():
+    with pytest.raises(ValueError):
+        measure.offset([(0.01, None), (0.02, None)])
 
 
 def test_margins_take_the_offset_with_its_sign():
