@@ -26,10 +26,10 @@ same threshold. The tail swing grew with it, so the dummies grew from 0.9 to 1.0
 offset at tt back to zero: -0.75 mV at tt, -14 to +22 mV over the corners, and a sigma of 5.4 mV
 over 20 samples at tt (sizing/sense.py, schematic, 18 fF floating input).
 
-The spread on the real column is still far wider than on the sizing bench. The first four samples
-of each corner have offsets from -58 to +11 mV, with a sigma of 18 to 24 mV within each corner, and
-the same sample sits at the same place at every corner (``signoff sim signoff/sawtail.toml margin
---corner C --samples 4`` at each corner, schematic). The waveforms of one step (fs_hot, sample 2,
+The spread on the real column is still far wider than on the sizing bench. Over the 20 margin
+samples of each corner the offset has a mean of -27 to -3 mV and a sigma of 12 to 15 mV, and
+the same sample sits at about the same place at every corner (CI run of ``signoff run
+signoff/sawtail.toml``, schematic). The waveforms of one step (fs_hot, sample 2,
 split -32 mV as SE starts to rise) show why. As SE rises, the dummies lift the 24 fF bitline by
 108 mV within 100 ps, while the 16 dummies on VREF lift the 1 pF reference by only 35 mV. The
 input then draws the bitline back down. The difference that the latch sees swings from -32 mV to

@@ -57,23 +57,27 @@ column are judged on the schematic for now.
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | function_tt, checkerboard (pattern.errors) | 0 bits | 0 | 0 | 0 | 0 | 0 |
-| access (pattern.access_ns) | at most 3.5 ns | 1.55 | 2.47 | 1.15 | 1.87 | 2.05 |
-| read_margin_0 (margin0_mv, mean - 3 sigma, 20 samples) | at least 60 mV | 649 | 929 | 641 | 804 | 342 |
-| read_margin_1 (margin1_mv, mean - 3 sigma, 20 samples) | at least 60 mV | 174 | 255 | 168 | 146 | 258 |
+| access (pattern.access_ns) | at most 3.5 ns | 1.56 | 2.48 | 1.17 | 1.90 | 2.10 |
+| read_margin_0 (margin0_mv, mean - 3 sigma, 20 samples) | at least 60 mV | 815 | 1086 | 716 | 982 | 556 |
+| read_margin_1 (margin1_mv, mean - 3 sigma, 20 samples) | at least 60 mV | 202 | 196 | 209 | 189 | 185 |
 | standby_leakage_ratio (leakage.ratio) | at least 3, ff_hot | | | 58.6 | | |
-| supply_power (power.average_mw) | at most 2.5 mW, tt | 1.14 mW | | | | |
+| supply_power (power.average_mw) | at most 2.5 mW, tt | 1.18 mW | | | | |
 | stray_wordline, project row (pattern.stray_wordline_v) | at most 0.3 V | 0.166 | 0.154 | 0.173 | 0.170 | 0.132 |
 | read_hold_55, project row (pattern55.errors) | 0 bits, ff_hot | | | 0 | | |
 
 The stretch rows are printed and gate nothing: access_stretch (2.5 ns) is met at every corner,
-worst 2.47 ns at ss_cold. leakage_ratio_stretch (10) reads 122 at tt, 58.6 at
+worst 2.48 ns at ss_cold. leakage_ratio_stretch (10) reads 122 at tt, 58.6 at
 ff_hot, 5,029 at sf_cold and 75 at fs_hot. At ss_cold the standby current is about 1e-22 A, below
 what the transient resolves, so the leakage bench's settling check rejects the run and the row is
 printed as not measured there.
 
-The sense amplifier's offset on the real bitline has a mean of -110 to -200 mV and a sigma of
-about 36 to 48 mV over the corners (margin bench in the same CI run, schematic), far from the 8 mV sigma of the offset budget.
-The note doc/failures/sense_kickback.rst explains why. Both margins still meet their rows at code 3.
+The sense amplifier's offset on the real bitline has a mean of -27 to -3 mV and a sigma of 12 to
+15 mV over the 20 samples of each corner (margin bench in the same CI run, schematic), against the
+8 mV sigma of the offset budget. The note doc/failures/sense_kickback.rst shows why, and the
+budget stays open in signoff/pending. Both margins meet their rows at code 3. At ss_cold the
+amplifier decides after CLK falls, 2.5 to 2.7 ns after the rising edge, and one bisection step
+of the 100 samples, within a few millivolts of its threshold, had not decided when SE fell
+(doc/failures/margin_undecided_step.rst).
 
 Until the production trim table exists, every bench runs at sense-enable code 3, set once in
 sawtail/trim.py. The planted fault with Ntail's enable inverted in sawtail_ctrl
@@ -99,9 +103,10 @@ make test       # tests of the measurement and stimulus code
 
 `make signoff` runs every bench at every corner, and `.ci/run` does what CI does: it installs
 what it needs, runs the tests and then `signoff run` on every configuration in signoff/.
-The CI run that made the results took 57 minutes on 8 cores (247 CPU minutes, five signoff jobs
-at a time), well over the 30 minutes aimed for. The 100 margin samples take about 140 CPU minutes
-of it, and each of the six whole-macro pattern runs about 7.
+The CI run that made the results took 40 minutes on 8 cores (165 CPU minutes, five signoff jobs
+at a time), over the 30 minutes aimed for. The 100 margin samples take about 113 CPU minutes of
+it (68 s each), and each of the seven whole-macro runs (pattern at five corners, pattern55 and
+power) about 7.
 
 ## Layout of the repository
 
