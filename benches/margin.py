@@ -23,7 +23,8 @@ CYCLES = [{"write": (WRITTEN_ZERO, [0] * 16), "read": READ_ONE},
           {"write": (WRITTEN_ONE, [1] + [0] * 15), "read": READ_ZERO}]
 STORED = {row: 0 for row in range(16)} | {READ_ONE: 1, WRITTEN_ZERO: 1, READ_ZERO: 0, WRITTEN_ONE: 0}
 
-# A read has decided by 3.5 ns after its edge at every corner; a run stops earlier, once DONE is high.
+# SE has fallen by 3.5 ns after the edge at every corner (3.17 ns at ss_cold, the latest), so every read is over
+# by then; a run stops earlier, once DONE is high.
 READ_NS = 3.5
 # The largest time step of every run. With 0.1 ns the decision threshold of a sample moved by 9 mV, since the
 # simulator took too few steps while the latch regenerated; every step from 0.05 down to 0.005 ns gave decisions

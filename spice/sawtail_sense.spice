@@ -30,7 +30,8 @@ XMpb outb outa VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * reset while SE is low, min size, settled 0.9 ns after SE falls at ss_cold
 * The tail is reset too. Left floating, it charged through the input pair for as long as the column
 * was idle, from 0 V after a read to 1.4 V at rest (tt), and the decision threshold moved by 15 mV
-* between a read 2 ns after the tail was discharged and one at rest (margin bench, tt, sample 1).
+* between a read 2 ns after the tail was discharged and one at rest (margin bench deck run by hand,
+* tt, sample 1, schematic; doc/failures/sense_kickback.rst).
 * Held at VDD, it starts every read from the same state.
 XMrt tail SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, as the other reset devices
 XMra outa SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

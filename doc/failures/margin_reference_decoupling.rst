@@ -6,7 +6,7 @@ it. The MIM capacitor of about 1 pF and the 20 fF wire that the top level puts o
 missing (finding R4), so VREF moved with the kickback of all 16 amplifiers as SE rose. The
 offset that each sample measured on that reference was large and negative. Samples 1 and 2 at tt
 gave -194 and -90 mV (``signoff sim signoff/sawtail.toml margin --corner tt --samples 2``, schematic).
-The CI run of ``signoff run signoff/sawtail.toml`` gave means of -110 to -200 mV and sigmas of 36 to
+The CI run of ``signoff run signoff/sawtail.toml`` on that bench (schematic) gave means of -110 to -200 mV and sigmas of 36 to
 48 mV over 20 samples at each corner. The sense amplifier had been blamed for this
 (doc/failures/sense_kickback.rst).
 
@@ -30,5 +30,6 @@ The bench was rebuilt at the same time, to run faster and to measure more closel
 - Only bit 0 has a column in this bench, so the data of the other 15 bits is held low.
 
 Starting each run from an operating point was tried and dropped. At sf_cold, the operating point
-with the 16 cells held by ``.ic`` took about 700 iterations and about 25 s a run, so the runs still
+with the 16 cells held by ``.ic`` took about 700 iterations and about 25 s a run (sample 1, run by
+hand with ngspice on the deck of ``signoff sim signoff/sawtail.toml margin --corner sf_cold``, schematic), so the runs still
 start from initial conditions, 2 ns before the first edge.

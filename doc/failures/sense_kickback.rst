@@ -29,11 +29,11 @@ over 20 samples at tt (sizing/sense.py, schematic, 18 fF floating input).
 The spread on the real column is still far wider than on the sizing bench. Over the 20 margin
 samples of each corner the offset has a mean of -27 to -3 mV and a sigma of 12 to 15 mV, and
 the same sample sits at about the same place at every corner (CI run of ``signoff run
-signoff/sawtail.toml``, schematic). The waveforms of one step (fs_hot, sample 2,
-split -32 mV as SE starts to rise) show why. As SE rises, the dummies lift the 24 fF bitline by
-108 mV within 100 ps, while the 16 dummies on VREF lift the 1 pF reference by only 35 mV. The
-input then draws the bitline back down. The difference that the latch sees swings from -32 mV to
-+41 mV and back to -13 mV in the 200 ps in which it decides, so a few percent of mismatch in these
+signoff/sawtail.toml``, schematic). The waveforms of one step show why (CI run of ``signoff run signoff/sawtail.toml``, fs_hot,
+sample 2, the step that started 34 mV below VREF, schematic). As SE rises, the dummies lift the 24 fF
+bitline by 111 mV within 100 ps, while the 16 dummies on VREF lift the 1 pF reference by only 36 mV.
+The input then draws the bitline back down. The difference that the latch sees swings from -34 mV to
++41 mV and back to -12 mV in the 200 ps in which it decides, so a few percent of mismatch in these
 charges, or in the latch's speed, moves the decision by tens of millivolts. The offset budget of
 8 mV (one sigma) is not met on the column. Making the reference side see the same capacitance as
 the bitline, for example with a reference sampled onto a local capacitor during the precharge, is
