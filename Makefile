@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 CONFIG := signoff/sawtail.toml
 
-.PHONY: setup test pattern signoff stimulus build tables
+.PHONY: setup test pattern signoff build tables layout
 
 setup: $(VENV)/ready
 
@@ -21,13 +21,11 @@ pattern: setup
 signoff: setup build
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
 
-# generated bench inputs
-stimulus:
-	$(PYTHON) -m sawtail.stimulus
+build: layout
 
-# rebuilt copies that signoff compares with the committed ones
-build:
-	$(PYTHON) -m sawtail.stimulus build/benches
+# drawn read column, written to build/gds
+layout: setup
+	$(VENV)/bin/python -m layout.column build/gds
 
 # sizing tables of every block at every corner (a few minutes)
 tables:

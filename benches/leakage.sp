@@ -1,8 +1,4 @@
 * sawtail standby read-port leakage, Ntail off in standby against Ntail held on
-.include ../spice/sawtail_column.spice
-.include supplies.spice
-.include trim_stimulus.spice
-
 * standby: clock stopped low, no read, no write
 vsrc_low src_low 0 0
 xdrive_low src_low 0 0 vbench vbench low sky130_fd_sc_hd__buf_2
@@ -27,42 +23,6 @@ vstandby vssr_standby 0 0
 vheld_on vssr_held 0 0
 xnext0 q0 0 0 vbench vbench qnext0 sky130_fd_sc_hd__inv_2
 xnext1 q1 0 0 vbench vbench qnext1 sky130_fd_sc_hd__inv_2
-
-* every cell stores 0, so every read-driver gate is high
-.ic v(xstandby.xr0.q)=0 v(xstandby.xr0.qb)={vdd}
-.ic v(xstandby.xr1.q)=0 v(xstandby.xr1.qb)={vdd}
-.ic v(xstandby.xr2.q)=0 v(xstandby.xr2.qb)={vdd}
-.ic v(xstandby.xr3.q)=0 v(xstandby.xr3.qb)={vdd}
-.ic v(xstandby.xr4.q)=0 v(xstandby.xr4.qb)={vdd}
-.ic v(xstandby.xr5.q)=0 v(xstandby.xr5.qb)={vdd}
-.ic v(xstandby.xr6.q)=0 v(xstandby.xr6.qb)={vdd}
-.ic v(xstandby.xr7.q)=0 v(xstandby.xr7.qb)={vdd}
-.ic v(xstandby.xr8.q)=0 v(xstandby.xr8.qb)={vdd}
-.ic v(xstandby.xr9.q)=0 v(xstandby.xr9.qb)={vdd}
-.ic v(xstandby.xr10.q)=0 v(xstandby.xr10.qb)={vdd}
-.ic v(xstandby.xr11.q)=0 v(xstandby.xr11.qb)={vdd}
-.ic v(xstandby.xr12.q)=0 v(xstandby.xr12.qb)={vdd}
-.ic v(xstandby.xr13.q)=0 v(xstandby.xr13.qb)={vdd}
-.ic v(xstandby.xr14.q)=0 v(xstandby.xr14.qb)={vdd}
-.ic v(xstandby.xr15.q)=0 v(xstandby.xr15.qb)={vdd}
-.ic v(xstandby.xsa.hold)=0 v(xstandby.xsa.holdb)={vdd}
-.ic v(xheld.xr0.q)=0 v(xheld.xr0.qb)={vdd}
-.ic v(xheld.xr1.q)=0 v(xheld.xr1.qb)={vdd}
-.ic v(xheld.xr2.q)=0 v(xheld.xr2.qb)={vdd}
-.ic v(xheld.xr3.q)=0 v(xheld.xr3.qb)={vdd}
-.ic v(xheld.xr4.q)=0 v(xheld.xr4.qb)={vdd}
-.ic v(xheld.xr5.q)=0 v(xheld.xr5.qb)={vdd}
-.ic v(xheld.xr6.q)=0 v(xheld.xr6.qb)={vdd}
-.ic v(xheld.xr7.q)=0 v(xheld.xr7.qb)={vdd}
-.ic v(xheld.xr8.q)=0 v(xheld.xr8.qb)={vdd}
-.ic v(xheld.xr9.q)=0 v(xheld.xr9.qb)={vdd}
-.ic v(xheld.xr10.q)=0 v(xheld.xr10.qb)={vdd}
-.ic v(xheld.xr11.q)=0 v(xheld.xr11.qb)={vdd}
-.ic v(xheld.xr12.q)=0 v(xheld.xr12.qb)={vdd}
-.ic v(xheld.xr13.q)=0 v(xheld.xr13.qb)={vdd}
-.ic v(xheld.xr14.q)=0 v(xheld.xr14.qb)={vdd}
-.ic v(xheld.xr15.q)=0 v(xheld.xr15.qb)={vdd}
-.ic v(xheld.xsa.hold)=0 v(xheld.xsa.holdb)={vdd}
 
 * virtual ground floats up through leakage alone, so the run is long
 .save i(vstandby) i(vheld_on) v(xstandby.vvss)

@@ -1,6 +1,4 @@
 * sawtail with its pins driven by the bench and its outputs loaded
-.include supplies.spice
-.include trim_stimulus.spice
 
 xmacro clk we waddr0 waddr1 waddr2 waddr3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + re raddr0 raddr1 raddr2 raddr3 trim0 trim1 trim2 vref

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sawtail import measure, stimulus, waveform  # noqa: E402
+from sawtail import measure, netlist, rig, stimulus, trim, waveform  # noqa: E402
 
 # The split is taken as SE starts to rise, before the kickback dummies lift the bitline.
 SENSE_SHARE = 0.1
@@ -37,60 +37,15 @@ MAX_STEP_NS = 0.05
 TRIALS = 6
 SPAN = 0.15
 
-# The one-column bench loads the wordlines and column controls with what the other 15 columns would add.
-OTHER_COLUMNS = {"wwl": "25f", "rwl": "20f", "pre_b": "30f", "ntail_en": "40f"}
+def latch(kind):
+    return [f"v({netlist.node('xcol', f'xsa.{name}', kind)})" for name in ("setb_b", "seta_b")]
 
 
-def rig():
-    rows = range(16)
-    words = lambda name, count=16: " ".join(f"{name}{i}" for i in range(count))
-    lines = [
-        f".include {ROOT}/spice/sawtail_column.spice",
-        f".include {ROOT}/benches/supplies.spice",
-        f".include {ROOT}/benches/trim_stimulus.spice",
-        f"xctrl clk we re {words('waddr', 4)} {words('raddr', 4)} {words('d')}",
-        f"+ done0 {' '.join(f'done{i}' for i in range(1, 16))}",
-        f"+ wwlr rwlr wen wwlen ren pre_b ntail_en se_start {words('wa', 4)} {words('ra', 4)} {words('dl')} vdd 0 sawtail_ctrl",
-        "xdelay se_start trim0 trim1 trim2 se vdd 0 sawtail_delay",
-        f"xwdec {words('wa', 4)} wwlen {words('wwl')} wwlr vdd 0 sawtail_rowdec",
-        f"xrdec {words('ra', 4)} ren {words('rwl')} rwlr vdd 0 sawtail_rowdec",
-        "xwdrv dl0 wen wbl wblb vdd 0 sawtail_wdrv",
-        f"xcol {words('rwl')} {words('wwl')} wbl wblb pre_b ntail_en se vref q0 done0 rbl 0 vdd 0 sawtail_column",
-        "xnext0 q0 0 0 vbench vbench qnext0 sky130_fd_sc_hd__inv_2",
-        "cwire0 q0 0 10f",
-        "* the decoupling of VREF and its wire, as in the macro's top level",
-        "xvref_decap vref 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=20",
-        "cvref vref 0 20f",
-        "* VREF is charged to its source's level in the first 1.5 ns, before the first edge, as a user's",
-        "* reference would be; the switch is open for the rest of the run",
-        "vcharge charge 0 pwl(0 1 1.5n 1 1.55n 0)",
-        "scharge vref_source vref charge 0 charge_switch",
-        ".model charge_switch sw vt=0.5 vh=0 ron=1 roff=1e15",
-        "* sense amplifiers of the other columns, reading a 1",
-        "vsrc_other src_other 0 {vdd}",
-        "xdrive_other src_other 0 0 vbench vbench rbl_other sky130_fd_sc_hd__buf_2",
-        "cother rbl_other 0 20f",
-    ]
-    for bit in range(1, 16):
-        lines.append(f"xsa{bit} rbl_other vref se q{bit} done{bit} vdd 0 sawtail_sense")
-    for name, load in OTHER_COLUMNS.items():
-        for net in [f"{name}{row}" for row in rows] if name in ("wwl", "rwl") else [name]:
-            lines.append(f"cload_{net} {net} 0 {load}")
-    lines += stimulus.sources(CYCLES, 0.45)
-    # The runs start from these initial conditions, since the operating point with 16 cells held by .ic takes up
-    # to 700 iterations at sf_cold; the logic settles in the 2 ns before the first rising edge.
-    for row in rows:
-        value = STORED[row]
-        lines.append(f".ic v(xcol.xr{row}.q)={{{'vdd' if value else '0'}}} v(xcol.xr{row}.qb)={{{'0' if value else 'vdd'}}}")
-    lines.append(".ic v(xcol.xsa.hold)=0 v(xcol.xsa.holdb)={vdd}")
-    for bit in range(1, 16):
-        lines.append(f".ic v(xsa{bit}.hold)={{vdd}} v(xsa{bit}.holdb)=0")
-    lines.append(".ic v(vref)={vdd-vref_drop} v(rbl)={vdd}")
-    lines.append(".save v(se) v(rbl) v(vref) v(q0) v(done0) v(xcol.xsa.seta_b) v(xcol.xsa.setb_b)")
-    return lines
+def saved(kind):
+    return [".save v(se) v(rbl) v(vref) v(q0) v(done0) " + " ".join(latch(kind))]
 
 
-def control(vdd):
+def control(vdd, kind):
     """Both reads at the nominal reference, then a bisection of the reference in the read of the 1.
 
     Every run is a new transient in this one ngspice process, so the mismatch sample stays the same. A step
@@ -114,28 +69,31 @@ def control(vdd):
                   f"write offset{trial}.raw",
                   "let last = length(time) - 1",
                   # an amplifier still undecided when its read ended counts as a zero here
-                  "let decided = v(xcol.xsa.setb_b)[last] - v(xcol.xsa.seta_b)[last]",
+                  "let decided = {}[last] - {}[last]".format(*latch(kind)),
                   "let middle = (const.one + const.zero) / 2",
                   "if decided > 0", "let const.one = middle", "else", "let const.zero = middle", "end"]
     return lines + [".endc"]
 
 
-def simulate(vdd):
-    header, netlist, folder = (os.environ[f"SIGNOFF_{key}"] for key in ("HEADER", "NETLIST", "DIR"))
-    deck = ["* margin bench", f".include {header}", f".include {netlist}", *rig(), *control(vdd), ".end"]
+def simulate(vdd, corner):
+    header, included, folder = (os.environ[f"SIGNOFF_{key}"] for key in ("HEADER", "NETLIST", "DIR"))
+    kind = netlist.column_kind(included)
+    deck = ["* margin bench", f".include {header}", f".include {included}", f".include {ROOT}/benches/supplies.spice",
+            *rig.lines(CYCLES, STORED, trim.committed_code(corner), kind), *saved(kind), *control(vdd, kind), ".end"]
     Path(folder, "margin.sp").write_text("\n".join(deck) + "\n")
     done = subprocess.run(["ngspice", "-b", "margin.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
     log = done.stdout + done.stderr
     Path(folder, "margin.log").write_text(log)
     if done.returncode or re.search(r"(?mi)^\s*error\b|timestep too small|simulation\(s\) aborted|failed", log):
         raise RuntimeError("ngspice failed: see margin.log")
-    return Path(folder)
+    return Path(folder), kind
 
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     first, second = stimulus.edge_time(0) * 1e-9, stimulus.edge_time(1) * 1e-9
-    folder = simulate(vdd)
+    folder, kind = simulate(vdd, os.environ["SIGNOFF_CORNER"])
+    high, low = latch(kind)
 
     # both reads at the nominal reference
     table = waveform.read(folder / "reads.raw")
@@ -147,7 +105,7 @@ def main():
     for trial in range(TRIALS):
         table = waveform.read(folder / f"offset{trial}.raw")
         split = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, first, SENSE_SHARE)
-        decision = measure.latch_decision(table["v(xcol.xsa.setb_b)"], table["v(xcol.xsa.seta_b)"], vdd)
+        decision = measure.latch_decision(table[high], table[low], vdd)
         trials.append((split, decision))
         shown = "undecided when the read ended" if decision is None else f"decided {int(decision)}"
         print(f"trial {trial}: split {split * 1e3:.2f} mV, {shown}, stopped at {table.time[-1] * 1e9:.3f} ns")

@@ -1,8 +1,5 @@
 * sawtail supply power, alternating writes and reads of random data
-.include ../spice/sawtail.spice
-.include ../spice/sawtail_column.spice
 .include macro_rig.spice
-.include power_stimulus.spice
 
 .meas tran supply_current avg i(vmacro) from={power_from} to={power_to}
 .meas tran average_mw param='-supply_current*vdd*1000'

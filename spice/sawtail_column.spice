@@ -27,10 +27,4 @@ XMpre RBL PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 xsa RBL VREF SE Q DONE VDD VSS sawtail_sense
 
-* column wires, 40 um each
-Crbl RBL VSS 13f $ estimated wire load
-Cvvss vvss VSS 12f $ estimated wire load
-Cwbl WBL VSS 12f $ estimated wire load
-Cwblb WBLB VSS 12f $ estimated wire load
-
 .ends

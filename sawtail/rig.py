@@ -1,0 +1,59 @@
+"""One read column with the control, delay line, decoders, a write driver and 16 sense amplifiers on VREF.
+
+The margin and trim benches share it. The column comes from signoff's netlist, schematic or extracted.
+"""
+
+from sawtail import netlist, stimulus
+
+# The one-column bench loads the wordlines and column controls with what the other 15 columns would add.
+OTHER_COLUMNS = {"wwl": "25f", "rwl": "20f", "pre_b": "30f", "ntail_en": "40f"}
+
+
+def words(name, count=16):
+    return " ".join(f"{name}{i}" for i in range(count))
+
+
+def lines(cycles, stored, code, kind, duty=0.45):
+    """Deck lines of the rig playing cycles, with the column's cells holding stored (row -> 0 or 1) at the start."""
+    column = lambda path: netlist.node("xcol", path, kind)
+    text = [
+        f"xctrl clk we re {words('waddr', 4)} {words('raddr', 4)} {words('d')}",
+        f"+ done0 {' '.join(f'done{i}' for i in range(1, 16))}",
+        f"+ wwlr rwlr wen wwlen ren pre_b ntail_en se_start {words('wa', 4)} {words('ra', 4)} {words('dl')} vdd 0 sawtail_ctrl",
+        "xdelay se_start trim0 trim1 trim2 se vdd 0 sawtail_delay",
+        f"xwdec {words('wa', 4)} wwlen {words('wwl')} wwlr vdd 0 sawtail_rowdec",
+        f"xrdec {words('ra', 4)} ren {words('rwl')} rwlr vdd 0 sawtail_rowdec",
+        "xwdrv dl0 wen wbl wblb vdd 0 sawtail_wdrv",
+        f"xcol {words('rwl')} {words('wwl')} wbl wblb pre_b ntail_en se vref q0 done0 rbl 0 vdd 0 sawtail_column",
+        "xnext0 q0 0 0 vbench vbench qnext0 sky130_fd_sc_hd__inv_2",
+        "cwire0 q0 0 10f",
+        "* the decoupling of VREF and its wire, as in the macro's top level",
+        "xvref_decap vref 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=20",
+        "cvref vref 0 20f",
+        "* VREF is charged to its source's level in the first 1.5 ns, before the first edge, as a user's",
+        "* reference would be; the switch is open for the rest of the run",
+        "vcharge charge 0 pwl(0 1 1.5n 1 1.55n 0)",
+        "scharge vref_source vref charge 0 charge_switch",
+        ".model charge_switch sw vt=0.5 vh=0 ron=1 roff=1e15",
+        "* sense amplifiers of the other columns, reading a 1",
+        "vsrc_other src_other 0 {vdd}",
+        "xdrive_other src_other 0 0 vbench vbench rbl_other sky130_fd_sc_hd__buf_2",
+        "cother rbl_other 0 20f",
+    ]
+    for bit in range(1, 16):
+        text.append(f"xsa{bit} rbl_other vref se q{bit} done{bit} vdd 0 sawtail_sense")
+    for name, load in OTHER_COLUMNS.items():
+        for net in [f"{name}{row}" for row in range(16)] if name in ("wwl", "rwl") else [name]:
+            text.append(f"cload_{net} {net} 0 {load}")
+    text += stimulus.sources(cycles, duty)
+    text += stimulus.trim_pins(code)
+    # The runs start from these initial conditions, since the operating point with 16 cells held by .ic takes up
+    # to 700 iterations at sf_cold; the logic settles in the 2 ns before the first rising edge.
+    for row in range(16):
+        high, low = ("{vdd}", "0") if stored[row] else ("0", "{vdd}")
+        text.append(f".ic v({column(f'xr{row}.q')})={high} v({column(f'xr{row}.qb')})={low}")
+    text.append(f".ic v({column('xsa.hold')})=0 v({column('xsa.holdb')})={{vdd}}")
+    for bit in range(1, 16):
+        text.append(f".ic v(xsa{bit}.hold)={{vdd}} v(xsa{bit}.holdb)=0")
+    text.append(".ic v(vref)={vdd-vref_drop} v(rbl)={vdd}")
+    return text
