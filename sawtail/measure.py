@@ -1,4 +1,4 @@
-"""Figures that the benches compute from waveforms: read results, access, stray wordlines, leakage and margin."""
+"""Figures that the benches and the sizing scripts compute from waveforms."""
 
 import numpy as np
 
@@ -11,6 +11,15 @@ def crossings(time, values, level, direction=0):
         index = index[above[index + 1] == (direction > 0)]
     start, end = values[index], values[index + 1]
     return time[index] + (level - start) / (end - start) * (time[index + 1] - time[index])
+
+
+def first_crossing(time, values, level, direction, after=-np.inf, before=np.inf):
+    """The first of crossings() that lies strictly between after and before."""
+    moments = crossings(time, values, level, direction)
+    moments = moments[(moments > after) & (moments < before)]
+    if not len(moments):
+        raise ValueError(f"nothing crosses {level:.4g} between {after:.4g} and {before:.4g} s")
+    return float(moments[0])
 
 
 def value_at(time, values, moment):
@@ -74,12 +83,48 @@ def stray_wordline(table, clock, vdd, wordlines, selected):
     return worst
 
 
-def average(time, values, start, end):
-    """Time average over [start, end], by the trapezoid rule on the simulator's own steps."""
+def integral(time, values, start, end):
+    """Integral over [start, end], by the trapezoid rule on the simulator's own steps."""
     if not time[0] <= start < end <= time[-1]:
         raise ValueError(f"the window {start:.4g} to {end:.4g} s lies outside the run")
     grid = np.union1d(time[(time > start) & (time < end)], [start, end])
-    return float(np.trapezoid(np.interp(grid, time, values), grid) / (end - start))
+    return float(np.trapezoid(np.interp(grid, time, values), grid))
+
+
+def average(time, values, start, end):
+    return integral(time, values, start, end) / (end - start)
+
+
+def window(time, values, start, end):
+    """The samples taken in [start, end]."""
+    inside = (time >= start) & (time <= end)
+    if not np.any(inside):
+        raise ValueError(f"no sample lies between {start:.4g} and {end:.4g} s")
+    return values[inside]
+
+
+def peak(time, values, start, end):
+    return float(np.max(window(time, values, start, end)))
+
+
+def trough(time, values, start, end):
+    return float(np.min(window(time, values, start, end)))
+
+
+def settle_time(time, values, target, tolerance, start, end):
+    """Time of the last sample in (start, end) further than tolerance from target, or start where there is none.
+
+    The window may run past the end of the run, but its last sample must lie within tolerance, so a signal still
+    moving when the window or the run ends fails.
+    """
+    inside = np.nonzero((time > start) & (time < end))[0]
+    if not len(inside):
+        raise ValueError(f"no sample lies between {start:.4g} and {end:.4g} s")
+    away = inside[np.abs(values[inside] - target) > tolerance]
+    if len(away) and away[-1] == inside[-1]:
+        raise ValueError(f"the signal is {values[away[-1]]:.4g} at {time[away[-1]]:.4g} s, "
+                         f"not within {tolerance:.4g} of {target:.4g}")
+    return float(time[away[-1]]) if len(away) else float(start)
 
 
 def leakage_ratio(time, held_on, standby, settle=0.02):
@@ -100,11 +145,7 @@ def leakage_ratio(time, held_on, standby, settle=0.02):
 
 
 def sense_time(table, enable, vdd, after=0.0, share=0.5):
-    edges = crossings(table.time, table[enable], vdd * share, 1)
-    edges = edges[edges > after]
-    if not len(edges):
-        raise ValueError(f"{enable} never rises after {after:.4g} s")
-    return float(edges[0])
+    return first_crossing(table.time, table[enable], vdd * share, 1, after)
 
 
 def split_at_sense(table, enable, bitline, reference, vdd, after=0.0, share=0.5):

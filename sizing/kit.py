@@ -5,12 +5,16 @@ import io
 import os
 import re
 import subprocess
+import sys
 import tempfile
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "sawtail.limits.toml"
+
+# the project's waveform reader and measurements
+sys.path.insert(0, str(ROOT))
 
 
 def corners():

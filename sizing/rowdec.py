@@ -9,6 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import kit
+from sawtail import waveform
+from sawtail.measure import crossings, first_crossing, integral, peak, trough, value_at
 
 BLOCK = kit.ROOT / "spice" / "sawtail_rowdec.spice"
 CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -77,63 +79,20 @@ def deck(corner, load):
     lines += [
         ".control",
         "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
         f"tran 2p {stop:.4g} 0 10p",
-        f"wrdata waves.txt {probes}",
+        f"write waves.raw {probes}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines)
 
 
-def read_waves(path):
-    rows = path.read_text().split("\n")
-    names = rows[0].split()
-    data = [[float(word) for word in row.split()] for row in rows[1:] if row.strip()]
-    return {name.lower(): [entry[column] for entry in data] for column, name in enumerate(names)}
-
-
-def crossing(time, wave, level, rising, after, before=1.0):
-    """Interpolated time of the first crossing of level in (after, before), or None."""
-    for index in range(1, len(time)):
-        if time[index] <= after:
-            continue
-        if time[index - 1] >= before:
-            break
-        low, high = wave[index - 1], wave[index]
-        if (rising and low < level <= high) or (not rising and low > level >= high):
-            return time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1])
-    return None
-
-
-def peak(time, wave, start, stop):
-    return max(value for moment, value in zip(time, wave) if start <= moment <= stop)
-
-
-def trough(time, wave, start, stop):
-    return min(value for moment, value in zip(time, wave) if start <= moment <= stop)
-
-
-def sample(time, wave, moment):
-    return wave[min(range(len(time)), key=lambda index: abs(time[index] - moment))]
-
-
-def charge(time, current, start, stop):
-    """Charge carried by a current between start and stop."""
-    total = 0.0
-    for index in range(1, len(time)):
-        if start <= time[index - 1] and time[index] <= stop:
-            total += 0.5 * (current[index] + current[index - 1]) * (time[index] - time[index - 1])
-    return total
-
-
 def measure(name, corner, load):
     with tempfile.TemporaryDirectory() as folder:
         kit.run(deck(corner, load), folder, title=f"rowdec {load} load at {name}")
-        waves = read_waves(Path(folder) / "waves.txt")
+        waves = waveform.read(Path(folder) / "waves.raw")
     vdd = corner["vdd"]
-    time = waves["time"]
+    time = waves.time
     enable = waves["v(en)"]
     replica = waves["v(wlr)"]
     result = {"corner": name, "load": load}
@@ -142,22 +101,23 @@ def measure(name, corner, load):
 
     for index, (start, row) in enumerate(zip(rises(), SEQUENCE)):
         wordline = waves[f"v(wl{row})"]
-        en_rise = crossing(time, enable, vdd / 2, True, start - 0.5e-9)
-        en_fall = crossing(time, enable, vdd / 2, False, en_rise)
-        wl_rise = crossing(time, wordline, vdd / 2, True, en_rise)
-        wl_fall = crossing(time, wordline, vdd / 2, False, wl_rise)
-        wl_off = crossing(time, wordline, 0.3, False, wl_fall)
-        wlr_rise = crossing(time, replica, vdd / 2, True, en_rise)
-        wlr_fall = crossing(time, replica, vdd / 2, False, wlr_rise)
-        wlr_off = crossing(time, replica, 0.3, False, wlr_fall)
-        if None in (en_rise, en_fall, wl_rise, wl_fall, wl_off, wlr_rise, wlr_fall, wlr_off):
-            raise RuntimeError(f"missing edge in cycle {index} at {name} with the {load} load")
+        try:
+            en_rise = first_crossing(time, enable, vdd / 2, 1, start - 0.5e-9)
+            en_fall = first_crossing(time, enable, vdd / 2, -1, en_rise)
+            wl_rise = first_crossing(time, wordline, vdd / 2, 1, en_rise)
+            wl_fall = first_crossing(time, wordline, vdd / 2, -1, wl_rise)
+            wl_off = first_crossing(time, wordline, 0.3, -1, wl_fall)
+            wlr_rise = first_crossing(time, replica, vdd / 2, 1, en_rise)
+            wlr_fall = first_crossing(time, replica, vdd / 2, -1, wlr_rise)
+            wlr_off = first_crossing(time, replica, 0.3, -1, wlr_fall)
+        except ValueError as error:
+            raise RuntimeError(f"missing edge in cycle {index} at {name} with the {load} load") from error
         rise.append(wl_rise - en_rise)
         fall.append(wl_fall - en_fall)
         replica_rise.append(wlr_rise - wl_rise)
         lag_half.append(wlr_fall - wl_fall)
         lag_off.append(wlr_off - wl_off)
-        levels.append(sample(time, wordline, en_fall) / vdd)
+        levels.append(value_at(time, wordline, en_fall) / vdd)
 
         # unselected rows while EN toggles, then every row while the next address arrives
         change = start + PERIOD - SETTLE
@@ -175,17 +135,15 @@ def measure(name, corner, load):
             address = start - SETTLE + SLEW / 2
             for line in range(4):
                 for group in ("low", "high"):
-                    wave = waves[f"v(xdec.{group}{line})"]
-                    for rising in (True, False):
-                        moment = crossing(time, wave, vdd / 2, rising, address, address + 1.2e-9)
-                        if moment is not None:
-                            predecode = max(predecode, moment - address)
+                    moments = crossings(time, waves[f"v(xdec.{group}{line})"], vdd / 2)
+                    moments = moments[(moments > address) & (moments < address + 1.2e-9)]
+                    predecode = max([predecode, *(moments - address)])
 
     # input charge over the first rising edges of EN and A0 (a source delivers negative current)
     start = rises()[0] - 0.3e-9
-    enable_charge = charge(time, waves["i(ven)"], start, start + 1.0e-9)
+    enable_charge = integral(time, waves["i(ven)"], start, start + 1.0e-9)
     start = rises()[1] - SETTLE - 0.1e-9
-    address_charge = -charge(time, waves["i(va0)"], start, start + 1.0e-9)
+    address_charge = -integral(time, waves["i(va0)"], start, start + 1.0e-9)
 
     result.update({
         "en_wl_rise_ns": max(rise) * 1e9,

@@ -9,7 +9,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import kit
-from rowdec import CELLS, charge, crossing, peak, read_waves, sample
+from rowdec import CELLS
+from sawtail import waveform
+from sawtail.measure import first_crossing, integral, peak, settle_time, trough, value_at
 
 BLOCK = kit.ROOT / "spice" / "sawtail_wdrv.spice"
 OUT = Path(__file__).resolve().parent / "tables" / "wdrv.csv"
@@ -25,6 +27,9 @@ D_EDGES = (4.0, 8.0, 14.0)
 WEN_EDGES = (12.0, 16.0)
 WORDLINE = ((1.0, 1.5), (5.0, 1.5))
 STOP = 19.0
+
+# bitline settling window after an edge
+SETTLE = 3e-9
 
 
 def steps(edges, start):
@@ -87,50 +92,40 @@ def deck(corner):
     lines += [
         ".control",
         "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
         f"tran 2p {STOP}n 0 10p",
-        "wrdata waves.txt v(D) v(WEN) v(WBL) v(WBLB) v(WWL) v(Q) v(QB) i(vdsense) i(vwsense)",
+        "write waves.raw v(D) v(WEN) v(WBL) v(WBLB) v(WWL) v(Q) v(QB) i(vdsense) i(vwsense)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines)
 
 
-def settle(time, wave, after, target, vdd, window=3e-9):
-    """Last time in the window after `after` that the wave was more than 10% of vdd from its final level."""
-    last = after
-    for moment, value in zip(time, wave):
-        if after < moment < after + window and abs(value - target) > 0.1 * vdd:
-            last = moment
-    return last
-
-
 def measure(name, corner):
     with tempfile.TemporaryDirectory() as folder:
         kit.run(deck(corner), folder, title=f"write driver at {name}")
-        waves = read_waves(Path(folder) / "waves.txt")
+        waves = waveform.read(Path(folder) / "waves.raw")
     vdd = corner["vdd"]
     half = vdd / 2
-    time = waves["time"]
+    time = waves.time
     data, enable = waves["v(d)"], waves["v(wen)"]
     line, line_bar = waves["v(wbl)"], waves["v(wblb)"]
     wordline = waves["v(wwl)"]
-    split = [q - qb for q, qb in zip(waves["v(q)"], waves["v(qb)"])]
+    split = waves["v(q)"] - waves["v(qb)"]
     result = {"corner": name}
 
     # cell flips, a 0 then a 1, each with the bitline already driven
     flips, bumps, kept = [], [], []
     for (start, width), rising in zip(WORDLINE, (False, True)):
-        opened = crossing(time, wordline, half, True, start * 1e-9)
-        flipped = crossing(time, split, 0.0, rising, opened)
+        opened = first_crossing(time, wordline, half, 1, start * 1e-9)
         closed = (start + width + 1.0) * 1e-9
-        if flipped is None:
-            raise RuntimeError(f"cell did not flip at {name}")
+        try:
+            flipped = first_crossing(time, split, 0.0, 1 if rising else -1, opened)
+        except ValueError:
+            raise RuntimeError(f"cell did not flip at {name}") from None
         flips.append(flipped - opened)
         low_line = line if not rising else line_bar
         bumps.append(peak(time, low_line, start * 1e-9, closed))
-        final = sample(time, split, closed)
+        final = value_at(time, split, closed)
         kept.append(final / vdd if rising else -final / vdd)
     result["flip0_ns"], result["flip1_ns"] = flips[0] * 1e9, flips[1] * 1e9
     result["wbl_bump_mv"] = max(bumps) * 1e3
@@ -139,14 +134,17 @@ def measure(name, corner):
     # D edges while WEN is high: both lines settle
     worst_d, fall_delay, fall_time = 0.0, 0.0, 0.0
     for edge, rising in zip(D_EDGES[:2], (True, False)):
-        moment = crossing(time, data, half, rising, edge * 1e-9)
-        if moment is None:
-            raise RuntimeError(f"D edge missing at {name}")
+        try:
+            moment = first_crossing(time, data, half, 1 if rising else -1, edge * 1e-9)
+        except ValueError:
+            raise RuntimeError(f"D edge missing at {name}") from None
         for wave, goes_high in ((line, rising), (line_bar, not rising)):
-            worst_d = max(worst_d, settle(time, wave, moment, vdd if goes_high else 0.0, vdd) - moment)
+            target = vdd if goes_high else 0.0
+            worst_d = max(worst_d, settle_time(time, wave, target, 0.1 * vdd, moment, moment + SETTLE) - moment)
         if not rising:
-            fall_delay = crossing(time, line, half, False, moment) - moment
-            fall_time = crossing(time, line, 0.1 * vdd, False, moment) - crossing(time, line, 0.9 * vdd, False, moment)
+            fall_delay = first_crossing(time, line, half, -1, moment) - moment
+            fall_time = (first_crossing(time, line, 0.1 * vdd, -1, moment)
+                         - first_crossing(time, line, 0.9 * vdd, -1, moment))
     result["d_wbl_fall_ns"] = fall_delay * 1e9
     result["wbl_fall_time_ns"] = fall_time * 1e9
     result["d_settle_ns"] = worst_d * 1e9
@@ -154,23 +152,23 @@ def measure(name, corner):
     # WEN edges: lines released high, then driven again
     worst_wen = 0.0
     for edge, rising, wave, target in ((WEN_EDGES[0], False, line, vdd), (WEN_EDGES[1], True, line_bar, 0.0)):
-        moment = crossing(time, enable, half, rising, edge * 1e-9)
-        if moment is None:
-            raise RuntimeError(f"WEN edge missing at {name}")
-        worst_wen = max(worst_wen, settle(time, wave, moment, target, vdd) - moment)
+        try:
+            moment = first_crossing(time, enable, half, 1 if rising else -1, edge * 1e-9)
+        except ValueError:
+            raise RuntimeError(f"WEN edge missing at {name}") from None
+        worst_wen = max(worst_wen, settle_time(time, wave, target, 0.1 * vdd, moment, moment + SETTLE) - moment)
     result["wen_settle_ns"] = worst_wen * 1e9
 
     # D moves while WEN is low: both lines stay high
-    released = crossing(time, enable, half, False, WEN_EDGES[0] * 1e-9)
+    released = first_crossing(time, enable, half, -1, WEN_EDGES[0] * 1e-9)
     idle = released + 1.0e-9, WEN_EDGES[1] * 1e-9
-    lowest = min(min(value for moment, value in zip(time, wave) if idle[0] <= moment <= idle[1]) for wave in (line, line_bar))
-    result["idle_low_frac"] = lowest / vdd
+    result["idle_low_frac"] = min(trough(time, wave, *idle) for wave in (line, line_bar)) / vdd
 
     # input charge over one rising edge each
     d_rise = D_EDGES[0] * 1e-9
     wen_rise = WEN_EDGES[1] * 1e-9
-    result["d_cap_ff"] = charge(time, waves["i(vdsense)"], d_rise - 0.1e-9, d_rise + 1.5e-9) / vdd * 1e15
-    result["wen_cap_ff"] = charge(time, waves["i(vwsense)"], wen_rise - 0.1e-9, wen_rise + 1.5e-9) / vdd / COLUMNS * 1e15
+    result["d_cap_ff"] = integral(time, waves["i(vdsense)"], d_rise - 0.1e-9, d_rise + 1.5e-9) / vdd * 1e15
+    result["wen_cap_ff"] = integral(time, waves["i(vwsense)"], wen_rise - 0.1e-9, wen_rise + 1.5e-9) / vdd / COLUMNS * 1e15
     return result
 
 

@@ -217,3 +217,108 @@ def test_split_where_sense_enable_starts_to_rise():
     waves = table(se=enable, rbl=bitline, vref=np.full_like(TIME, VDD - 0.2))
     assert measure.split_at_sense(waves, "se", "rbl", "vref", VDD, share=0.1) == pytest.approx(0.19, abs=1e-3)
     assert measure.split_at_sense(waves, "se", "rbl", "vref", VDD) == pytest.approx(0.15, abs=1e-3)
+
+
+def test_first_crossing_after_a_given_time():
+    signal = clock()
+    assert measure.first_crossing(TIME, signal, VDD / 2, 1) == pytest.approx(FIRST + 25e-12, abs=1e-13)
+    later = measure.first_crossing(TIME, signal, VDD / 2, 1, after=FIRST + 1e-9)
+    assert later == pytest.approx(FIRST + PERIOD + 25e-12, abs=1e-13)
+    falling = measure.first_crossing(TIME, signal, VDD / 2, -1, after=FIRST)
+    assert falling == pytest.approx(FIRST + 0.45 * PERIOD + 25e-12, abs=1e-13)
+
+
+def test_first_crossing_interpolates_between_samples():
+    # a quarter of the way up a 1 ns step between samples
+    time = np.array([0, 1e-9, 2e-9, 3e-9])
+    values = np.array([0, 0, VDD, VDD])
+    assert measure.first_crossing(time, values, VDD / 4, 1) == pytest.approx(1.25e-9)
+    assert measure.first_crossing(time[::-1] * -1, values[::-1], VDD / 4, -1) == pytest.approx(-1.25e-9)
+
+
+@pytest.mark.parametrize("after,before", [(FIRST + 1e-9, FIRST + PERIOD), (FIRST + 4 * PERIOD, np.inf)])
+def test_no_crossing_in_the_window_fails(after, before):
+    with pytest.raises(ValueError):
+        measure.first_crossing(TIME, clock(), VDD / 2, 1, after, before)
+
+
+def test_flat_signal_has_no_first_crossing():
+    with pytest.raises(ValueError):
+        measure.first_crossing(TIME, np.full_like(TIME, VDD), VDD / 2, -1)
+
+
+def test_integral_of_a_current_pulse():
+    # 1 mA for 1 ns with equal ramps carries 1 pC
+    current = ramp(1e-9, 0, 1e-3) - ramp(2e-9, 0, 1e-3)
+    assert measure.integral(TIME, current, 0.5e-9, 3e-9) == pytest.approx(1e-12, rel=1e-6)
+    assert measure.integral(TIME, -current, 0.5e-9, 3e-9) == pytest.approx(-1e-12, rel=1e-6)
+    assert measure.integral(TIME, current, 1.5e-9, 3e-9) == pytest.approx(0.525e-12, rel=1e-6)
+
+
+def test_integral_interpolates_at_the_window_edges():
+    time = np.array([0, 1e-9, 1.1e-9, 4e-9])
+    values = np.array([0, 0, 3, 3])
+    expected = 0.05e-9 * (1.5 + 3) / 2 + 2.9e-9 * 3
+    assert measure.integral(time, values, 1.05e-9, 4e-9) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("start,end", [(-1e-9, 2e-9), (1e-9, 20e-9), (2e-9, 1e-9)])
+def test_integral_outside_the_run_fails(start, end):
+    with pytest.raises(ValueError):
+        measure.integral(TIME, np.ones_like(TIME), start, end)
+
+
+def bumps():
+    """0.2 V up at 1 ns, 0.3 V down at 2 ns and 0.5 V up at 3 ns, each 0.1 ns wide."""
+    signal = np.zeros_like(TIME)
+    for start, height in ((1e-9, 0.2), (2e-9, -0.3), (3e-9, 0.5)):
+        signal += ramp(start, 0, height) - ramp(start + 0.1e-9, 0, height)
+    return signal
+
+
+def test_peak_and_trough_inside_the_window():
+    signal = bumps()
+    assert measure.peak(TIME, signal, 0, 2.5e-9) == pytest.approx(0.2)
+    assert measure.trough(TIME, signal, 0, 2.5e-9) == pytest.approx(-0.3)
+    assert measure.peak(TIME, signal, 2.5e-9, TIME[-1]) == pytest.approx(0.5)
+    assert measure.trough(TIME, signal, 2.5e-9, TIME[-1]) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("start,end", [(1.0001e-9, 1.0009e-9), (20e-9, 21e-9), (2e-9, 1e-9)])
+def test_window_without_samples_fails(start, end):
+    with pytest.raises(ValueError):
+        measure.peak(TIME, bumps(), start, end)
+    with pytest.raises(ValueError):
+        measure.trough(TIME, bumps(), start, end)
+
+
+def settling():
+    """A rise to VDD from 1 ns with a 100 ps time constant, and a 0.3 V dip 0.1 ns wide at 3 ns."""
+    rise = VDD * (1 - np.exp(-np.clip(TIME - 1e-9, 0, None) / 100e-12))
+    return rise - ramp(3e-9, 0, 0.3) + ramp(3.05e-9, 0, 0.3)
+
+
+def test_settle_time_of_an_exponential_rise():
+    # within 10% of VDD after tau ln 10, to the last 1 ps sample before
+    settled = measure.settle_time(TIME, settling(), VDD, 0.1 * VDD, 1e-9, 2.9e-9)
+    assert settled == pytest.approx(1e-9 + 100e-12 * np.log(10), abs=1.5e-12)
+
+
+def test_settle_time_is_the_last_excursion():
+    # the dip is back within 0.18 V of VDD 0.4 of the way up its 50 ps return from 3.05 ns
+    settled = measure.settle_time(TIME, settling(), VDD, 0.1 * VDD, 1e-9, 4e-9)
+    assert settled == pytest.approx(3.07e-9, abs=1.5e-12)
+
+
+def test_settled_signal_gives_the_window_start():
+    assert measure.settle_time(TIME, settling(), VDD, 0.1 * VDD, 2e-9, 2.9e-9) == 2e-9
+
+
+def test_window_may_run_past_the_end():
+    assert measure.settle_time(TIME, settling(), VDD, 0.1 * VDD, 17e-9, 21e-9) == 17e-9
+
+
+@pytest.mark.parametrize("target,start,end", [(0.0, 1e-9, 4e-9), (VDD, 0.5e-9, 1.1e-9), (VDD, 20e-9, 23e-9)])
+def test_unsettled_signal_or_empty_window_fails(target, start, end):
+    with pytest.raises(ValueError):
+        measure.settle_time(TIME, settling(), target, 0.1 * VDD, start, end)
