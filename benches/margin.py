@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sawtail import measure, netlist, rig, stimulus, trim, waveform  # noqa: E402
+from sawtail import deck, measure, netlist, rig, stimulus, waveform  # noqa: E402
 
 # The split is taken as SE starts to rise, before the kickback dummies lift the bitline.
 SENSE_SHARE = 0.1
@@ -23,8 +23,12 @@ CYCLES = [{"write": (WRITTEN_ZERO, [0] * 16), "read": READ_ONE},
           {"write": (WRITTEN_ONE, [1] + [0] * 15), "read": READ_ZERO}]
 STORED = {row: 0 for row in range(16)} | {READ_ONE: 1, WRITTEN_ZERO: 1, READ_ZERO: 0, WRITTEN_ONE: 0}
 
+# The logic settles from the initial conditions in 1 ns, half of what the macro benches give it, since every
+# bisection step repeats that settling.
+FIRST_EDGE_NS = 1.0
+
 # SE has fallen by 3.5 ns after the edge at every corner (3.17 ns at ss_cold, the latest), so every read is over
-# by then; a run stops earlier, once DONE is high.
+# by then; a run stops earlier, once the column's latch or DONE reports the decision.
 READ_NS = 3.5
 # The largest time step of every run. With 0.1 ns the decision threshold of a sample moved by 9 mV, since the
 # simulator took too few steps while the latch regenerated; every step from 0.05 down to 0.005 ns gave decisions
@@ -36,6 +40,11 @@ MAX_STEP_NS = 0.05
 # the 1, leaves a gap of 4.7 mV around the offset.
 TRIALS = 6
 SPAN = 0.15
+
+
+def edge(cycle):
+    return stimulus.edge_time(cycle, FIRST_EDGE_NS)
+
 
 def latch(kind):
     return [f"v({netlist.node('xcol', f'xsa.{name}', kind)})" for name in ("setb_b", "seta_b")]
@@ -56,16 +65,16 @@ def control(vdd, kind):
     done = f"v(done0) > {0.9 * vdd:.4f}"
     lines = [".control", "set num_threads=1",
              # both reads, until the column reports the decision of the second
-             f"stop when time > {(stimulus.edge_time(1) + 0.3) * 1e-9:.4e} when {done}",
-             f"tran {step.format(stop=stimulus.edge_time(1) + READ_NS)}", "write reads.raw", "delete all",
-             # from here on a run ends as soon as the column reports the decision of the first read; DONE may
-             # flicker while the logic settles from the initial conditions
-             f"stop when time > {stimulus.edge_time(0) * 1e-9:.4e} when {done}",
+             f"stop when time > {(edge(1) + 0.3) * 1e-9:.4e} when {done}",
+             f"tran {step.format(stop=edge(1) + READ_NS)}", "write reads.raw", "delete all",
+             # from here on a run ends as soon as one side of the column's latch has fallen in the first read;
+             # the latch outputs may move while the logic settles from the initial conditions
+             *[f"stop when time > {(edge(0) + 0.2) * 1e-9:.4e} when {side} < {0.25 * vdd:.4f}" for side in latch(kind)],
              "setplot const", f"let one = {vdd - SPAN:.4f}", f"let zero = {vdd + SPAN:.4f}"]
     for trial in range(TRIALS):
         lines += ["let middle = (const.one + const.zero) / 2",
                   "alter vref_source dc = $&middle",
-                  f"tran {step.format(stop=stimulus.edge_time(0) + READ_NS)}",
+                  f"tran {step.format(stop=edge(0) + READ_NS)}",
                   f"write offset{trial}.raw",
                   "let last = length(time) - 1",
                   # an amplifier still undecided when its read ended counts as a zero here
@@ -75,12 +84,12 @@ def control(vdd, kind):
     return lines + [".endc"]
 
 
-def simulate(vdd, corner):
+def simulate(vdd, process):
     header, included, folder = (os.environ[f"SIGNOFF_{key}"] for key in ("HEADER", "NETLIST", "DIR"))
     kind = netlist.column_kind(included)
-    deck = ["* margin bench", f".include {header}", f".include {included}", f".include {ROOT}/benches/supplies.spice",
-            *rig.lines(CYCLES, STORED, trim.committed_code(corner), kind), *saved(kind), *control(vdd, kind), ".end"]
-    Path(folder, "margin.sp").write_text("\n".join(deck) + "\n")
+    lines = ["* margin bench", f".include {header}", f".include {included}", f".include {ROOT}/benches/supplies.spice",
+            *rig.lines(CYCLES, STORED, deck.corner_code(process), kind, first=FIRST_EDGE_NS), *saved(kind), *control(vdd, kind), ".end"]
+    Path(folder, "margin.sp").write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", "margin.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
     log = done.stdout + done.stderr
     Path(folder, "margin.log").write_text(log)
@@ -91,8 +100,8 @@ def simulate(vdd, corner):
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
-    first, second = stimulus.edge_time(0) * 1e-9, stimulus.edge_time(1) * 1e-9
-    folder, kind = simulate(vdd, os.environ["SIGNOFF_CORNER"])
+    first, second = edge(0) * 1e-9, edge(1) * 1e-9
+    folder, kind = simulate(vdd, os.environ["SIGNOFF_PROCESS"])
     high, low = latch(kind)
 
     # both reads at the nominal reference

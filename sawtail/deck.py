@@ -10,6 +10,7 @@ import argparse
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 from sawtail import netlist, post, stimulus, trim
@@ -19,6 +20,19 @@ BENCHES = ROOT / "benches"
 PATTERN_DUTY = {"pattern": 0.45, "pattern55": 0.55}
 FAILED = re.compile(r"(?mi)^\s*error\b|timestep too small|simulation\(s\) aborted|failed")
 FIGURE = re.compile(r"(?m)^\s*(average_mw)\s*=\s*([-+0-9.eE]+)")
+
+
+def corner_code(process):
+    """Committed code of the locked corner with this process.
+
+    Every locked corner has a process of its own, so a run at a crossing of the ranges (ss at 85 C, say) takes the
+    code of its process's locked corner, as a die trimmed once would.
+    """
+    limits = tomllib.loads((ROOT / "signoff" / "sawtail.limits.toml").read_text())
+    names = [corner["name"] for corner in limits["corner"] if corner["process"] == process]
+    if len(names) != 1:
+        raise ValueError(f"{len(names)} locked corners have process {process}")
+    return trim.committed_code(names[0])
 
 
 def macro_lines(bench, kind, max_step_ns):
@@ -40,13 +54,13 @@ def leakage_lines(kind):
     return lines + [f".save i(vstandby) i(vheld_on) v({netlist.node('xstandby', 'vvss', kind)})"]
 
 
-def deck(bench, corner, kind, header, included, max_step_ns):
+def deck(bench, process, kind, header, included, max_step_ns):
     title, *body = (BENCHES / f"{bench}.sp").read_text().splitlines()
     body = [f".include {BENCHES / line.split()[1]}" if line.startswith(".include ") else line for line in body]
     generated = leakage_lines(kind) if bench == "leakage" else macro_lines(bench, kind, max_step_ns)
     top = [] if bench == "leakage" else [f".include {ROOT / 'spice' / 'sawtail.spice'}"]
     return [title, f".include {header}", f".include {included}", *top, f".include {BENCHES / 'supplies.spice'}",
-            *stimulus.trim_pins(trim.committed_code(corner)), *generated, *body]
+            *stimulus.trim_pins(corner_code(process)), *generated, *body]
 
 
 def main():
@@ -56,12 +70,12 @@ def main():
     options = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, included = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd, corner = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
+    vdd, process = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_PROCESS"]
     kind = netlist.column_kind(included)
     max_step_ns = options.max_step_ps / 1000 if options.max_step_ps else None
 
     name = f"{options.bench}.sp"
-    (folder / name).write_text("\n".join(deck(options.bench, corner, kind, header, included, max_step_ns)) + "\n")
+    (folder / name).write_text("\n".join(deck(options.bench, process, kind, header, included, max_step_ns)) + "\n")
     done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{options.bench}.log").write_text(log)

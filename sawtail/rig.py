@@ -13,7 +13,7 @@ def words(name, count=16):
     return " ".join(f"{name}{i}" for i in range(count))
 
 
-def lines(cycles, stored, code, kind, duty=0.45):
+def lines(cycles, stored, code, kind, duty=0.45, first=stimulus.FIRST_EDGE_NS):
     """Deck lines of the rig playing cycles, with the column's cells holding stored (row -> 0 or 1) at the start."""
     column = lambda path: netlist.node("xcol", path, kind)
     text = [
@@ -30,9 +30,9 @@ def lines(cycles, stored, code, kind, duty=0.45):
         "* the decoupling of VREF and its wire, as in the macro's top level",
         "xvref_decap vref 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=20",
         "cvref vref 0 20f",
-        "* VREF is charged to its source's level in the first 1.5 ns, before the first edge, as a user's",
-        "* reference would be; the switch is open for the rest of the run",
-        "vcharge charge 0 pwl(0 1 1.5n 1 1.55n 0)",
+        "* VREF is charged to its source's level until 0.5 ns before the first edge, as a user's reference would",
+        "* be; the switch is open for the rest of the run",
+        f"vcharge charge 0 pwl(0 1 {first - 0.5}n 1 {first - 0.45}n 0)",
         "scharge vref_source vref charge 0 charge_switch",
         ".model charge_switch sw vt=0.5 vh=0 ron=1 roff=1e15",
         "* sense amplifiers of the other columns, reading a 1",
@@ -45,7 +45,7 @@ def lines(cycles, stored, code, kind, duty=0.45):
     for name, load in OTHER_COLUMNS.items():
         for net in [f"{name}{row}" for row in range(16)] if name in ("wwl", "rwl") else [name]:
             text.append(f"cload_{net} {net} 0 {load}")
-    text += stimulus.sources(cycles, duty)
+    text += stimulus.sources(cycles, duty, first)
     text += stimulus.trim_pins(code)
     # The runs start from these initial conditions, since the operating point with 16 cells held by .ic takes up
     # to 700 iterations at sf_cold; the logic settles in the 2 ns before the first rising edge.

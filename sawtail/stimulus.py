@@ -90,8 +90,8 @@ def levels(cycles):
     return result
 
 
-def edge_time(cycle):
-    return FIRST_EDGE_NS + cycle * PERIOD_NS
+def edge_time(cycle, first=FIRST_EDGE_NS):
+    return first + cycle * PERIOD_NS
 
 
 def stop_time(cycles):
@@ -108,18 +108,18 @@ def pwl(points):
     return "pwl(" + " ".join(text) + ")"
 
 
-def sources(cycles, duty):
+def sources(cycles, duty, first=FIRST_EDGE_NS):
     """A PWL source and a sky130_fd_sc_hd__buf_2 for every pin; inputs change just after each rising edge."""
     states = levels(cycles)
     clock = [(0, 0)]
     for cycle in range(len(cycles) + 1):
-        clock += [(edge_time(cycle), 1), (edge_time(cycle) + duty * PERIOD_NS, 0)]
+        clock += [(edge_time(cycle, first), 1), (edge_time(cycle, first) + duty * PERIOD_NS, 0)]
     lines = [f"vsrc_clk src_clk 0 {pwl(clock)}"]
     for pin in PINS[1:]:
         points = [(0, states[0][pin])]
         for cycle in range(1, len(cycles)):
             if states[cycle][pin] != states[cycle - 1][pin]:
-                points.append((edge_time(cycle - 1) + INPUT_DELAY_NS, states[cycle][pin]))
+                points.append((edge_time(cycle - 1, first) + INPUT_DELAY_NS, states[cycle][pin]))
         lines.append(f"vsrc_{pin} src_{pin} 0 {pwl(points)}")
     for pin in PINS:
         lines.append(f"xdrive_{pin} src_{pin} 0 0 vbench vbench {pin} sky130_fd_sc_hd__buf_2")
