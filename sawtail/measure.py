@@ -64,8 +64,8 @@ def read_results(table, clock, vdd, reads, outputs):
     return bits - right, max(access) if access else None
 
 
-def stray_wordline(table, clock, vdd, wordlines, selected):
-    """Highest voltage of any wordline outside the cycles that select it.
+def stray_wordline(table, clock, vdd, wordlines, selected, start=0.0):
+    """Highest voltage of any wordline outside the cycles that select it, from start on.
 
     selected maps a wordline to the cycles that raise it; before the first edge every wordline is idle, and the last
     edge's cycle runs to the end of the run.
@@ -74,7 +74,7 @@ def stray_wordline(table, clock, vdd, wordlines, selected):
     cycle = np.searchsorted(edges, table.time, side="right") - 1
     worst = None
     for name in wordlines:
-        idle = ~np.isin(cycle, list(selected.get(name, ())))
+        idle = ~np.isin(cycle, list(selected.get(name, ()))) & (table.time >= start)
         if np.any(idle):
             peak = float(np.max(table[name][idle]))
             worst = peak if worst is None else max(worst, peak)

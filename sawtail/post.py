@@ -27,7 +27,10 @@ def pattern(folder, vdd):
     print(f"errors = {errors}")
     if access is not None:
         print(f"access_ns = {access * 1e9:.4f}")
-    print(f"stray_wordline_v = {measure.stray_wordline(table, 'v(clk)', vdd, wordlines, selected):.4f}")
+    # The first nanosecond is the start from the initial conditions, when every node but the array and the sense
+    # latches steps up from 0 V with the supplies.
+    start = 1e-9
+    print(f"stray_wordline_v = {measure.stray_wordline(table, 'v(clk)', vdd, wordlines, selected, start):.4f}")
 
 
 def leakage(folder, vdd):

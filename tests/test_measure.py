@@ -119,6 +119,15 @@ def test_stray_wordline_outside_selected_cycles():
     assert measure.stray_wordline(waves, "clk", VDD, ["wl0"], {"wl0": [1]}) == pytest.approx(VDD)
 
 
+def test_stray_wordline_from_start():
+    edge = FIRST + 25e-12
+    power_up = ramp(0.01e-9, 0, 0.3) - ramp(0.2e-9, 0, 0.3)
+    glitch = ramp(edge + PERIOD + 1e-9, 0, 0.2) - ramp(edge + PERIOD + 1.1e-9, 0, 0.2)
+    waves = table(clk=clock(), wl0=power_up + glitch)
+    assert measure.stray_wordline(waves, "clk", VDD, ["wl0"], {}) == pytest.approx(0.3)
+    assert measure.stray_wordline(waves, "clk", VDD, ["wl0"], {}, start=1e-9) == pytest.approx(0.2)
+
+
 def test_leakage_ratio_of_settled_currents():
     time = np.linspace(0, 4e-6, 4001)
     standby = -10e-9 * (1 + np.exp(-time / 0.2e-6))
