@@ -25,6 +25,9 @@ xnext0 q0 0 0 vbench vbench qnext0 sky130_fd_sc_hd__inv_2
 xnext1 q1 0 0 vbench vbench qnext1 sky130_fd_sc_hd__inv_2
 
 * virtual ground floats up through leakage alone, so the run is long
+* The standby current is a few picoamperes at ff_hot. The default current tolerance (1 pA) and the conductance
+* added across every junction (1e-12 S, a few picoamperes at VVSS) would both be as large.
+.option abstol=1e-15 gmin=1e-15
 .save i(vstandby) i(vheld_on) v(xstandby.vvss)
 .tran 1n 4u
 
