@@ -120,6 +120,7 @@ def main():
         print(f"trial {trial}: split {split * 1e3:.2f} mV, {shown}, stopped at {table.time[-1] * 1e9:.3f} ns")
     offset = measure.offset(trials)
     margin0, margin1 = measure.margins(split_zero, split_one, offset)
+    print(f"column_wiring_ff = {netlist.wiring_farads(os.environ['SIGNOFF_NETLIST']) * 1e15:.3f}")
     print(f"split0_mv = {split_zero * 1e3:.3f}")
     print(f"split1_mv = {split_one * 1e3:.3f}")
     print(f"offset_mv = {offset * 1e3:.3f}")
