@@ -5,8 +5,11 @@ The margin and trim benches share it. The column comes from signoff's netlist, s
 
 from sawtail import netlist, stimulus
 
-# The one-column bench loads the wordlines and column controls with what the other 15 columns would add.
-OTHER_COLUMNS = {"wwl": "25f", "rwl": "20f", "pre_b": "30f", "ntail_en": "40f"}
+# What the other 15 columns add to each wordline and column control: their piece of the wire in the drawn column's
+# extraction (3.1 fF of WWL, 2.8 of RWL, 3.4 of PRE_B, 2.5 of NTAIL_EN, 10.3 of SE and 4.3 of VREF) and the gates
+# on it (two pass gates, one read access device, the precharge and Ntail, at about 0.75 fF for a minimum device and
+# 1.6 fF for Ntail). The 15 other sense amplifiers are instanced, so SE and VREF get only the wire.
+OTHER_COLUMNS = {"wwl": "70f", "rwl": "55f", "pre_b": "60f", "ntail_en": "60f", "se": "155f", "vref": "65f"}
 
 
 def words(name, count=16):
@@ -27,9 +30,8 @@ def lines(cycles, stored, code, kind, duty=0.45, first=stimulus.FIRST_EDGE_NS):
         f"xcol {words('rwl')} {words('wwl')} wbl wblb pre_b ntail_en se vref q0 done0 rbl 0 vdd 0 sawtail_column",
         "xnext0 q0 0 0 vbench vbench qnext0 sky130_fd_sc_hd__inv_2",
         "cwire0 q0 0 10f",
-        "* the decoupling of VREF and its wire, as in the macro's top level",
+        "* the decoupling of VREF, as in the macro's top level",
         "xvref_decap vref 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=20",
-        "cvref vref 0 20f",
         "* VREF is charged to its source's level until 0.5 ns before the first edge, as a user's reference would",
         "* be; the switch is open for the rest of the run",
         f"vcharge charge 0 pwl(0 1 {first - 0.5}n 1 {first - 0.45}n 0)",

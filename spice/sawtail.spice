@@ -86,43 +86,47 @@ xc15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 R
 * reference decoupling, about 1 pF
 xvref VREF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=20
 
-* estimated wire loads across 16 columns
-cwwl0 WWL0 VSS 10f
-cwwl1 WWL1 VSS 10f
-cwwl2 WWL2 VSS 10f
-cwwl3 WWL3 VSS 10f
-cwwl4 WWL4 VSS 10f
-cwwl5 WWL5 VSS 10f
-cwwl6 WWL6 VSS 10f
-cwwl7 WWL7 VSS 10f
-cwwl8 WWL8 VSS 10f
-cwwl9 WWL9 VSS 10f
-cwwl10 WWL10 VSS 10f
-cwwl11 WWL11 VSS 10f
-cwwl12 WWL12 VSS 10f
-cwwl13 WWL13 VSS 10f
-cwwl14 WWL14 VSS 10f
-cwwl15 WWL15 VSS 10f
-crwl0 RWL0 VSS 10f
-crwl1 RWL1 VSS 10f
-crwl2 RWL2 VSS 10f
-crwl3 RWL3 VSS 10f
-crwl4 RWL4 VSS 10f
-crwl5 RWL5 VSS 10f
-crwl6 RWL6 VSS 10f
-crwl7 RWL7 VSS 10f
-crwl8 RWL8 VSS 10f
-crwl9 RWL9 VSS 10f
-crwl10 RWL10 VSS 10f
-crwl11 RWL11 VSS 10f
-crwl12 RWL12 VSS 10f
-crwl13 RWL13 VSS 10f
-crwl14 RWL14 VSS 10f
-crwl15 RWL15 VSS 10f
-cwen WEN VSS 20f
-cpre_b PRE_B VSS 20f
-cntail_en NTAIL_EN VSS 20f
-cse SE VSS 20f
-cvref VREF VSS 20f
+* wire loads from the drawn pitch
+* Each drawn column carries its own piece of every wordline and column control in its extracted
+* netlist (2.8 to 3.1 fF of each wordline across its 13.98 um), so what is left here is the wire from
+* each driver to the first column, about 10 um of met1. WEN runs along the 16 write drivers at the
+* column pitch, 224 um of met1 at about 0.13 fF/um.
+cwwl0 WWL0 VSS 1f
+cwwl1 WWL1 VSS 1f
+cwwl2 WWL2 VSS 1f
+cwwl3 WWL3 VSS 1f
+cwwl4 WWL4 VSS 1f
+cwwl5 WWL5 VSS 1f
+cwwl6 WWL6 VSS 1f
+cwwl7 WWL7 VSS 1f
+cwwl8 WWL8 VSS 1f
+cwwl9 WWL9 VSS 1f
+cwwl10 WWL10 VSS 1f
+cwwl11 WWL11 VSS 1f
+cwwl12 WWL12 VSS 1f
+cwwl13 WWL13 VSS 1f
+cwwl14 WWL14 VSS 1f
+cwwl15 WWL15 VSS 1f
+crwl0 RWL0 VSS 1f
+crwl1 RWL1 VSS 1f
+crwl2 RWL2 VSS 1f
+crwl3 RWL3 VSS 1f
+crwl4 RWL4 VSS 1f
+crwl5 RWL5 VSS 1f
+crwl6 RWL6 VSS 1f
+crwl7 RWL7 VSS 1f
+crwl8 RWL8 VSS 1f
+crwl9 RWL9 VSS 1f
+crwl10 RWL10 VSS 1f
+crwl11 RWL11 VSS 1f
+crwl12 RWL12 VSS 1f
+crwl13 RWL13 VSS 1f
+crwl14 RWL14 VSS 1f
+crwl15 RWL15 VSS 1f
+cwen WEN VSS 30f
+cpre_b PRE_B VSS 1f
+cntail_en NTAIL_EN VSS 1f
+cse SE VSS 1f
+cvref VREF VSS 1f
 
 .ends sawtail
