@@ -15,14 +15,22 @@ TAP_HEIGHT = 0.41
 RAIL_HEIGHT = 0.48
 
 # met2 columns that run through several rows
-X_VDD_TIE = -5.75
-X_OUTA = -5.3
+# outa runs outside the VDD tie, where SE's column does not reach it, to match outb
+X_OUTA = -5.75
+X_VDD_TIE = -5.3
 X_SE_LEFT = -4.9
-X_SE_LATE = 3.5
+X_SE_LATE = 3.62
 X_SE_RIGHT = 4.0
-X_OUTB = 4.4
-X_VSS_TIE = 4.85
-X_INPUT = 2.015
+X_VSS_TIE = 4.4
+X_OUTB = 4.85
+X_INPUT = 2.3
+
+# input pair: gate centres of IN and VREF from the cell's centre line, and the gap between its
+# two diffusions; the tail device and boost start at TAIL_X from the centre line
+PAIR_GAP = 0.27
+PAIR_IN = PAIR_GAP / 2 + dev.SD_END + 0.25 + 0.78
+PAIR_VREF = PAIR_GAP / 2 + dev.SD_END + 0.25
+TAIL_X = 2.7
 
 # logic gates: gate nets, then n and p source/drain nets from the left (None: no contact),
 # then n and p finger widths; one tuple an island
@@ -248,7 +256,10 @@ def draw_sense(library):
     y_in_kick = y_vss_strap + 0.56
     y_kick = y_in_kick + dev.GATE_CONTACT_GAP + dev.LICON / 2
     kick_w = 0.525
-    kick = dev.mos(cell, -1.49, y_kick, "nfet", kick_w, 0.4, 4, gate=["bottom", "none", "none", "bottom"])
+    kick_x = -PAIR_IN - 0.2 - dev.SD_END
+    kick = dev.mos(cell, kick_x, y_kick, "nfet", kick_w, 0.4, gate=["bottom", "none", "none", "bottom"],
+                   centers=[x - kick_x for x in (-PAIR_IN, -PAIR_VREF, PAIR_VREF, PAIR_IN)],
+                   length=-2 * kick_x)
     y_kick_mid = y_kick + kick_w / 2
     for x, y in kick.sd:
         dev.mcon(cell, x, y, m1="h")
@@ -256,27 +267,36 @@ def draw_sense(library):
     for x, y in kick.gates:
         gate_pin(cell, x, y)
     track(cell, y_in_kick, -X_INPUT, kick.poly[-1])
-    for x in (-1.765, 1.765):
+    for x in (kick_x - 0.275, 0.275 - kick_x):
         dev.rect(cell, lay.POLY, x - 0.2, y_kick - dev.ENDCAP, x + 0.2, y_kick + kick_w + dev.ENDCAP)
 
     # input pair, ABBA with IN outside, tail device left and boost right
+    # The pair is two mirrored diffusions, so that da and db each end one of them and carry
+    # equal junctions. On one diffusion da had two end strips against one shared strip of db.
+    # The decision moves by about 37 mV per fF of difference between da and db (margin bench
+    # at tt, extracted), so their wiring is matched too.
     y_in = y_kick + kick_w + 0.80
     in_w = 1.2
     y_vref = y_in - dev.GATE_CONTACT_GAP - dev.LICON / 2
-    pair = dev.mos(cell, -1.69, y_in, "nfet", in_w, 0.5, 4, gate=["top", "bottom", "bottom", "top"])
-    y_gate_in = pair.gates[0][1]
+    pair_end = PAIR_GAP / 2 + 2 * dev.SD_END + 0.28 + 2 * 0.5
+    pair_left = dev.mos(cell, -pair_end, y_in, "nfet", in_w, 0.5, 2, gate=["top", "bottom"])
+    pair_right = dev.mos(cell, PAIR_GAP / 2, y_in, "nfet", in_w, 0.5, 2, gate=["bottom", "top"])
+    pair_sd = pair_left.sd + pair_right.sd
+    pair_gates = pair_left.gates + pair_right.gates
+    in_gates = [pair_left.gates[0], pair_right.gates[1]]
+    y_gate_in = in_gates[0][1]
     for x in kick.poly[1:3]:
         dev.rect(cell, lay.POLY, x - 0.2, y_kick + kick_w, x + 0.2, y_vref)
-    for x in (-2.015, 2.015):
+    for x in (-pair_end - 0.325, pair_end + 0.325):
         dev.rect(cell, lay.POLY, x - 0.25, y_in - dev.ENDCAP, x + 0.25, y_in + in_w + dev.ENDCAP)
-    tail = dev.mos(cell, -3.03, y_in, "nfet", 0.42, 0.15, gate="bottom")
-    boost = dev.mos(cell, 2.34, y_in, "nfet", 1.0, 0.15, gate="none", poly_top=y_gate_in)
+    tail = dev.mos(cell, -TAIL_X - 0.69, y_in, "nfet", 0.42, 0.15, gate="bottom")
+    boost = dev.mos(cell, TAIL_X, y_in, "nfet", 1.0, 0.15, gate="none", poly_top=y_gate_in)
     dev.gate_contact(cell, boost.poly[0], y_gate_in)
-    for x, y in pair.gates + tail.gates + [(boost.poly[0], y_gate_in)]:
+    for x, y in pair_gates + tail.gates + [(boost.poly[0], y_gate_in)]:
         gate_pin(cell, x, y)
     # IN and VREF each end on a met2 column of the same length beside the pair
-    track(cell, y_gate_in, -X_INPUT, pair.gates[-1][0])
-    track(cell, y_vref, pair.gates[1][0], X_INPUT)
+    track(cell, y_gate_in, -X_INPUT, in_gates[1][0])
+    track(cell, y_vref, -PAIR_VREF, X_INPUT)
     track(cell, y_vref, tail.gates[0][0], X_SE_LEFT)
     track(cell, y_gate_in, boost.poly[0], X_SE_LATE)
     drop(cell, X_SE_LEFT, y_vref, y_kick_mid, via_at=(y_vref, y_kick_mid))
@@ -291,14 +311,15 @@ def draw_sense(library):
         drop(cell, x, y_vss_strap, y, via_at=(y_vss_strap,))
 
     # channel above the input pair
-    # an empty track between IN and tail keeps the tail's fall off the bitline
-    y_tail = y_gate_in + 0.92
+    # An empty track separates IN from the drains. The tail track lies between db and da, so
+    # that both see the same neighbours.
+    y_db = y_gate_in + 0.92
+    y_tail = y_db + 0.46
     y_da = y_tail + 0.46
-    y_db = y_da + 0.46
-    y_latch_n = y_db + 0.46
+    y_latch_n = y_da + 0.46
     latch_n_w = 1.0
     y_latch_n_mid = y_latch_n + latch_n_w / 2
-    for (x, y), net in zip(pair.sd, ["da", "tail", "db", "tail", "da"]):
+    for (x, y), net in zip(pair_sd, ["da", "tail", "db", "db", "tail", "da"]):
         sd_pin(cell, x, y)
         target = {"da": y_da, "tail": y_tail, "db": y_db}[net]
         drop(cell, x, y, target, via_at=(target,))
@@ -343,6 +364,8 @@ def draw_sense(library):
     drop(cell, na_right.sd[0][0], y_latch_n_mid, y_da, via_at=(y_da,))
     drop(cell, nb.sd[0][0], y_latch_n_mid, y_db, via_at=(y_db,))
     drop(cell, nb.sd[2][0], y_latch_n_mid, y_db, via_at=(y_db,))
+    for sign in (-1, 1):
+        dev.hwire(cell, lay.MET2, sign * nb.sd[2][0], sign * pair_right.sd[0][0], y_db, 0.32)
 
     # resets, with SE gates tied by a poly bar below the row
     y_bar = y_latch_n_mid
@@ -365,16 +388,18 @@ def draw_sense(library):
     gate_pin(cell, left.sd[2][0], y_outa)
     dev.vwire(cell, lay.LI, right.sd[0][0], y_outb - 0.085, y_reset_bottom + 0.1, 0.17)
     gate_pin(cell, right.sd[0][0], y_outb)
-    track(cell, y_outa, X_OUTA, 1.795)
-    track(cell, y_outb, -1.455, X_OUTB)
+    # outa and outb tracks of equal length
+    track(cell, y_outa, X_OUTA, X_OUTB)
+    track(cell, y_outb, X_OUTA, X_OUTB)
     drop(cell, X_OUTA, tracks_up["outa"], y_outa, via_at=(tracks_up["outa"], y_outa))
     drop(cell, X_OUTB, tracks_up["outb"], y_outb, via_at=(tracks_up["outb"], y_outb))
     for (x, y), target in ((left.sd[0], y_da), (right.sd[2], y_db), (reset_tail.sd[0], y_tail)):
         sd_pin(cell, x, y)
         drop(cell, x, y, target, via_at=(target,))
+    # da and db tracks of equal length
     track(cell, y_tail, reset_tail.sd[0][0], boost.sd[0][0])
-    track(cell, y_da, left.sd[0][0], pair.sd[4][0])
-    track(cell, y_db, nb.sd[0][0], right.sd[2][0])
+    track(cell, y_da, left.sd[0][0], right.sd[2][0])
+    track(cell, y_db, left.sd[0][0], right.sd[2][0])
 
     # top rail and its ties
     y_vdd_rail = y_latch_p + latch_p_w + 0.27 + TAP_HEIGHT / 2

@@ -13,4 +13,5 @@ IN and VREF now end on met2 columns of equal length beside the pair, with met3 p
 column, and an empty track separates IN from the tail wire. The same extraction gives 2.91 fF on
 IN and 1.65 fF on VREF, with 0.52 fF and 0.21 fF to tail and 0.27 fF from IN to da against
 0.09 fF from VREF to db. The remaining difference comes from the side on which the pair's drains
-leave, and it has not yet been measured as an offset on the extracted column.
+leave. On the extracted column it was smaller than the offset from unequal drain nodes, and
+both are covered in "Sense amplifier offset on the extracted column", section Cause.
