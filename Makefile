@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 CONFIG := signoff/sawtail.toml
 
-.PHONY: setup test pattern signoff build tables layout
+.PHONY: setup test pattern signoff build tables layout trim-table
 
 setup: $(VENV)/ready
 
@@ -26,6 +26,10 @@ build: layout
 # drawn read column, written to build/gds
 layout: setup
 	$(VENV)/bin/python -m layout.column build/gds
+
+# committed trim table, from the trim bench at every corner (about 10 minutes)
+trim-table: setup layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python benches/trim.py --table $(CONFIG)
 
 # sizing tables of every block at every corner (a few minutes)
 tables:
