@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 CONFIG := signoff/sawtail.toml
 
-.PHONY: setup test pattern signoff build tables layout trim-table
+.PHONY: setup test pattern signoff build tables layout trim-table crossings
 
 setup: $(VENV)/ready
 
@@ -30,6 +30,10 @@ layout: setup
 # committed trim table, from the trim bench at every corner (about 10 minutes)
 trim-table: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python benches/trim.py --table $(CONFIG)
+
+# shortest bench of each block at the crossings of the ranges, results in build/crossings/results.md (about an hour)
+crossings: setup layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python -m sawtail.crossings
 
 # sizing tables of every block at every corner (a few minutes)
 tables:

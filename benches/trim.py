@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sawtail import measure, netlist, rig, stimulus, trim, waveform  # noqa: E402
+from sawtail import deck, measure, netlist, rig, stimulus, trim, waveform  # noqa: E402
 
 # The split is taken as SE starts to rise, before the kickback dummies lift the bitline (as in the margin bench).
 SENSE_SHARE = 0.1
@@ -138,7 +138,8 @@ def bench():
     print("\n".join(details), flush=True)
 
     # the codes above are printed first, so that a run against an unreadable table can still rebuild it
-    committed = trim.committed_code(corner)
+    # a crossing of the ranges compares with the code of its process's locked corner
+    committed = deck.corner_code(os.environ["SIGNOFF_PROCESS"])
     print(f"committed_code = {committed}")
     print(f"table_mismatch = {int(committed != chosen)}")
     return 0

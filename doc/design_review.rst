@@ -6,9 +6,10 @@ a second reading of the plan later added three cases (S1 to S3). Each
 row gives the failing case, its severity, the fix that is now in the design, and the bench or run
 that shows the fix. Findings are numbered as in the plan review (sawtail plan review, table of
 findings). A row marked open names the part that will cover it once that part is built. Times and
-voltages in the failing cases of R1 to R13 are the plan review's hand estimates from the kit's
-Liberty and models, not simulations. The design's own figures, all from the schematic, are in the
-README with the runs that made them.
+voltages in the failing cases of R1 to R13 and R20 to R26 are the reviewers' estimates from the
+kit's Liberty and models, not simulations. R14 to R19 come from a reading of the first cut with
+the pattern bench rerun on the schematic. The design's own figures, with the runs that made them
+and whether they are schematic or extracted, are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -55,13 +56,15 @@ README with the runs that made them.
      - serious
      - Trimming each mismatch sample put samples a whole step apart around a code edge.
      - Trim once per corner on the nominal die and hold the code for every sample.
-     - open: the trim table and its tests (listed in signoff/pending)
+     - trim bench and trim/codes.csv (one code a corner, on the nominal die), the project row
+       trim_table, tests/test_trim.py, and the margin rows at the chosen codes
    * - R7
      - serious
      - A March C- sweep of every code on transistors takes far longer than CI.
      - The trim table is built once per corner and committed. The transistor sweep is a make
        target.
-     - open: the trim table and the CI time in the README
+     - trim bench, eight codes a corner on one column, with the table committed and held by the
+       project row trim_table; CI time in the README
    * - R8
      - serious
      - A model within 10% on access could still fail one code later than the transistors.
@@ -123,3 +126,91 @@ README with the runs that made them.
        while CLK is low, and REN is gated by it.
      - sizing/ctrl.py (HOLD check at every corner), and the project row read_hold_55 (pattern at
        55% duty, ff_hot)
+   * - R14
+     - serious
+     - A code chosen on the nominal die leaves a die whose read-0 margin is just above zero at the
+       fastest passing code with one step at the chosen code, and the smallest step (101 mV at
+       fs_hot on 20 fF) does not cover 60 mV plus three sigma of a 12 to 15 mV offset.
+     - The drawn sense amplifier's systematic offset was brought from +50 to -6 mV at tt
+       (doc/failures/sense_offset_attempts.rst). Its sigma is 16.5 mV over 8 seeds at tt on the
+       extracted column, and the code step at the chosen code is 39 to 124 mV, so neither half of
+       the rule holds. The margin rows hold because the passing edge lies beyond code 7 at every
+       corner, so the chosen code's margin is far more than one step.
+     - margin rows at the chosen codes (20 samples a corner); open in signoff/pending
+       (sense_offset_budget)
+   * - R15
+     - serious
+     - ss at 1.62 V and 85 C gave more access than ss_cold, and no locked corner holds it.
+     - The crossings run outside CI at the code of the locked corner with the same process.
+     - ``make crossings`` (sawtail/crossings.py), results in the README
+   * - R16
+     - minor
+     - The pattern bench took steps of up to 0.1 ns and interpolated Q's 50% point between them.
+     - The pattern bench was run at tt with a 20 ps largest step against its default step.
+     - pattern bench at tt with both steps, figures in the README
+   * - R17
+     - minor
+     - At ss_cold the standby current was too small to settle, and the stretch row had no figure.
+     - The leakage bench now runs with abstol and gmin of 1e-15, which moved the tt ratio from 122
+       to 29.7, since the default gmin had drained VVSS. At ss_cold the currents still lie below
+       what ngspice resolves, and three ways round it failed (doc/failures/leakage_ss_cold.rst).
+     - leakage bench at every corner; the ss_cold figure is open in signoff/pending
+   * - R18
+     - serious
+     - Margin samples of 68 s took most of CI, and the extracted column adds nodes.
+     - A bisection step settles for 1 ns instead of 2 and stops once the latch has decided. A
+       sample still takes 60 to 100 CPU seconds, because 40% of it is the 15 amplifiers that
+       load VREF and SE.
+     - CI time and CPU-minutes in the README; open in signoff/pending (margin_sample_time)
+   * - R19
+     - serious
+     - A self-test that reads one row while it writes the one before misses a coupling fault.
+     - Reads and writes in separate cycles.
+     - open: the self-test bench (listed in signoff/pending)
+   * - R20
+     - serious
+     - The planted delay-leg fault moved no row, since the model is rebuilt from the same netlist.
+     - The model bench holds the smallest code step positive and at least 10 ps.
+     - open: the model bench (listed in signoff/pending)
+   * - R21
+     - serious
+     - Once the column is drawn, a bench that includes the schematic or probes its hierarchical
+       names would stop or quietly judge the schematic.
+     - Every bench takes the column from signoff's netlist and names its inner nets through
+       sawtail/netlist.py, which also tells a flat column from a hierarchical one.
+     - project rows column_wiring (pattern) and column_wiring_margin (margin), at least 100 fF of
+       wiring in the simulated column
+   * - R22
+     - serious
+     - The new stages would take CI past 50 minutes before extraction adds any element.
+     - A budget for each bench, the margin sample cut where it could be (R18).
+     - CI time and CPU-minutes in the README
+   * - R23
+     - serious
+     - The column's configuration had no locked limits file, so nothing held the column.
+     - signoff/sawtail_column.toml includes the locked limits: DRC, LVS and column_read at tt,
+       ss_cold and ff_hot.
+     - column configuration, and the planted VVSS break caught by column_read
+   * - R24
+     - minor
+     - Steps were turned into millivolts on 20 fF, where the column's bitline is about 24 fF.
+     - The trim bench measures the read-0 split at every code on the extracted column itself.
+     - trim bench (split0_codeN_mv, step_chosen_mv)
+   * - R25
+     - minor
+     - The crossings had no code.
+     - A run takes the code of the locked corner with its process (sawtail/deck.py).
+     - crossings make target
+   * - R26
+     - minor
+     - If code 7 passes everywhere, the trim never finds an edge.
+     - The trim bench prints the read-0 split of every code. Code 7 passes at every corner, and
+       from its waveforms the edge lies 95 ps (ff_hot) to 370 ps (ss_cold) of sense enable beyond
+       it. We keep the range, because a faster one would leave one step of margin at ff_hot,
+       where the step is smallest. Access at the chosen code meets 3.5 ns, not the 2.5 ns goal.
+     - trim bench, recorded in the README
+
+Repairs from the review of the first cut: the leakage bench reads femtoamperes at every corner
+but ss_cold (R17), the pattern bench's step was checked (R16), the margin sample was shortened
+but not to a third (R18), and the sizing scripts now use sawtail/waveform.py and
+sawtail/measure.py instead of their own copies.

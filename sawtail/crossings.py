@@ -1,0 +1,590 @@
+"""Shortest bench of each block at the crossings of the ranges that the locked corners leave out.
+
+Usage: python3 -m sawtail.crossings [--bench NAME ...] [--crossing NAME ...], from the project's root (make crossings).
+"""
+
+import argparse
+import dataclasses
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+from sawtail import deck, netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+FOLDER = ROOT / "build" / "crossings"
+SCRATCH = FOLDER / "config"
+RUNS = FOLDER / "runs"
+LOGS = FOLDER / "logs"
+RESULTS = FOLDER / "results.md"
+GENERATOR = "sawtail/crossings.py"
+
+# A whole-macro run holds about 3.5 GB and the machine is shared, so two runs at a time, one core each.
+PARALLEL = 2
+
+
+class CrossingError(RuntimeError):
+    """A configuration or a run from which no result can be taken."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Crossing:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+    stress: str
+
+    def corner(self):
+        entry = {"name": self.name, "process": self.process, "vdd": self.vdd, "temp": self.temp}
+        return entry | ({"res": self.res, "cap": self.cap} if self.res != "typ" else {})
+
+    def conditions(self):
+        passives = "" if self.res == "typ" else f", res and cap {self.res}"
+        return f"{self.process}, {self.vdd:g} V, {self.temp:g} C{passives}"
+
+
+# The first three keep the passives of the locked corner with the same process.
+CROSSINGS = [
+    Crossing("ss_hot", "ss", 1.62, 85, "high", "high", "slow transistors, hot, lowest supply"),
+    Crossing("ff_cold", "ff", 1.98, -40, "low", "low", "hold races and the fastest ramp"),
+    Crossing("ff_hot_low", "ff", 1.62, 85, "low", "low", "fast and hot at the lowest supply"),
+    Crossing("ss_cold_rc_low", "ss", 1.62, -40, "low", "low", "slow read current against a small ramp capacitor"),
+    Crossing("ff_hot_rc_high", "ff", 1.98, 85, "high", "high", "fast read current against a large ramp capacitor"),
+]
+
+
+@dataclasses.dataclass(frozen=True)
+class Bench:
+    name: str
+    config: str
+    block: str
+    shown: tuple
+
+
+BENCHES = [
+    Bench("pattern", "signoff/sawtail.toml", "whole macro on transistors",
+          ("errors", "access_ns", "stray_wordline_v", "column_extracted")),
+    Bench("leakage", "signoff/sawtail.toml", "column in standby", ("ratio", "standby_pa", "column_extracted")),
+    Bench("margin", "signoff/sawtail.toml", "sense amplifier and column on the real bitline, nominal die",
+          ("margin0_mv", "margin1_mv", "offset_mv")),
+    Bench("column", "signoff/sawtail_column.toml", "drawn column alone", ("errors", "split_0_mv", "split_1_mv")),
+    Bench("trim", "signoff/sawtail.toml", "delay line over its codes",
+          ("fastest_code", "chosen_code", "committed_code", "step_min_mv", "column_extracted")),
+]
+
+
+# configurations
+
+@dataclasses.dataclass
+class Configuration:
+    path: str
+    own: dict
+    limits_path: str
+    limits: dict
+
+    @property
+    def rows(self):
+        return self.limits.get("spec", []) + self.own.get("spec", [])
+
+    @property
+    def benches(self):
+        return {entry["name"]: entry for entry in self.own.get("bench", [])}
+
+    @property
+    def corners(self):
+        return self.limits.get("corner", [])
+
+
+def _toml(path):
+    try:
+        return tomllib.loads((ROOT / path).read_text())
+    except (OSError, ValueError) as error:
+        raise CrossingError(f"{path}: {error}") from None
+
+
+def load(path):
+    own = _toml(path)
+    include = own.get("include")
+    if not isinstance(include, str) or not include.endswith(".limits.toml") or "$" in include:
+        raise CrossingError(f"{path} must include exactly one limits file, named plainly")
+    return Configuration(path, own, include, _toml(include))
+
+
+def locked_base(crossing, configuration):
+    """The locked corner that --at can move to the crossing, or None.
+
+    signoff sim --at sets vdd and temp only. A res or cap given there becomes a mere .param and leaves the
+    corner's model sections as they were, so a change of passives needs a corner of its own.
+    """
+    same = [corner for corner in configuration.corners
+            if corner["process"] == crossing.process
+            and corner.get("res", "typ") == crossing.res and corner.get("cap", "typ") == crossing.cap]
+    return same[0] if len(same) == 1 else None
+
+
+# scratch configurations
+
+def _key(name):
+    return name if re.fullmatch(r"[A-Za-z0-9_-]+", name) else json.dumps(name)
+
+
+def _value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(map(_value, value)) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{_key(key)} = {_value(item)}" for key, item in value.items()) + "}"
+    raise CrossingError(f"no TOML for {value!r}")
+
+
+def _tables(value):
+    return isinstance(value, list) and value and all(isinstance(item, dict) for item in value)
+
+
+def toml_text(data, heading=""):
+    """TOML for a configuration; tables nested in tables are written inline."""
+    lines = [heading] if heading else []
+    plain = {key: value for key, value in data.items() if not isinstance(value, dict) and not _tables(value)}
+    lines += [f"{_key(key)} = {_value(value)}" for key, value in plain.items()]
+    for key, value in data.items():
+        if isinstance(value, dict):
+            lines += ["", f"[{_key(key)}]", *(f"{_key(name)} = {_value(item)}" for name, item in value.items())]
+        elif _tables(value):
+            for table in value:
+                lines += ["", f"[[{_key(key)}]]", *(f"{_key(name)} = {_value(item)}" for name, item in table.items())]
+    text = "\n".join(lines) + "\n"
+    if tomllib.loads(text) != data:
+        raise CrossingError("the scratch TOML does not read back as written")
+    return text
+
+
+def scratch(configuration, crossings):
+    """A scratch configuration with the crossings as corners, no rows, and the project's benches and cells."""
+    SCRATCH.mkdir(parents=True, exist_ok=True)
+    stem = Path(configuration.path).stem
+    limits_path = SCRATCH / f"{stem}.limits.toml"
+    config_path = SCRATCH / f"{stem}.toml"
+    corners = [crossing.corner() for crossing in crossings]
+    note = ""
+    if configuration.limits.get("kind") == "analog":
+        corners = [corner for corner in configuration.corners if corner["process"] == "tt"] + corners
+        note = "\n# Kind analog needs a typical corner, so tt stands here too; no crossing runs it."
+    limits = {key: value for key, value in configuration.limits.items() if key not in ("corner", "spec", "goals")}
+    limits["corner"] = corners
+    own = {"include": str(limits_path.relative_to(ROOT))}
+    own |= {key: value for key, value in configuration.own.items() if key not in ("include", "spec", "fault")}
+    generated = f"# Generated by {GENERATOR} from {{}}: crossing corners, no rows. Scratch, never committed."
+    limits_path.write_text(toml_text(limits, generated.format(configuration.limits_path) + note))
+    config_path.write_text(toml_text(own, generated.format(configuration.path)))
+    return str(config_path.relative_to(ROOT))
+
+
+def validate(path, environment):
+    done = subprocess.run(["signoff", "validate", path], cwd=ROOT, capture_output=True, text=True, env=environment)
+    if done.returncode:
+        raise CrossingError(f"signoff validate {path}: {(done.stdout + done.stderr).strip()}")
+
+
+# runs
+
+@dataclasses.dataclass
+class Run:
+    bench: Bench
+    crossing: Crossing
+    config: str = ""
+    corner: str = ""
+    at: tuple = ()
+    skipped: str = ""
+    returncode: int = None
+    wall: float = 0.0
+    cpu: float = 0.0
+    output: str = ""
+
+    @property
+    def label(self):
+        return f"{self.bench.name}-{self.crossing.name}"
+
+    @property
+    def out(self):
+        return RUNS / self.label
+
+    @property
+    def log(self):
+        return LOGS / f"{self.label}.log"
+
+    @property
+    def arguments(self):
+        words = ["signoff", "sim", self.config, self.bench.name, "--corner", self.corner, "--samples", "0", "-j", "1",
+                 "--out", str(self.out.relative_to(ROOT))]
+        for name, value in self.at:
+            words += ["--at", f"{name}={value:g}"]
+        return words
+
+
+def plan(benches, crossings, configurations, chosen_benches, chosen_crossings, environment):
+    """One run for each bench and crossing, on the project's configuration or on a scratch one."""
+    runs = []
+    for name, configuration in configurations.items():
+        moved = {crossing.name: locked_base(crossing, configuration) for crossing in crossings}
+        apart = [crossing for crossing in crossings if moved[crossing.name] is None]
+        scratch_path = scratch(configuration, apart) if apart else ""
+        if scratch_path:
+            validate(scratch_path, environment)
+        for bench in (bench for bench in benches if bench.config == name):
+            for crossing in crossings:
+                run = Run(bench, crossing)
+                base = moved[crossing.name]
+                if base:
+                    run.config, run.corner = name, base["name"]
+                    run.at = tuple((key, getattr(crossing, key)) for key in ("vdd", "temp")
+                                   if not math.isclose(base[key], getattr(crossing, key)))
+                else:
+                    run.config, run.corner = scratch_path, crossing.name
+                if bench.name not in configuration.benches:
+                    run.skipped = f"{name} has no bench {bench.name}"
+                elif bench.name not in chosen_benches or crossing.name not in chosen_crossings:
+                    run.skipped = "left out of this invocation"
+                runs.append(run)
+    return runs
+
+
+def execute(run, environment):
+    """Run signoff sim and keep its output, wall time and CPU time with every child's."""
+    LOGS.mkdir(parents=True, exist_ok=True)
+    started = time.monotonic()
+    with open(run.log, "w") as stream:
+        process = subprocess.Popen(run.arguments, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT, env=environment)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = run.returncode = os.waitstatus_to_exitcode(status)
+    run.wall = time.monotonic() - started
+    run.cpu = usage.ru_utime + usage.ru_stime
+    run.output = run.log.read_text()
+    return run
+
+
+# results
+
+def _show(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# the lines 'name = value' that signoff reads from a bench's log
+VALUE = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.*)")
+
+
+def log_figures(text):
+    """{name in lower case: [values]} of a bench's log; nan where a value is no number."""
+    found = {}
+    for match in filter(None, map(VALUE.match, text.split("\n"))):
+        if match[3].strip() == "bytes.":
+            continue
+        real = re.fullmatch(rf"({NUMBER})(,-?0\.0*e\+00)?", match[2])
+        found.setdefault(match[1].lower(), []).append(float(real[1]) if real else math.nan)
+    return found
+
+
+def summary(output, bench, corner):
+    """What signoff sim said of the run: its summary line, and each row's status word."""
+    lines = [line for line in output.splitlines() if re.match(rf"{re.escape(bench)} {re.escape(corner)}(?: \S+)*: ",
+                                                               line)]
+    if len(lines) != 1:
+        raise CrossingError(f"signoff printed {len(lines)} result lines for {bench} at {corner}")
+    text = lines[0].split(": ", 1)[1]
+    rows = dict(re.findall(r"(?m)^row (\S+), (.+?): ", output))
+    return text, rows
+
+
+def summary_figures(text):
+    """The figures of signoff's summary line, or None when the line reports a fault."""
+    text = re.sub(r" and \d+ more$", "", text)
+    items = text.split(", ")
+    if not all(re.fullmatch(r"\w+=\S+", item) for item in items):
+        return None
+    return dict(item.split("=", 1) for item in items)
+
+
+def agrees(shown, values):
+    """Whether signoff's word for a figure (1.5, none, or 1..2 with a sigma) matches the values in the log."""
+    if shown == "none":
+        return not values or any(map(math.isnan, values))
+    if not values or any(map(math.isnan, values)):
+        return False
+    bounds = re.fullmatch(rf"({NUMBER})(?:\.\.({NUMBER})(?:\(.*\))?)?", shown)
+    if not bounds:
+        return False
+    low, high = float(bounds[1]), float(bounds[2] or bounds[1])
+    return math.isclose(min(values), low, rel_tol=1e-4, abs_tol=1e-12) and \
+        math.isclose(max(values), high, rel_tol=1e-4, abs_tol=1e-12)
+
+
+def run_figures(run):
+    """Every figure of the run from its own log, checked against signoff's summary, and the run's folder."""
+    text, _ = summary(run.output, run.bench.name, run.corner)
+    shown = summary_figures(text)
+    if shown is None:
+        raise CrossingError(text)
+    folders = [path for path in (run.out / "spec" / run.bench.name).glob("*") if path.is_dir()]
+    if len(folders) != 1:
+        raise CrossingError(f"{len(folders)} run folders under {_show(run.out)}/spec/{run.bench.name}")
+    logs = [folders[0] / name for name in ("command.log", "run.log") if (folders[0] / name).exists()]
+    if len(logs) != 1:
+        raise CrossingError(f"no single bench log in {_show(folders[0])}")
+    figures = log_figures(logs[0].read_text(errors="replace"))
+    wrong = [name for name, word in shown.items() if not agrees(word, figures.get(name.lower(), []))]
+    if wrong:
+        raise CrossingError(f"the log and signoff's summary differ on {', '.join(wrong)}")
+    return figures, folders[0]
+
+
+@dataclasses.dataclass
+class Verdict:
+    name: str
+    text: str
+    met: bool
+    stretch: bool = False
+
+
+def limits_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = ([f"min {row['min']:g}{unit}"] if "min" in row else []) + ([f"max {row['max']:g}{unit}"] if "max" in row else [])
+    return ", ".join(parts)
+
+
+def judge(row, figures, as_printed=()):
+    """One row of the configuration against the figures of one run."""
+    name = row["figure"].split(".", 1)[1].lower()
+    values = figures.get(name, [])
+    stretch = bool(row.get("stretch"))
+    if not values or any(map(math.isnan, values)):
+        return Verdict(row["name"], f"{name} not measured", False, stretch)
+    low, high = row.get("min", -math.inf), row.get("max", math.inf)
+    worst = min(values, key=lambda value: min(value - low, high - value))
+    met = low <= worst <= high
+    if met and "min" not in row and worst < 0 and name not in as_printed:
+        met = False
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    nominal = ", nominal die only" if row.get("samples") else ""
+    return Verdict(row["name"], f"{worst:.4g}{unit} ({limits_text(row)}{nominal})", met, stretch)
+
+
+@dataclasses.dataclass
+class Outcome:
+    run: Run
+    status: str
+    figures: dict = dataclasses.field(default_factory=dict)
+    verdicts: list = dataclasses.field(default_factory=list)
+    problems: list = dataclasses.field(default_factory=list)
+    shown: list = dataclasses.field(default_factory=list)
+    netlists: str = ""
+    column: str = ""
+
+    @property
+    def met(self):
+        return self.status == "met"
+
+
+def assess(run, rows, as_printed):
+    if run.skipped:
+        return Outcome(run, "not run", problems=[run.skipped])
+    try:
+        figures, folder = run_figures(run)
+        column = netlist.column_kind(folder / "cells.spice")
+    except (CrossingError, OSError, ValueError) as error:
+        return Outcome(run, "run failed", problems=[str(error)])
+    outcome = Outcome(run, "met", figures, column=column)
+    outcome.shown = list(dict.fromkeys([*run.bench.shown, *(row["figure"].split(".", 1)[1].lower() for row in rows)]))
+    # whether the code of a die trimmed at the locked corner still passes here
+    committed = figures.get("committed_code", [])
+    if len(committed) == 1 and committed[0] in range(8):
+        outcome.shown.append(f"passed_code{int(committed[0])}")
+    found = re.search(r"(?m)^Not a sign-off\. (.*?); runs in ", run.output)
+    outcome.netlists = found[1] if found else ""
+    for name in outcome.shown:
+        if not figures.get(name) or any(map(math.isnan, figures[name])):
+            outcome.problems.append(f"{name} not printed")
+    if column != "extracted" or figures.get("column_extracted", [1.0]) != [1.0]:
+        outcome.problems.append("the column was simulated from its schematic")
+    if not found:
+        outcome.problems.append("signoff did not say which netlists ran")
+    _, told = summary(run.output, run.bench.name, run.corner)
+    for row in rows:
+        verdict = judge(row, figures, as_printed)
+        outcome.verdicts.append(verdict)
+        said = told.get(row["name"])
+        if said is not None and said.startswith("met") != verdict.met:
+            outcome.problems.append(f"signoff judged {row['name']} {said}")
+    if outcome.problems or not all(verdict.met or verdict.stretch for verdict in outcome.verdicts):
+        outcome.status = "FAILED"
+    return outcome
+
+
+def rows_of(bench, configurations):
+    configuration = configurations[bench.config]
+    rows = [row for row in configuration.rows if row.get("figure", "").split(".")[0] == bench.name]
+    entry = configuration.benches.get(bench.name, {})
+    return rows, [name.lower() for name in entry.get("as_printed", [])]
+
+
+# report
+
+def _minutes(seconds):
+    return f"{seconds / 60:.1f}"
+
+
+def _figure(values):
+    return "none" if not values or any(map(math.isnan, values)) else \
+        ", ".join(f"{value:.4g}" for value in dict.fromkeys(values))
+
+
+def _cell(outcome):
+    if outcome.status in ("not run", "run failed"):
+        return "", "", f"**{outcome.status.upper()}**: " + "; ".join(outcome.problems).replace("|", r"\|")
+    figures = "<br>".join(f"{name} = {_figure(outcome.figures.get(name))}" for name in outcome.shown)
+    rows = []
+    for verdict in outcome.verdicts:
+        if verdict.met:
+            rows.append(f"{verdict.name}: {verdict.text}, met")
+        elif verdict.stretch:
+            rows.append(f"{verdict.name}: {verdict.text}, missed (stretch)")
+        else:
+            rows.append(f"**{verdict.name}: {verdict.text}, FAILED**")
+    rows += [f"**{problem}**" for problem in outcome.problems]
+    result = "met" if outcome.met else "**FAILED**"
+    return figures, "<br>".join(rows).replace("|", r"\|"), result
+
+
+def _locked(process):
+    return ", ".join(corner["name"] for corner in load("signoff/sawtail.toml").corners if corner["process"] == process)
+
+
+# folders whose files a run reads
+SIMULATED = ("benches", "layout", "sawtail", "signoff", "spice", "trim")
+
+
+def tree():
+    """The commit, the uncommitted changes and the layouts that the runs simulate."""
+    def git(*words):
+        done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
+        if done.returncode:
+            raise CrossingError(f"git {' '.join(words)}: {done.stderr.strip()}")
+        return done.stdout
+
+    def stamp(path):
+        return (str(path.relative_to(ROOT)), path.stat().st_mtime_ns, path.stat().st_size) if path.exists() else \
+            (str(path.relative_to(ROOT)), None, None)
+
+    changes = [line[3:].split(" -> ")[-1] for line in git("status", "--porcelain", "--untracked-files=all").splitlines()]
+    read = tuple(stamp(ROOT / path) for path in changes if path.split("/")[0] in SIMULATED)
+    layouts = tuple(map(stamp, sorted((ROOT / "build" / "gds").glob("*.gds"))))
+    return git("rev-parse", "--short", "HEAD").strip(), read, layouts
+
+
+def report(outcomes, crossings, wall, cpu, before, after):
+    commit, changes, _ = before
+    state = f"The runs simulate commit {commit}" + (
+        f" with uncommitted changes in {', '.join(path for path, *_ in changes)}." if changes
+        else ", with no uncommitted changes to the files that they read.")
+    if after != before:
+        state += " **The tree or a layout in build/gds changed while the runs went on, so they do not all " \
+                 "simulate one design.**"
+    lines = ["# Crossings of the operating ranges", "", state, "",
+             f"Generated by {GENERATOR} (make crossings). Every run is `signoff sim` on the nominal die "
+             "(`--samples 0`), one core each and two at a time, so rows with mismatch samples are judged on the "
+             "nominal die alone. Each run takes the committed code of the locked corner with the same process. "
+             "Rows that the configuration holds at fewer corners are judged at every crossing, as "
+             "`signoff sim --corner` judges them.", "",
+             "| Crossing | Conditions | Stress | Code | Run as |", "|---|---|---|---|---|"]
+    for crossing in crossings:
+        runs = {outcome.run.config: outcome.run for outcome in outcomes if outcome.run.crossing == crossing}
+        how = "; ".join(f"{run.config} --corner {run.corner}" + "".join(f" --at {key}={value:g}" for key, value in run.at)
+                        for run in runs.values())
+        try:
+            code = f"{deck.corner_code(crossing.process)}, as {_locked(crossing.process)}"
+        except (ValueError, OSError) as error:
+            code = f"**none**: {error}"
+        lines.append(f"| {crossing.name} | {crossing.conditions()} | {crossing.stress} | {code} | {how} |")
+
+    lines += ["", "| Bench | Block | Crossing | Figures | Rows | Result |", "|---|---|---|---|---|---|"]
+    for outcome in outcomes:
+        figures, rows, result = _cell(outcome)
+        run = outcome.run
+        lines.append(f"| {run.bench.name} | {run.bench.block} | {run.crossing.name} | {figures} | {rows} | {result} |")
+
+    lines += ["", "| Run | Column | Other netlists, as signoff gives them | Wall, min | CPU, min |",
+              "|---|---|---|---|---|"]
+    for outcome in outcomes:
+        run = outcome.run
+        if run.skipped:
+            continue
+        place = f"{run.out.relative_to(ROOT)}, log {run.log.relative_to(ROOT)}"
+        lines.append(f"| {place} | {outcome.column or 'unknown'} | {outcome.netlists or 'unknown'} | "
+                     f"{_minutes(run.wall)} | {_minutes(run.cpu)} |")
+
+    met = sum(outcome.met for outcome in outcomes)
+    lines += ["", f"{met} of {len(outcomes)} bench runs met everything. The whole took {_minutes(wall)} minutes "
+              f"of wall time and {_minutes(cpu)} CPU-minutes."]
+    RESULTS.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--bench", action="append", choices=[bench.name for bench in BENCHES])
+    parser.add_argument("--crossing", action="append", choices=[crossing.name for crossing in CROSSINGS])
+    options = parser.parse_args()
+    started, own_cpu = time.monotonic(), time.process_time()
+    before = tree()
+
+    # the project's venv first, so that signoff's benches run its python3
+    environment = os.environ | {"PATH": f"{Path(sys.executable).parent}{os.pathsep}{os.environ.get('PATH', '')}"}
+    configurations = {name: load(name) for name in dict.fromkeys(bench.config for bench in BENCHES)}
+    runs = plan(BENCHES, CROSSINGS, configurations, options.bench or [bench.name for bench in BENCHES],
+                options.crossing or [crossing.name for crossing in CROSSINGS], environment)
+
+    # longest benches first, so that the pair of workers ends together
+    order = {bench.name: index for index, bench in enumerate(BENCHES)}
+    waiting = sorted((run for run in runs if not run.skipped), key=lambda run: order[run.bench.name])
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        for done in as_completed([pool.submit(execute, run, environment) for run in waiting]):
+            run = done.result()
+            print(f"{run.label}: {_minutes(run.wall)} min, exit {run.returncode}", flush=True)
+
+    outcomes = []
+    for run in runs:
+        rows, as_printed = rows_of(run.bench, configurations)
+        outcomes.append(assess(run, rows, as_printed))
+    wall = time.monotonic() - started
+    cpu = sum(run.cpu for run in runs) + time.process_time() - own_cpu
+    after = tree()
+    report(outcomes, CROSSINGS, wall, cpu, before, after)
+
+    for outcome in outcomes:
+        if not outcome.met:
+            print(f"{outcome.run.label}: {outcome.status}: " + "; ".join(
+                outcome.problems + [f"{verdict.name} {verdict.text}" for verdict in outcome.verdicts
+                                    if not verdict.met and not verdict.stretch]))
+    print(f"{sum(outcome.met for outcome in outcomes)} of {len(outcomes)} bench runs met everything; "
+          f"{_minutes(wall)} min wall, {_minutes(cpu)} CPU-min; see {RESULTS.relative_to(ROOT)}")
+    if after != before:
+        print("the tree or a layout changed during the runs")
+    return 0 if all(outcome.met for outcome in outcomes) and after == before else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

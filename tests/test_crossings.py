@@ -1,0 +1,200 @@
+import math
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from sawtail import crossings
+from sawtail.crossings import Bench, Crossing, CrossingError, Run
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CROSSING = {crossing.name: crossing for crossing in crossings.CROSSINGS}
+PATTERN = next(bench for bench in crossings.BENCHES if bench.name == "pattern")
+
+
+def row(**entry):
+    return {"name": "checked", "figure": "pattern.errors"} | entry
+
+
+EXTRACTED = """.subckt sawtail_column rbl vvss vdd vss
+m1 rbl x1_q vvss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+c1 rbl vss 1.2f
+.ends
+"""
+SCHEMATIC = """.subckt sawtail_column rbl vvss vdd vss
+xr0 rbl vvss vdd vss sawtail_cell
+.ends
+"""
+
+
+def fake_run(tmp_path, monkeypatch, case, log=None, bench=PATTERN, corner="ss_cold", cells=EXTRACTED):
+    monkeypatch.setattr(crossings, "RUNS", tmp_path)
+    run = Run(bench, CROSSING["ss_hot"], "signoff/sawtail.toml", corner, (("temp", 85),))
+    run.output = (CASES / case).read_text()
+    if log:
+        folder = run.out / "spec" / bench.name / "ss_cold_temp_85.0"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text((CASES / log).read_text())
+        (folder / "cells.spice").write_text(cells)
+    return run
+
+
+# which crossings a locked corner can reach with --at
+@pytest.mark.parametrize("config", ["signoff/sawtail.toml", "signoff/sawtail_column.toml"])
+def test_vdd_and_temp_crossings_move_a_locked_corner(config):
+    configuration = crossings.load(config)
+    bases = {name: crossings.locked_base(crossing, configuration) for name, crossing in CROSSING.items()}
+    assert bases["ss_hot"]["name"] == "ss_cold"
+    assert bases["ff_cold"]["name"] == "ff_hot"
+    assert bases["ff_hot_low"]["name"] == "ff_hot"
+    assert bases["ss_cold_rc_low"] is None
+    assert bases["ff_hot_rc_high"] is None
+
+
+def test_crossings_cover_the_ranges():
+    seen = {(crossing.process, crossing.vdd, crossing.temp, crossing.res) for crossing in crossings.CROSSINGS}
+    assert seen == {("ss", 1.62, 85, "high"), ("ff", 1.98, -40, "low"), ("ff", 1.62, 85, "low"),
+                    ("ss", 1.62, -40, "low"), ("ff", 1.98, 85, "high")}
+
+
+def test_at_changes_only_what_differs(monkeypatch):
+    monkeypatch.setattr(crossings, "scratch", lambda configuration, apart: "build/crossings/config/sawtail.toml")
+    monkeypatch.setattr(crossings, "validate", lambda path, environment: None)
+    configurations = {"signoff/sawtail.toml": crossings.load("signoff/sawtail.toml")}
+    runs = crossings.plan([PATTERN], crossings.CROSSINGS, configurations, ["pattern"], list(CROSSING), {})
+    words = {run.crossing.name: run.arguments for run in runs}
+    assert words["ss_hot"][-2:] == ["--at", "temp=85"]
+    assert words["ff_hot_low"][-2:] == ["--at", "vdd=1.62"]
+    assert "--at" not in words["ff_hot_rc_high"]
+    assert words["ff_hot_rc_high"][2] == "build/crossings/config/sawtail.toml"
+    assert all(run.arguments.count("-j") == 1 and "--samples" in run.arguments for run in runs)
+
+
+def test_bench_missing_from_the_configuration_is_not_run(monkeypatch):
+    monkeypatch.setattr(crossings, "scratch", lambda configuration, apart: "scratch.toml")
+    monkeypatch.setattr(crossings, "validate", lambda path, environment: None)
+    absent = Bench("absent", "signoff/sawtail.toml", "nothing", ("x",))
+    configurations = {"signoff/sawtail.toml": crossings.load("signoff/sawtail.toml")}
+    runs = crossings.plan([absent], crossings.CROSSINGS[:1], configurations, ["absent"], ["ss_hot"], {})
+    outcome = crossings.assess(runs[0], [], [])
+    assert outcome.status == "not run" and not outcome.met
+
+
+# scratch configurations
+@pytest.mark.parametrize("config", ["signoff/sawtail.toml", "signoff/sawtail_column.toml",
+                                    "signoff/sawtail.limits.toml"])
+def test_toml_reads_back(config):
+    data = tomllib.loads((ROOT / config).read_text())
+    assert tomllib.loads(crossings.toml_text(data, "# heading")) == data
+
+
+def test_corner_entry_names_passives_only_when_moved():
+    assert "res" not in Crossing("plain", "ss", 1.62, 85, "typ", "typ", "").corner()
+    assert CROSSING["ss_cold_rc_low"].corner() | {} == {"name": "ss_cold_rc_low", "process": "ss", "vdd": 1.62,
+                                                         "temp": -40, "res": "low", "cap": "low"}
+
+
+# judging rows
+@pytest.mark.parametrize("entry,values,met", [
+    (row(max=0), [0.0], True),
+    (row(max=0), [0.0, 2.0], False),
+    (row(max=3.5, figure="pattern.access_ns"), [3.6], False),
+    (row(min=60, figure="margin.margin0_mv"), [61.0], True),
+    (row(min=60, figure="margin.margin0_mv"), [59.0], False),
+    (row(max=0.3, figure="pattern.stray_wordline_v"), [-0.01], False),
+    (row(max=0), [], False),
+    (row(max=0), [math.nan], False),
+])
+def test_judge(entry, values, met):
+    name = entry["figure"].split(".")[1]
+    figures = {name: values} if values else {}
+    assert crossings.judge(entry, figures).met is met
+
+
+def test_negative_figure_passes_when_printed_so():
+    verdict = crossings.judge(row(max=0.3, figure="pattern.stray_wordline_v"), {"stray_wordline_v": [-0.01]},
+                              ["stray_wordline_v"])
+    assert verdict.met
+
+
+def test_missed_stretch_row_does_not_fail_the_run(tmp_path, monkeypatch):
+    run = fake_run(tmp_path, monkeypatch, "crossings_sim_met.txt", "crossings_command_met.log")
+    rows = [row(max=0), row(name="access_stretch", figure="pattern.access_ns", max=2.5, stretch=True)]
+    outcome = crossings.assess(run, rows, [])
+    assert outcome.met
+    assert [verdict.met for verdict in outcome.verdicts] == [True, False]
+
+
+# signoff's output and the bench's log
+def test_figures_come_from_the_log(tmp_path, monkeypatch):
+    run = fake_run(tmp_path, monkeypatch, "crossings_sim_met.txt", "crossings_command_met.log")
+    figures, _ = crossings.run_figures(run)
+    assert figures["access_ns"] == [2.61] and figures["errors"] == [0.0]
+
+
+def test_fault_is_a_failed_run(tmp_path, monkeypatch):
+    bench = next(bench for bench in crossings.BENCHES if bench.name == "leakage")
+    run = fake_run(tmp_path, monkeypatch, "crossings_sim_fault.txt", bench=bench, corner="ss_cold_rc_low")
+    outcome = crossings.assess(run, [row(figure="leakage.ratio", min=3)], [])
+    assert outcome.status == "run failed"
+    assert "exited with status 1" in outcome.problems[0]
+
+
+def test_missing_result_line_is_a_failed_run(tmp_path, monkeypatch):
+    run = fake_run(tmp_path, monkeypatch, "crossings_sim_met.txt", "crossings_command_met.log", corner="ff_hot")
+    assert crossings.assess(run, [], []).status == "run failed"
+
+
+def test_log_that_disagrees_with_signoff_fails(tmp_path, monkeypatch):
+    run = fake_run(tmp_path, monkeypatch, "crossings_sim_met.txt", "crossings_command_met.log")
+    log = next(run.out.glob("spec/*/*/command.log"))
+    log.write_text(log.read_text().replace("access_ns = 2.6100", "access_ns = 1.2000"))
+    with pytest.raises(CrossingError, match="access_ns"):
+        crossings.run_figures(run)
+
+
+def test_row_figure_missing_from_the_log_fails(tmp_path, monkeypatch):
+    run = fake_run(tmp_path, monkeypatch, "crossings_sim_met.txt", "crossings_command_met.log")
+    outcome = crossings.assess(run, [row(name="power", figure="pattern.average_mw", max=2.5)], [])
+    assert outcome.status == "FAILED"
+    assert "average_mw not printed" in outcome.problems
+
+
+def test_schematic_column_fails(tmp_path, monkeypatch):
+    run = fake_run(tmp_path, monkeypatch, "crossings_sim_met.txt", "crossings_command_met.log", cells=SCHEMATIC)
+    outcome = crossings.assess(run, [row(max=0)], [])
+    assert outcome.status == "FAILED" and outcome.column == "schematic"
+
+
+def test_column_flag_of_the_bench_is_checked(tmp_path, monkeypatch):
+    run = fake_run(tmp_path, monkeypatch, "crossings_sim_met.txt", "crossings_command_met.log")
+    for log in run.out.glob("spec/*/*/command.log"):
+        log.write_text(log.read_text().replace("column_extracted = 1", "column_extracted = 0"))
+    run.output = run.output.replace("column_extracted=1", "column_extracted=0")
+    assert crossings.assess(run, [row(max=0)], []).status == "FAILED"
+
+
+def test_extracted_column_passes(tmp_path, monkeypatch):
+    run = fake_run(tmp_path, monkeypatch, "crossings_sim_met.txt", "crossings_command_met.log")
+    outcome = crossings.assess(run, [row(max=0)], [])
+    assert outcome.met and outcome.column == "extracted"
+
+
+def test_summary_cut_short_still_reads():
+    text, _ = crossings.summary((CASES / "crossings_sim_truncated.txt").read_text(), "trim", "ss_cold")
+    figures = crossings.summary_figures(text)
+    assert figures["committed_code"] == "3" and "table_mismatch" not in figures
+
+
+@pytest.mark.parametrize("word,values,agreed", [
+    ("2.61", [2.61], True),
+    ("2.61", [2.7], False),
+    ("none", [math.nan], True),
+    ("none", [1.0], False),
+    ("1..2(sigma 0.7)", [1.0, 2.0], True),
+    ("1..2", [1.0, 3.0], False),
+    ("0", [], False),
+])
+def test_agrees(word, values, agreed):
+    assert crossings.agrees(word, values) is agreed
