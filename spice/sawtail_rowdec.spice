@@ -10,8 +10,8 @@ XMp2 gate HIGH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XMp3 gate LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, only holds unselected rows while EN is high
 
 * wordline driver
-XMp4 WL gate VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 um gains only 12 ps at ss_cold on a write wordline
-XMn4 WL gate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ WL fall as fast as its rise at ss_cold
+XMp4 WL gate VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drawn wordline about 57 fF, read-0 split at sf_cold code 6 from -68 to -632 mV over 2 um (margin bench, nominal, extracted)
+XMn4 WL gate VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps WL fall as fast as its rise at ss_cold
 .ends
 
 .subckt sawtail_rowdec A0 A1 A2 A3 EN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLR VDD VSS
@@ -52,8 +52,9 @@ xrow14 LOW2 HIGH3 EN WL14 VDD VSS sawtail_rowdec_row
 xrow15 LOW3 HIGH3 EN WL15 VDD VSS sawtail_rowdec_row
 
 * replica row
-* A write wordline is about 28 fF, but its gates hold most of their charge near vdd, so a linear
-* capacitor needs 35% extra for WLR to fall after every wordline (13 ps at 50% at ff_hot).
+* A drawn write wordline is 50 fF of wire (3.1 fF in each column's extraction) and 32 pass gates of
+* about 0.75 fF. The gates hold most of their charge near vdd, so a linear capacitor needs 35% extra
+* on their part for WLR to fall after every wordline.
 xreplica VDD VDD EN WLR VDD VSS sawtail_rowdec_row
-Creplica WLR VSS 38f $ estimated load, replica of a write wordline
+Creplica WLR VSS 85f $ replica of a drawn write wordline
 .ends
