@@ -198,3 +198,14 @@ def test_summary_cut_short_still_reads():
 ])
 def test_agrees(word, values, agreed):
     assert crossings.agrees(word, values) is agreed
+
+
+def test_changes_during_the_run_are_named():
+    before = ("3bb229e", (("trim/codes.csv", 1, 200),), (("build/gds/sawtail_column.gds", 5, 10),))
+    after = ("80515f6", (("spice/sawtail_rowdec.spice", 7, 300),), (("build/gds/sawtail_column.gds", 5, 10),))
+    words = crossings.changed(before, after)
+    assert words[0] == "HEAD moved from 3bb229e to 80515f6"
+    assert "trim/codes.csv committed or restored" in words
+    assert any(word.startswith("spice/sawtail_rowdec.spice written at") for word in words)
+    assert not any("sawtail_column.gds" in word for word in words)
+    assert crossings.changed(before, before) == []

@@ -135,8 +135,9 @@ caught by column_read. The planted circuit fault with Ntail's enable inverted in
 
 `make crossings` runs the shortest bench of each block at the crossings of the ranges that the
 locked corners leave out, each at the code of the locked corner with the same process, and
-writes build/crossings/results.md. Its one run in this revision was made before the wordline
-driver was doubled, on the extracted column, and took about an hour on two cores.
+writes build/crossings/results.md. Its one run in this revision (extracted column) took 56
+minutes and 112 CPU-minutes on two cores. The wordline driver was doubled during it: the five
+pattern runs used the 2 um driver, and the leakage, margin and trim runs the 4 um one.
 
 | Crossing | pattern (errors, access ns) | leakage ratio | margin0 / margin1, nominal (mV) | trim (chosen) | column errors |
 |---|---|---|---|---|---|
@@ -149,7 +150,8 @@ driver was doubled, on the extracted column, and took about an hour on two cores
 The leakage failure is the cold-corner limit above. The two trim failures were the bench looking
 up a code by the crossing's name; it now takes the process's code, and those two runs were not
 repeated. No block stopped working at a crossing. ss at 85 C gave more access than ss_cold
-before the same change (2.83 against 2.82 ns), which the 3.5 ns row covers with margin.
+with the same driver (2.83 against 2.82 ns), which the 3.5 ns row covers with margin. The
+crossings have not been rerun since the driver change.
 
 ## Sign-off
 
