@@ -80,16 +80,18 @@ the last column; the CI run's own figures are in its log.
 |---|---|---|---|---|---|---|---|
 | function_tt, checkerboard (pattern.errors) | 0 bits | 0 | 0 | 0 | 0 | | pattern, signoff sim at each corner |
 | access (pattern.access_ns) | at most 3.5 ns | 1.79 | 2.81 | 1.35 | 2.19 | | as above |
-| read_margin_0, read_margin_1 (nominal die) | at least 60 mV | see below | | | | | margin, CI |
+| read_margin_0 (mean - 3 sigma, 20 samples) | at least 60 mV | 347 | 555 | 228 | 302 | 247 | margin, CI run of 10e6b96 |
+| read_margin_1 (mean - 3 sigma, 20 samples) | at least 60 mV | 189 | 177 | 200 | 173 | 189 | as above |
+| offset mean / sigma (mV) | | 1.9 / 16.2 | 12.6 / 15.9 | -7.2 / 17.6 | 22.5 / 16.0 | 7.7 / 12.6 | as above |
 | standby_leakage_ratio (leakage.ratio) | at least 3, ff_hot | 29.7 | no figure | 56.0 | 134 | 59.1 | leakage, signoff sim |
 | column_read (column.errors) | 0 bits | 0 | 0 | 0 | | | signoff run of signoff/sawtail_column.toml |
 | trim_table, project row | 0 mismatches | 0 | 0 | 0 | 0 | 0 | make trim-table |
 | stray_wordline, project row (V) | at most 0.3 | 0.146 | 0.077 | 0.156 | 0.066 | | pattern |
 | column_wiring, project row (fF) | at least 100 | 172.8 | 172.8 | 172.8 | 172.8 | | pattern |
 
-The tt pattern figure is from the run before the wordline driver was doubled, and fs_hot,
-pattern55, power and the margin rows over 20 mismatch samples were not run outside CI in this
-revision; CI runs them all. On the nominal die the margin bench gave an offset of -6.3 mV at tt,
+The margin rows come from the 100 samples of the CI run of 10e6b96 on a clean clone. The tt
+pattern figure is from the run before the wordline driver was doubled, and fs_hot, pattern55
+and power were not run outside CI in this revision; CI runs them all. On the nominal die the margin bench gave an offset of -6.3 mV at tt,
 +5.3 mV at ss_cold and -15.8 mV at ff_hot after the sense amplifier was redrawn, and the offset
 sigma over 8 seeds at tt was 16.5 mV (doc/failures/sense_offset_attempts.rst), against the 8 mV
 budget. That budget stays open in signoff/pending. The read margins at code 6 are not close to
