@@ -182,12 +182,11 @@ configuration in signoff/ (the macro and the drawn column).
 
 ## CI time
 
-From the single runs of this revision, CI needs about 290 CPU-minutes: 100 margin samples at
-about 1.7 minutes each (170), seven whole-macro runs at about 12 (84), the trim bench (15), the
-leakage bench (10) and the column's configuration with its fault (15). That is over the 180
-CPU-minutes within which a 2-core machine would finish inside CI's 120 minutes, and it stays open
-in signoff/pending (ci_cpu_budget). On this machine's 8 cores, with five signoff jobs at a time,
-it takes about an hour.
+The CI run of 10e6b96 (`.ci/run` on a clean clone, empty HOME, 8 cores, five signoff jobs at a
+time) took 67 minutes and 275 CPU-minutes. Most of it is the 100 margin samples (about 1.7
+CPU-minutes each on the extracted column) and the seven whole-macro runs (about 12 each). That
+is over the 180 CPU-minutes within which a 2-core machine would finish inside CI's 120 minutes,
+and it stays open in signoff/pending (ci_cpu_budget).
 
 ## Layout of the repository
 
