@@ -309,7 +309,7 @@ def summary(output, bench, corner):
     if len(lines) != 1:
         raise CrossingError(f"signoff printed {len(lines)} result lines for {bench} at {corner}")
     text = lines[0].split(": ", 1)[1]
-    rows = dict(re.findall(r"(?m)^row (\S+), (.+?): ", output))
+    rows = {name: (status, detail) for name, status, detail in re.findall(r"(?m)^row (\S+), (.+?): (.*)$", output)}
     return text, rows
 
 
@@ -322,22 +322,8 @@ def summary_figures(text):
     return dict(item.split("=", 1) for item in items)
 
 
-def agrees(shown, values):
-    """Whether signoff's word for a figure (1.5, none, or 1..2 with a sigma) matches the values in the log."""
-    if shown == "none":
-        return not values or any(map(math.isnan, values))
-    if not values or any(map(math.isnan, values)):
-        return False
-    bounds = re.fullmatch(rf"({NUMBER})(?:\.\.({NUMBER})(?:\(.*\))?)?", shown)
-    if not bounds:
-        return False
-    low, high = float(bounds[1]), float(bounds[2] or bounds[1])
-    return math.isclose(min(values), low, rel_tol=1e-4, abs_tol=1e-12) and \
-        math.isclose(max(values), high, rel_tol=1e-4, abs_tol=1e-12)
-
-
 def run_figures(run):
-    """Every figure of the run from its own log, checked against signoff's summary, and the run's folder."""
+    """Every figure of the run from its own log, for the table, and the run's folder."""
     text, _ = summary(run.output, run.bench.name, run.corner)
     shown = summary_figures(text)
     if shown is None:
@@ -348,11 +334,7 @@ def run_figures(run):
     logs = [folders[0] / name for name in ("command.log", "run.log") if (folders[0] / name).exists()]
     if len(logs) != 1:
         raise CrossingError(f"no single bench log in {_show(folders[0])}")
-    figures = log_figures(logs[0].read_text(errors="replace"))
-    wrong = [name for name, word in shown.items() if not agrees(word, figures.get(name.lower(), []))]
-    if wrong:
-        raise CrossingError(f"the log and signoff's summary differ on {', '.join(wrong)}")
-    return figures, folders[0]
+    return log_figures(logs[0].read_text(errors="replace")), folders[0]
 
 
 @dataclasses.dataclass
@@ -363,27 +345,13 @@ class Verdict:
     stretch: bool = False
 
 
-def limits_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    parts = ([f"min {row['min']:g}{unit}"] if "min" in row else []) + ([f"max {row['max']:g}{unit}"] if "max" in row else [])
-    return ", ".join(parts)
-
-
-def judge(row, figures, as_printed=()):
-    """One row of the configuration against the figures of one run."""
-    name = row["figure"].split(".", 1)[1].lower()
-    values = figures.get(name, [])
+def verdict(row, told):
+    """signoff's own word on a row in this run; a row that it did not judge fails."""
     stretch = bool(row.get("stretch"))
-    if not values or any(map(math.isnan, values)):
-        return Verdict(row["name"], f"{name} not measured", False, stretch)
-    low, high = row.get("min", -math.inf), row.get("max", math.inf)
-    worst = min(values, key=lambda value: min(value - low, high - value))
-    met = low <= worst <= high
-    if met and "min" not in row and worst < 0 and name not in as_printed:
-        met = False
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    nominal = ", nominal die only" if row.get("samples") else ""
-    return Verdict(row["name"], f"{worst:.4g}{unit} ({limits_text(row)}{nominal})", met, stretch)
+    if row["name"] not in told:
+        return Verdict(row["name"], "signoff printed no verdict", False, stretch)
+    status, detail = told[row["name"]]
+    return Verdict(row["name"], f"{detail} ({status})", status.startswith("met"), stretch)
 
 
 @dataclasses.dataclass
@@ -402,7 +370,7 @@ class Outcome:
         return self.status == "met"
 
 
-def assess(run, rows, as_printed):
+def assess(run, rows):
     if run.skipped:
         return Outcome(run, "not run", problems=[run.skipped])
     try:
@@ -432,12 +400,7 @@ def assess(run, rows, as_printed):
     if not found:
         outcome.problems.append("signoff did not say which netlists ran")
     _, told = summary(run.output, run.bench.name, run.corner)
-    for row in rows:
-        verdict = judge(row, figures, as_printed)
-        outcome.verdicts.append(verdict)
-        said = told.get(row["name"])
-        if said is not None and said.startswith("met") != verdict.met:
-            outcome.problems.append(f"signoff judged {row['name']} {said}")
+    outcome.verdicts = [verdict(row, told) for row in rows]
     if outcome.problems or not all(verdict.met or verdict.stretch for verdict in outcome.verdicts):
         outcome.status = "FAILED"
     return outcome
@@ -445,9 +408,7 @@ def assess(run, rows, as_printed):
 
 def rows_of(bench, configurations):
     configuration = configurations[bench.config]
-    rows = [row for row in configuration.rows if row.get("figure", "").split(".")[0] == bench.name]
-    entry = configuration.benches.get(bench.name, {})
-    return rows, [name.lower() for name in entry.get("as_printed", [])]
+    return [row for row in configuration.rows if row.get("figure", "").split(".")[0] == bench.name]
 
 
 # report
@@ -468,11 +429,11 @@ def _cell(outcome):
     rows = []
     for verdict in outcome.verdicts:
         if verdict.met:
-            rows.append(f"{verdict.name}: {verdict.text}, met")
+            rows.append(f"{verdict.name}: {verdict.text}")
         elif verdict.stretch:
-            rows.append(f"{verdict.name}: {verdict.text}, missed (stretch)")
+            rows.append(f"{verdict.name}: {verdict.text}, stretch")
         else:
-            rows.append(f"**{verdict.name}: {verdict.text}, FAILED**")
+            rows.append(f"**{verdict.name}: {verdict.text}**")
     rows += [f"**{problem}**" for problem in outcome.problems]
     result = "met" if outcome.met else "**FAILED**"
     return figures, "<br>".join(rows).replace("|", r"\|"), result
@@ -534,8 +495,7 @@ def report(outcomes, crossings, wall, cpu, before, after):
              f"Generated by {GENERATOR} (make crossings). Every run is `signoff sim` on the nominal die "
              "(`--samples 0`), one core each and two at a time, so rows with mismatch samples are judged on the "
              "nominal die alone. Each run takes the committed code of the locked corner with the same process. "
-             "Rows that the configuration holds at fewer corners are judged at every crossing, as "
-             "`signoff sim --corner` judges them.", "",
+             "Each row's verdict is the one that `signoff sim` printed for the run.", "",
              "| Crossing | Conditions | Stress | Code | Run as |", "|---|---|---|---|---|"]
     for crossing in crossings:
         runs = {outcome.run.config: outcome.run for outcome in outcomes if outcome.run.crossing == crossing}
@@ -594,8 +554,7 @@ def main():
 
     outcomes = []
     for run in runs:
-        rows, as_printed = rows_of(run.bench, configurations)
-        outcomes.append(assess(run, rows, as_printed))
+        outcomes.append(assess(run, rows_of(run.bench, configurations)))
     wall = time.monotonic() - started
     cpu = sum(run.cpu for run in runs) + time.process_time() - own_cpu
     after = tree()

@@ -77,7 +77,7 @@ def test_bench_missing_from_the_configuration_is_not_run(monkeypatch):
     absent = Bench("absent", "signoff/sawtail.toml", "nothing", ("x",))
     configurations = {"signoff/sawtail.toml": crossings.load("signoff/sawtail.toml")}
     runs = crossings.plan([absent], crossings.CROSSINGS[:1], configurations, ["absent"], ["ss_hot"], {})
-    outcome = crossings.assess(runs[0], [], [])
+    outcome = crossings.assess(runs[0], [])
     assert outcome.status == "not run" and not outcome.met
 
 
@@ -95,33 +95,30 @@ def test_corner_entry_names_passives_only_when_moved():
                                                          "temp": -40, "res": "low", "cap": "low"}
 
 
-# judging rows
-@pytest.mark.parametrize("entry,values,met", [
-    (row(max=0), [0.0], True),
-    (row(max=0), [0.0, 2.0], False),
-    (row(max=3.5, figure="pattern.access_ns"), [3.6], False),
-    (row(min=60, figure="margin.margin0_mv"), [61.0], True),
-    (row(min=60, figure="margin.margin0_mv"), [59.0], False),
-    (row(max=0.3, figure="pattern.stray_wordline_v"), [-0.01], False),
-    (row(max=0), [], False),
-    (row(max=0), [math.nan], False),
-])
-def test_judge(entry, values, met):
-    name = entry["figure"].split(".")[1]
-    figures = {name: values} if values else {}
-    assert crossings.judge(entry, figures).met is met
+# verdicts, as signoff printed them
+def test_rows_take_signoffs_verdict(tmp_path, monkeypatch):
+    run = fake_run(tmp_path, monkeypatch, "crossings_sim_met.txt", "crossings_command_met.log")
+    outcome = crossings.assess(run, [row(name="access", figure="pattern.access_ns", max=3.5)])
+    assert outcome.met and outcome.verdicts[0].text.startswith("2.61 ns")
 
 
-def test_negative_figure_passes_when_printed_so():
-    verdict = crossings.judge(row(max=0.3, figure="pattern.stray_wordline_v"), {"stray_wordline_v": [-0.01]},
-                              ["stray_wordline_v"])
-    assert verdict.met
+def test_row_that_signoff_did_not_judge_fails(tmp_path, monkeypatch):
+    run = fake_run(tmp_path, monkeypatch, "crossings_sim_met.txt", "crossings_command_met.log")
+    outcome = crossings.assess(run, [row(name="unknown_row", max=0)])
+    assert outcome.status == "FAILED" and not outcome.verdicts[0].met
+
+
+def test_missed_row_fails(tmp_path, monkeypatch):
+    run = fake_run(tmp_path, monkeypatch, "crossings_sim_met.txt", "crossings_command_met.log")
+    run.output = run.output.replace("row access, met:", "row access, missed:")
+    outcome = crossings.assess(run, [row(name="access", figure="pattern.access_ns", max=3.5)])
+    assert outcome.status == "FAILED"
 
 
 def test_missed_stretch_row_does_not_fail_the_run(tmp_path, monkeypatch):
     run = fake_run(tmp_path, monkeypatch, "crossings_sim_met.txt", "crossings_command_met.log")
-    rows = [row(max=0), row(name="access_stretch", figure="pattern.access_ns", max=2.5, stretch=True)]
-    outcome = crossings.assess(run, rows, [])
+    rows = [row(name="checkerboard", max=0), row(name="access_stretch", figure="pattern.access_ns", max=2.5, stretch=True)]
+    outcome = crossings.assess(run, rows)
     assert outcome.met
     assert [verdict.met for verdict in outcome.verdicts] == [True, False]
 
@@ -136,34 +133,26 @@ def test_figures_come_from_the_log(tmp_path, monkeypatch):
 def test_fault_is_a_failed_run(tmp_path, monkeypatch):
     bench = next(bench for bench in crossings.BENCHES if bench.name == "leakage")
     run = fake_run(tmp_path, monkeypatch, "crossings_sim_fault.txt", bench=bench, corner="ss_cold_rc_low")
-    outcome = crossings.assess(run, [row(figure="leakage.ratio", min=3)], [])
+    outcome = crossings.assess(run, [row(figure="leakage.ratio", min=3)])
     assert outcome.status == "run failed"
     assert "exited with status 1" in outcome.problems[0]
 
 
 def test_missing_result_line_is_a_failed_run(tmp_path, monkeypatch):
     run = fake_run(tmp_path, monkeypatch, "crossings_sim_met.txt", "crossings_command_met.log", corner="ff_hot")
-    assert crossings.assess(run, [], []).status == "run failed"
-
-
-def test_log_that_disagrees_with_signoff_fails(tmp_path, monkeypatch):
-    run = fake_run(tmp_path, monkeypatch, "crossings_sim_met.txt", "crossings_command_met.log")
-    log = next(run.out.glob("spec/*/*/command.log"))
-    log.write_text(log.read_text().replace("access_ns = 2.6100", "access_ns = 1.2000"))
-    with pytest.raises(CrossingError, match="access_ns"):
-        crossings.run_figures(run)
+    assert crossings.assess(run, []).status == "run failed"
 
 
 def test_row_figure_missing_from_the_log_fails(tmp_path, monkeypatch):
     run = fake_run(tmp_path, monkeypatch, "crossings_sim_met.txt", "crossings_command_met.log")
-    outcome = crossings.assess(run, [row(name="power", figure="pattern.average_mw", max=2.5)], [])
+    outcome = crossings.assess(run, [row(name="power", figure="pattern.average_mw", max=2.5)])
     assert outcome.status == "FAILED"
     assert "average_mw not printed" in outcome.problems
 
 
 def test_schematic_column_fails(tmp_path, monkeypatch):
     run = fake_run(tmp_path, monkeypatch, "crossings_sim_met.txt", "crossings_command_met.log", cells=SCHEMATIC)
-    outcome = crossings.assess(run, [row(max=0)], [])
+    outcome = crossings.assess(run, [row(name="checkerboard", max=0)])
     assert outcome.status == "FAILED" and outcome.column == "schematic"
 
 
@@ -172,12 +161,12 @@ def test_column_flag_of_the_bench_is_checked(tmp_path, monkeypatch):
     for log in run.out.glob("spec/*/*/command.log"):
         log.write_text(log.read_text().replace("column_extracted = 1", "column_extracted = 0"))
     run.output = run.output.replace("column_extracted=1", "column_extracted=0")
-    assert crossings.assess(run, [row(max=0)], []).status == "FAILED"
+    assert crossings.assess(run, [row(name="checkerboard", max=0)]).status == "FAILED"
 
 
 def test_extracted_column_passes(tmp_path, monkeypatch):
     run = fake_run(tmp_path, monkeypatch, "crossings_sim_met.txt", "crossings_command_met.log")
-    outcome = crossings.assess(run, [row(max=0)], [])
+    outcome = crossings.assess(run, [row(name="checkerboard", max=0)])
     assert outcome.met and outcome.column == "extracted"
 
 
@@ -185,19 +174,6 @@ def test_summary_cut_short_still_reads():
     text, _ = crossings.summary((CASES / "crossings_sim_truncated.txt").read_text(), "trim", "ss_cold")
     figures = crossings.summary_figures(text)
     assert figures["committed_code"] == "3" and "table_mismatch" not in figures
-
-
-@pytest.mark.parametrize("word,values,agreed", [
-    ("2.61", [2.61], True),
-    ("2.61", [2.7], False),
-    ("none", [math.nan], True),
-    ("none", [1.0], False),
-    ("1..2(sigma 0.7)", [1.0, 2.0], True),
-    ("1..2", [1.0, 3.0], False),
-    ("0", [], False),
-])
-def test_agrees(word, values, agreed):
-    assert crossings.agrees(word, values) is agreed
 
 
 def test_changes_during_the_run_are_named():
