@@ -11,7 +11,7 @@ XMp3 gate LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * wordline driver
 XMp4 WL gate VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drawn wordline about 57 fF, read-0 split at sf_cold code 6 from -68 to -632 mV over 2 um (margin bench, nominal, extracted)
-XMn4 WL gate VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps WL fall as fast as its rise at ss_cold
+XMn4 WL gate VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ doubled with the pull-up, the first cut's 2:1 ratio
 .ends
 
 .subckt sawtail_rowdec A0 A1 A2 A3 EN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLR VDD VSS
