@@ -36,10 +36,14 @@ READ_NS = 3.5
 # those of the trials.
 MAX_STEP_NS = 0.05
 
-# Bisection of the reference from 0.15 V below to 0.15 V above the precharged bitline, in 6 steps of the read of
-# the 1, leaves a gap of 4.7 mV around the offset.
-TRIALS = 6
-SPAN = 0.15
+# Bisection of the reference over 0.2 V of the read of the 1, in 5 steps, leaves a gap of 6.25 mV around the
+# offset. A reference at the precharge level gives a split of about +37 mV (tt, ss_cold and sf_cold), so the middle
+# of the range lies 30 mV above it and the splits tried run from about -93 to +107 mV: the offsets' means and
+# sigmas over the corners (-7 to +23 mV, 13 to 18 mV) keep four sigma inside. An offset outside fails the sample,
+# since every trial then decides alike. Each step costs about 4 CPU-seconds, most of a sample.
+TRIALS = 5
+SPAN = 0.1
+CENTER = 0.03
 
 
 def edge(cycle):
@@ -70,7 +74,7 @@ def control(vdd, kind):
              # from here on a run ends as soon as one side of the column's latch has fallen in the first read;
              # the latch outputs may move while the logic settles from the initial conditions
              *[f"stop when time > {(edge(0) + 0.2) * 1e-9:.4e} when {side} < {0.25 * vdd:.4f}" for side in latch(kind)],
-             "setplot const", f"let one = {vdd - SPAN:.4f}", f"let zero = {vdd + SPAN:.4f}"]
+             "setplot const", f"let one = {vdd + CENTER - SPAN:.4f}", f"let zero = {vdd + CENTER + SPAN:.4f}"]
     for trial in range(TRIALS):
         lines += ["let middle = (const.one + const.zero) / 2",
                   "alter vref_source dc = $&middle",

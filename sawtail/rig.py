@@ -1,4 +1,4 @@
-"""One read column with the control, delay line, decoders, a write driver and 16 sense amplifiers on VREF.
+"""One read column with the control, delay line, decoders, a write driver and the 16 sense amplifiers on VREF.
 
 The margin and trim benches share it. The column comes from signoff's netlist, schematic or extracted.
 """
@@ -8,8 +8,25 @@ from sawtail import netlist, stimulus
 # What the other 15 columns add to each wordline and column control: their piece of the wire in the drawn column's
 # extraction (3.1 fF of WWL, 2.8 of RWL, 3.4 of PRE_B, 2.5 of NTAIL_EN, 10.3 of SE and 4.3 of VREF) and the gates
 # on it (two pass gates, one read access device, the precharge and Ntail, at about 0.75 fF for a minimum device and
-# 1.6 fF for Ntail). The 15 other sense amplifiers are instanced, so SE and VREF get only the wire.
+# 1.6 fF for Ntail). The other sense amplifiers are simulated (OTHER_AMPLIFIERS), so SE and VREF get only the wire.
 OTHER_COLUMNS = {"wwl": "70f", "rwl": "55f", "pre_b": "60f", "ntail_en": "60f", "se": "155f", "vref": "65f"}
+
+
+# The other 15 sense amplifiers see the same RBL, VREF and SE, so they move alike and one of them stands for all:
+# current-controlled sources draw 14 times its input, VREF and SE currents from those nets, and its DONE drives the
+# DONE1 input of the control, copied to DONE2 to DONE15. This simulates 1 amplifier in place of 15 (about 40% of a
+# run); the 15 share one mismatch draw, which gives the kickback on VREF the spread of one amplifier times 15.
+OTHER_AMPLIFIERS = 15
+
+
+def other_amplifiers():
+    copies = OTHER_AMPLIFIERS - 1
+    text = ["vsense_in rbl_other in_other 0", "vsense_vref vref vref_other 0", "vsense_se se se_other 0",
+            "xsa_other in_other vref_other se_other q_other done1 vdd 0 sawtail_sense",
+            f"fsense_in rbl_other 0 vsense_in {copies}", f"fsense_vref vref 0 vsense_vref {copies}",
+            f"fsense_se se 0 vsense_se {copies}"]
+    text += [f"edone{bit} done{bit} 0 done1 0 1" for bit in range(2, OTHER_AMPLIFIERS + 1)]
+    return text
 
 
 def words(name, count=16):
@@ -37,13 +54,12 @@ def lines(cycles, stored, code, kind, duty=0.45, first=stimulus.FIRST_EDGE_NS):
         f"vcharge charge 0 pwl(0 1 {first - 0.5}n 1 {first - 0.45}n 0)",
         "scharge vref_source vref charge 0 charge_switch",
         ".model charge_switch sw vt=0.5 vh=0 ron=1 roff=1e15",
-        "* sense amplifiers of the other columns, reading a 1",
+        "* sense amplifiers of the other 15 columns, reading a 1",
         "vsrc_other src_other 0 {vdd}",
         "xdrive_other src_other 0 0 vbench vbench rbl_other sky130_fd_sc_hd__buf_2",
         "cother rbl_other 0 20f",
+        *other_amplifiers(),
     ]
-    for bit in range(1, 16):
-        text.append(f"xsa{bit} rbl_other vref se q{bit} done{bit} vdd 0 sawtail_sense")
     for name, load in OTHER_COLUMNS.items():
         for net in [f"{name}{row}" for row in range(16)] if name in ("wwl", "rwl") else [name]:
             text.append(f"cload_{net} {net} 0 {load}")
@@ -55,7 +71,6 @@ def lines(cycles, stored, code, kind, duty=0.45, first=stimulus.FIRST_EDGE_NS):
         high, low = ("{vdd}", "0") if stored[row] else ("0", "{vdd}")
         text.append(f".ic v({column(f'xr{row}.q')})={high} v({column(f'xr{row}.qb')})={low}")
     text.append(f".ic v({column('xsa.hold')})=0 v({column('xsa.holdb')})={{vdd}}")
-    for bit in range(1, 16):
-        text.append(f".ic v(xsa{bit}.hold)={{vdd}} v(xsa{bit}.holdb)=0")
+    text.append(".ic v(xsa_other.hold)={vdd} v(xsa_other.holdb)=0")
     text.append(".ic v(vref)={vdd-vref_drop} v(rbl)={vdd}")
     return text
