@@ -14,9 +14,6 @@ sys.path.insert(0, str(ROOT))
 
 from sawtail import deck, measure, netlist, rig, stimulus, waveform  # noqa: E402
 
-# The split is taken as SE starts to rise, before the kickback dummies lift the bitline.
-SENSE_SHARE = 0.1
-
 READ_ONE, WRITTEN_ZERO, READ_ZERO, WRITTEN_ONE = 5, 6, 9, 10
 # Only bit 0 has a column here; the data of the other bits stays low.
 CYCLES = [{"write": (WRITTEN_ZERO, [0] * 16), "read": READ_ONE},
@@ -110,14 +107,14 @@ def main():
 
     # both reads at the nominal reference
     table = waveform.read(folder / "reads.raw")
-    split_one = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, first, SENSE_SHARE)
-    split_zero = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, second, SENSE_SHARE)
+    split_one = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, first, rig.SENSE_SHARE)
+    split_zero = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, second, rig.SENSE_SHARE)
 
     # offset from the bisection steps
     trials = []
     for trial in range(TRIALS):
         table = waveform.read(folder / f"offset{trial}.raw")
-        split = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, first, SENSE_SHARE)
+        split = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, first, rig.SENSE_SHARE)
         decision = measure.latch_decision(table[high], table[low], vdd)
         trials.append((split, decision))
         shown = "undecided when the read ended" if decision is None else f"decided {int(decision)}"

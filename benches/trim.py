@@ -15,9 +15,6 @@ sys.path.insert(0, str(ROOT))
 
 from sawtail import deck, measure, netlist, rig, stimulus, trim, waveform  # noqa: E402
 
-# The split is taken as SE starts to rise, before the kickback dummies lift the bitline (as in the margin bench).
-SENSE_SHARE = 0.1
-
 # The read of 1 finds a row held at 1 from the start, and the read of 0 finds the row written in the first cycle.
 # Each read has a write of the opposite value elsewhere in the column. Two cycles keep a code to about 7.5 ns.
 READ_ONE, WRITTEN_ZERO, WRITTEN_ONE = 5, 9, 10
@@ -108,9 +105,9 @@ def sweep(folder, kind, vdd):
         errors, _ = measure.read_results(table, "v(clk)", vdd, [(READ_ONE_CYCLE, [1])], ["v(q0)"])
         results[code] = errors == 0 and measure.latch_decision(table[high], table[low], vdd) is False
         one[code] = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, edge(READ_ONE_CYCLE) * 1e-9,
-                                           SENSE_SHARE)
+                                           rig.SENSE_SHARE)
         zero[code] = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, edge(READ_ZERO_CYCLE) * 1e-9,
-                                            SENSE_SHARE)
+                                            rig.SENSE_SHARE)
     return results, zero, one
 
 

@@ -26,7 +26,8 @@ LOGS = FOLDER / "logs"
 RESULTS = FOLDER / "results.md"
 GENERATOR = "sawtail/crossings.py"
 
-# A whole-macro run holds about 3.5 GB and the machine is shared, so two runs at a time, one core each.
+# A whole-macro run holds about 3.5 GB and the machine is shared, so two runs at a time by default, one core each
+# (--jobs sets another count).
 PARALLEL = 2
 
 
@@ -534,6 +535,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--bench", action="append", choices=[bench.name for bench in BENCHES])
     parser.add_argument("--crossing", action="append", choices=[crossing.name for crossing in CROSSINGS])
+    parser.add_argument("--jobs", type=int, default=PARALLEL, help="runs at a time, one core each")
     options = parser.parse_args()
     started, own_cpu = time.monotonic(), time.process_time()
     before = tree()
@@ -544,10 +546,10 @@ def main():
     runs = plan(BENCHES, CROSSINGS, configurations, options.bench or [bench.name for bench in BENCHES],
                 options.crossing or [crossing.name for crossing in CROSSINGS], environment)
 
-    # longest benches first, so that the pair of workers ends together
+    # longest benches first, so that the workers end together
     order = {bench.name: index for index, bench in enumerate(BENCHES)}
     waiting = sorted((run for run in runs if not run.skipped), key=lambda run: order[run.bench.name])
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
         for done in as_completed([pool.submit(execute, run, environment) for run in waiting]):
             run = done.result()
             print(f"{run.label}: {_minutes(run.wall)} min, exit {run.returncode}", flush=True)

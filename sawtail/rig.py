@@ -12,6 +12,10 @@ from sawtail import netlist, stimulus
 OTHER_COLUMNS = {"wwl": "70f", "rwl": "55f", "pre_b": "60f", "ntail_en": "60f", "se": "155f", "vref": "65f"}
 
 
+# The split between RBL and VREF is taken as SE starts to rise (at this share of the supply), before the kickback
+# dummies lift the bitline.
+SENSE_SHARE = 0.1
+
 # The other 15 sense amplifiers see the same RBL, VREF and SE, so they move alike and one of them stands for all:
 # current-controlled sources draw 14 times its input, VREF and SE currents from those nets, and its DONE drives the
 # DONE1 input of the control, copied to DONE2 to DONE15. This simulates 1 amplifier in place of 15 (about 40% of a
