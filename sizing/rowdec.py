@@ -16,9 +16,10 @@ BLOCK = kit.ROOT / "spice" / "sawtail_rowdec.spice"
 CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 OUT = Path(__file__).resolve().parent / "tables" / "rowdec.csv"
 
-# pass-gate (write) or read-port gates on every wordline, plus the wire
+# pass-gate (write) or read-port gates on every wordline, plus the wire of 16 drawn columns (3.1 fF of WWL and
+# 2.8 fF of RWL in each column's extraction)
 GATES = {"write": 32, "read": 16}
-WIRE = "10f"
+WIRE = {"write": "50f", "read": "45f"}
 
 # Rows never selected carry a linear stand-in for their gates, to keep the run short.
 GATE_CAP = 0.5
@@ -65,7 +66,7 @@ def deck(corner, load):
     lines.append(f"xdec A0 A1 A2 A3 EN {wordlines} WLR VDD VSS sawtail_rowdec")
     junctions = kit.junctions(0.42)
     for row in range(16):
-        lines.append(f"cw{row} WL{row} VSS {WIRE}")
+        lines.append(f"cw{row} WL{row} VSS {WIRE[load]}")
         if row not in SEQUENCE:
             lines.append(f"cg{row} WL{row} VSS {GATES[load] * GATE_CAP}f")
             continue
