@@ -158,10 +158,12 @@ and whether they are schematic or extracted, are in the README.
    * - R18
      - serious
      - Margin samples of 68 s took most of CI, and the extracted column adds nodes.
-     - A bisection step settles for 1 ns instead of 2 and stops once the latch has decided. A
-       sample still takes 60 to 100 CPU seconds, because 40% of it is the 15 amplifiers that
-       load VREF and SE.
-     - CI time and CPU-minutes in the README; open in signoff/pending (margin_sample_time)
+     - A bisection step settles for 1 ns instead of 2 and stops once the latch has decided. The
+       15 amplifiers that only load RBL, VREF and SE are simulated as one whose currents are
+       scaled by 15, and the bisection takes 5 steps over 0.2 V instead of 6 over 0.3 V. A
+       sample now takes 26 CPU seconds at tt and 28.5 at ss_cold, against 46 and 66 before.
+     - margin bench (same figures to 0.1 mV on the nominal die with one amplifier for fifteen);
+       CI time and CPU-minutes in the README
    * - R19
      - serious
      - A self-test that reads one row while it writes the one before misses a coupling fault.
@@ -183,7 +185,8 @@ and whether they are schematic or extracted, are in the README.
    * - R22
      - serious
      - The new stages would take CI past 50 minutes before extraction adds any element.
-     - A budget for each bench, the margin sample cut where it could be (R18).
+     - A budget for each bench and the margin sample cut (R18): the two signoff runs took 30
+       minutes and 112 CPU-minutes on 8 cores, against 180.
      - CI time and CPU-minutes in the README
    * - R23
      - serious
@@ -211,6 +214,7 @@ and whether they are schematic or extracted, are in the README.
      - trim bench, recorded in the README
 
 Repairs from the review of the first cut: the leakage bench reads femtoamperes at every corner
-but ss_cold (R17), the pattern bench's step was checked (R16), the margin sample was shortened
-but not to a third (R18), and the sizing scripts now use sawtail/waveform.py and
-sawtail/measure.py instead of their own copies.
+but ss_cold (R17), the pattern bench's step was checked (R16), a margin sample takes 26 to 28.5
+CPU seconds against the 25 s aimed for (R18), the row decoder's sizing bench loads its wordlines
+with the drawn wire, and the sizing scripts use sawtail/waveform.py and sawtail/measure.py
+instead of their own copies.

@@ -61,41 +61,46 @@ locked corner with the same process.
 |---|---|---|---|---|---|
 | Chosen code | 6 | 6 | 6 | 6 | 6 |
 | Read-0 split at SE, code 6 (mV) | -549 | -854 | -374 | -580 | -449 |
-| Read-0 split at SE, code 7 (mV) | -440 | -728 | -306 | -455 | -363 |
+| Read-0 split at SE, code 7 (mV) | -445 | -728 | -311 | -456 | -363 |
 
 Code 7 passes at every corner, so the passing edge lies beyond the range and the trim always
-chooses code 6 (splits from the `make trim-table` run on the extracted column after the
-wordline-driver change). We keep the range, because the chosen code's read-0 margin then holds
-several hundred millivolts and a faster range would leave one step at ff_hot, where the step is
-smallest (67 mV). The cost is access: the 2.5 ns goal is missed at ss_cold.
+chooses code 6 (splits from the trim bench in the run named under Results). We keep the range,
+because the chosen code's read-0 margin then holds several hundred millivolts and a faster range
+would leave one step at ff_hot, where the step near the chosen code is smallest (62.6 mV from
+code 6 to 7). At the slowest codes the bitline has nearly reached ground, so the steps there
+shrink (17.6 mV from code 0 to 1 at ss_cold). The cost is access: the 2.5 ns goal is missed at
+ss_cold.
 
 ## Results
 
 Every figure below comes from the extracted column (the drawn read column, capacitance only) in
-the macro, at the chosen codes. The column's own row comes from signoff/sawtail_column.toml. The
-runs are single `signoff sim` runs of this revision made while the design was closed, named in
-the last column; the CI run's own figures are in its log.
+the macro, at the chosen codes; the periphery is simulated from its SPICE netlists. All come from
+one `signoff run` of both configurations on the working tree of commit a522757 (30 minutes, 112
+CPU-minutes on 8 cores); the clean-clone CI run repeats them in its log.
 
-| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Run |
-|---|---|---|---|---|---|---|---|
-| function_tt, checkerboard (pattern.errors) | 0 bits | 0 | 0 | 0 | 0 | | pattern, signoff sim at each corner |
-| access (pattern.access_ns) | at most 3.5 ns | 1.79 | 2.81 | 1.35 | 2.19 | | as above |
-| read_margin_0 (mean - 3 sigma, 20 samples) | at least 60 mV | 347 | 555 | 228 | 302 | 247 | margin, CI run of 10e6b96 |
-| read_margin_1 (mean - 3 sigma, 20 samples) | at least 60 mV | 189 | 177 | 200 | 173 | 189 | as above |
-| offset mean / sigma (mV) | | 1.9 / 16.2 | 12.6 / 15.9 | -7.2 / 17.6 | 22.5 / 16.0 | 7.7 / 12.6 | as above |
-| standby_leakage_ratio (leakage.ratio) | at least 3, ff_hot | 29.7 | no figure | 56.0 | 134 | 59.1 | leakage, signoff sim |
-| column_read (column.errors) | 0 bits | 0 | 0 | 0 | | | signoff run of signoff/sawtail_column.toml |
-| trim_table, project row | 0 mismatches | 0 | 0 | 0 | 0 | 0 | make trim-table |
-| stray_wordline, project row (V) | at most 0.3 | 0.146 | 0.077 | 0.156 | 0.066 | | pattern |
-| column_wiring, project row (fF) | at least 100 | 172.8 | 172.8 | 172.8 | 172.8 | | pattern |
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| function_tt, checkerboard (pattern.errors) | 0 bits | 0 | 0 | 0 | 0 | 0 |
+| access (pattern.access_ns) | at most 3.5 ns | 1.80 | 2.81 | 1.35 | 2.19 | 2.36 |
+| access_stretch (stretch, same figure) | at most 2.5 ns | met | 2.81, missed | met | met | met |
+| read_margin_0 (mean - 3 sigma, 20 samples) | at least 60 mV | 354 | 558 | 205 | 336 | 253 |
+| read_margin_1 (mean - 3 sigma, 20 samples) | at least 60 mV | 187 | 178 | 204 | 170 | 188 |
+| offset mean / sigma, 20 samples (mV) | | 3.1 / 16.6 | 13.0 / 15.8 | -6.7 / 16.0 | 23.5 / 17.0 | 8.8 / 12.4 |
+| leakage.ratio (standby_leakage_ratio at ff_hot, at least 3; stretch at least 10) | | 29.7 | no figure | 56.0 | 134 | 59.1 |
+| supply_power (power.average_mw) | at most 2.5 mW | 1.51 | | | | |
+| column_read (column.errors, sawtail_column) | 0 bits | 0 | 0 | 0 | | |
+| read_hold_55, project row (pattern55.errors) | 0 bits | | | 0 | | |
+| trim_table, project row | 0 mismatches | 0 | 0 | 0 | 0 | 0 |
+| stray_wordline, project row (V) | at most 0.3 | 0.120 | 0.077 | 0.156 | 0.066 | 0.122 |
+| column_wiring and column_wiring_margin, project rows (fF) | at least 100 | 172.8 | 172.8 | 172.8 | 172.8 | 172.8 |
 
-The margin rows come from the 100 samples of the CI run of 10e6b96 on a clean clone. The tt
-pattern figure is from the run before the wordline driver was doubled, and fs_hot, pattern55
-and power were not run outside CI in this revision; CI runs them all. On the nominal die the margin bench gave an offset of -6.3 mV at tt,
-+5.3 mV at ss_cold and -15.8 mV at ff_hot after the sense amplifier was redrawn, and the offset
-sigma over 8 seeds at tt was 16.5 mV (doc/failures/sense_offset_attempts.rst), against the 8 mV
-budget. That budget stays open in signoff/pending. The read margins at code 6 are not close to
-their limit, because the passing edge lies beyond code 7.
+Both planted faults were caught in that run. The offset sigma of 12.4 to 17.0 mV is against
+the 8 mV budget of the sense amplifier, which stays open in signoff/pending; the read margins at
+code 6 are far from their limit, because the passing edge lies beyond code 7. Each margin sample
+is two reads at the nominal reference and a bisection of the reference in five steps; the 15
+amplifiers of the other columns, which only load RBL, VREF and SE, are simulated as one whose
+currents are scaled by 15 (sawtail/rig.py). A sample took 26 CPU-seconds at tt and 28.5 at
+ss_cold (two-sample `signoff sim` runs), against 46 and 66 before.
 
 The stretch rows gate nothing. access_stretch (2.5 ns) is missed at ss_cold (2.81 ns) and met
 elsewhere. leakage_ratio_stretch (10) has no figure at ss_cold, where the read-port currents lie
@@ -182,11 +187,13 @@ configuration in signoff/ (the macro and the drawn column).
 
 ## CI time
 
-The CI run of 10e6b96 (`.ci/run` on a clean clone, empty HOME, 8 cores, five signoff jobs at a
-time) took 67 minutes and 275 CPU-minutes. Most of it is the 100 margin samples (about 1.7
-CPU-minutes each on the extracted column) and the seven whole-macro runs (about 12 each). That
-is over the 180 CPU-minutes within which a 2-core machine would finish inside CI's 120 minutes,
-and it stays open in signoff/pending (ci_cpu_budget).
+CI runs the tests, draws the column and runs `signoff run -j 5` on both configurations. The two
+signoff runs named under Results took 30 minutes of wall time and 112 CPU-minutes (6,550 s user
+and 154 s sys) on 8 cores, inside the 180 CPU-minutes within which a 2-core machine would finish
+in CI's 120 minutes; the tests and the layout add about a minute. The 100 margin samples take
+about 47 CPU-minutes of it, the seven whole-macro runs (pattern at five corners, pattern55 and
+power) about 7 to 10 each, the trim bench about 1 a corner. Before the margin rig simulated one
+loading amplifier for fifteen, the CI run of 10e6b96 took 67 minutes and 275 CPU-minutes.
 
 ## Layout of the repository
 
