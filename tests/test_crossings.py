@@ -185,3 +185,24 @@ def test_changes_during_the_run_are_named():
     assert any(word.startswith("spice/sawtail_rowdec.spice written at") for word in words)
     assert not any("sawtail_column.gds" in word for word in words)
     assert crossings.changed(before, before) == []
+
+
+def test_row_over_samples_is_not_judged_and_fails_nothing(tmp_path, monkeypatch):
+    run = fake_run(tmp_path, monkeypatch, "crossings_sim_met.txt", "crossings_command_met.log")
+    outcome = crossings.assess(run, [row(name="read_margin_0", figure="pattern.errors", min=60, samples=20)])
+    assert outcome.met and not outcome.verdicts[0].judged
+    assert "not judged" in crossings._cell(outcome)[1]
+
+
+def test_scratch_holds_every_row_at_the_crossings(tmp_path, monkeypatch):
+    configuration = crossings.load("signoff/sawtail.toml")
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings, "SCRATCH", tmp_path / "config")
+    apart = [CROSSING["ss_cold_rc_low"], CROSSING["ff_hot_rc_high"]]
+    path = crossings.scratch(configuration, apart)
+    own = tomllib.loads((tmp_path / path).read_text())
+    limits = tomllib.loads((tmp_path / "config" / "sawtail.limits.toml").read_text())
+    rows = limits["spec"] + own["spec"]
+    assert {entry["name"] for entry in rows} == {entry["name"] for entry in configuration.rows}
+    assert all(entry["corners"] == ["ss_cold_rc_low", "ff_hot_rc_high"] for entry in rows)
+    assert "fault" not in own
