@@ -146,7 +146,9 @@ and whether they are schematic or extracted, are in the README.
    * - R16
      - minor
      - The pattern bench took steps of up to 0.1 ns and interpolated Q's 50% point between them.
-     - The pattern bench was run at tt with a 20 ps largest step against its default step.
+     - The pattern bench was run at tt with a 20 ps largest step against its default step: 1.708
+       ns and 0 errors against 1.799 ns and 0 errors. The default step reads access 91 ps slow,
+       on the safe side of the 3.5 ns limit, at less than half the cost, so CI keeps it.
      - pattern bench at tt with both steps, figures in the README
    * - R17
      - minor

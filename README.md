@@ -108,9 +108,11 @@ below what ngspice resolves (doc/failures/leakage_ss_cold.rst). The leakage benc
 abstol and gmin of 1e-15, because the defaults drained VVSS and gave 122 at tt.
 
 The pattern bench takes ngspice's default time step (up to 0.1 ns). At tt with a 20 ps largest
-step it read 1.709 ns of access and 0 errors, against 1.790 ns and 0 errors with the default
-step (both runs before the wordline-driver change), so the default step reads access 81 ps
-slow. The 20 ps run took 1.85 times as long, so CI keeps the default.
+step (`python3 -m sawtail.deck pattern --max-step-ps 20` in a scratch copy of the configuration,
+`signoff sim --corner tt`, this revision) it read 1.708 ns of access and 0 errors, against 1.799
+ns and 0 errors with the default step in the run named above, so the default step reads access
+91 ps slow. The 20 ps run took 984 CPU-seconds against 441, 2.2 times as long, so CI keeps the
+default step.
 
 ## Drawn column
 
@@ -141,24 +143,28 @@ caught by column_read. The planted circuit fault with Ntail's enable inverted in
 ## Crossings
 
 `make crossings` runs the shortest bench of each block at the crossings of the ranges that the
-locked corners leave out, each at the code of the locked corner with the same process, and
-writes build/crossings/results.md. Its one run in this revision (extracted column) took 56
-minutes and 112 CPU-minutes on two cores. The wordline driver was doubled during it: the five
-pattern runs used the 2 um driver, and the leakage, margin and trim runs the 4 um one.
+locked corners leave out, each on the nominal die at the code of the locked corner with the same
+process, and writes build/crossings/results.md. A crossing that only moves the supply or the
+temperature of a locked corner runs on the project's configuration with `--at`; the two that
+change the passives run on a scratch configuration that holds every row at the crossing. Each
+row's verdict is the one that `signoff sim` printed. Its run on commit 912d882 (extracted column,
+`--jobs 4`) took 16.7 minutes and 66.1 CPU-minutes; 24 of its 25 bench runs met every row.
 
-| Crossing | pattern (errors, access ns) | leakage ratio | margin0 / margin1, nominal (mV) | trim (chosen) | column errors |
+| Crossing | pattern (errors, access ns) | leakage ratio | margin0 / margin1 / offset, nominal (mV) | trim (chosen, code 6 passes) | column errors |
 |---|---|---|---|---|---|
-| ss, 1.62 V, 85 C | 0, 2.83 | 70.3 | 686 / 235 | 6 | 0 |
-| ff, 1.98 V, -40 C | 0, 1.21 | 55.9 | 337 / 273 | 6 | 0 |
-| ff, 1.62 V, 85 C | 0, 1.78 | 43.4 | 290 / 231 | 6 | 0 |
-| ss, 1.62 V, -40 C, low R and C | 0, 2.69 | failed to settle | 530 / 238 | failed | 0 |
-| ff, 1.98 V, 85 C, high R and C | 0, 1.40 | 56.0 | 671 / 254 | failed | 0 |
+| ss, 1.62 V, 85 C | 0, 2.83 | 70.3 | 689 / 233 / -0.4 | 6, yes | 0 |
+| ff, 1.98 V, -40 C | 0, 1.19 | 55.9 | 333 / 277 / -31.4 | 6, yes | 0 |
+| ff, 1.62 V, 85 C | 0, 1.76 | 43.4 | 288 / 233 / 3.8 | 6, yes | 0 |
+| ss, 1.62 V, -40 C, low R and C | 0, 2.69 | run failed | 529 / 240 / -4.6 | 6, yes | 0 |
+| ff, 1.98 V, 85 C, high R and C | 0, 1.40 | 56.0 | 673 / 252 / -7.9 | 6, yes | 0 |
 
-The leakage failure is the cold-corner limit above. The two trim failures were the bench looking
-up a code by the crossing's name; it now takes the process's code, and those two runs were not
-repeated. No block stopped working at a crossing. ss at 85 C gave more access than ss_cold
-with the same driver (2.83 against 2.82 ns), which the 3.5 ns row covers with margin. The
-crossings have not been rerun since the driver change.
+The one failed run is the leakage bench at ss with low passives, which stops on its settling check
+as it does at ss_cold (standby current about 3e-21 A, below what ngspice resolves; see
+doc/failures/leakage_ss_cold.rst and signoff/pending). The margin rows hold over 20 mismatch
+samples, so on the nominal die they get no verdict and only their figures are shown. No block
+stopped working at a crossing, and every other row was met. ss at 85 C gives the slowest access
+(2.83 ns against 2.81 at ss_cold), which the 3.5 ns row covers; access_stretch (2.5 ns) is
+missed there as at ss_cold.
 
 ## Sign-off
 
