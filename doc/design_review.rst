@@ -147,7 +147,8 @@ and whether they are schematic or extracted, are in the README.
      - minor
      - The pattern bench took steps of up to 0.1 ns and interpolated Q's 50% point between them.
      - The pattern bench was run at tt with a 20 ps largest step against its default step: 1.708
-       ns and 0 errors against 1.799 ns and 0 errors. The default step reads access 91 ps slow,
+       ns and 0 errors against 1.799 ns and 0 errors (``signoff sim`` at tt on a scratch copy of
+       the configuration, and the signoff run named in the README; extracted column). The default step reads access 91 ps slow,
        on the safe side of the 3.5 ns limit, at less than half the cost, so CI keeps it.
      - pattern bench at tt with both steps, figures in the README
    * - R17
@@ -163,7 +164,8 @@ and whether they are schematic or extracted, are in the README.
      - A bisection step settles for 1 ns instead of 2 and stops once the latch has decided. The
        15 amplifiers that only load RBL, VREF and SE are simulated as one whose currents are
        scaled by 15, and the bisection takes 5 steps over 0.2 V instead of 6 over 0.3 V. A
-       sample now takes 26 CPU seconds at tt and 28.5 at ss_cold, against 46 and 66 before.
+       sample now takes 26 CPU seconds at tt and 28.5 at ss_cold, against 46 and 66 before
+       (two-sample ``signoff sim`` runs of the margin bench, extracted column).
      - margin bench (same figures to 0.1 mV on the nominal die with one amplifier for fifteen);
        CI time and CPU-minutes in the README
    * - R19
@@ -187,8 +189,8 @@ and whether they are schematic or extracted, are in the README.
    * - R22
      - serious
      - The new stages would take CI past 50 minutes before extraction adds any element.
-     - A budget for each bench and the margin sample cut (R18): the two signoff runs took 30
-       minutes and 112 CPU-minutes on 8 cores, against 180.
+     - A budget for each bench and the margin sample cut (R18): the clean-clone CI run of
+       5fd0c07 took 29.7 minutes and 111 CPU-minutes on 8 cores, against 180.
      - CI time and CPU-minutes in the README
    * - R23
      - serious

@@ -451,12 +451,10 @@ def _cell(outcome):
     figures = "<br>".join(f"{name} = {_figure(outcome.figures.get(name))}" for name in outcome.shown)
     rows = []
     for verdict in outcome.verdicts:
-        if verdict.met:
+        if verdict.met or not verdict.judged:
             rows.append(f"{verdict.name}: {verdict.text}")
         elif verdict.stretch:
             rows.append(f"{verdict.name}: {verdict.text}, stretch")
-        elif not verdict.judged:
-            rows.append(f"{verdict.name}: {verdict.text}")
         else:
             rows.append(f"**{verdict.name}: {verdict.text}**")
     rows += [f"**{problem}**" for problem in outcome.problems]

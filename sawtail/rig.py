@@ -18,8 +18,9 @@ SENSE_SHARE = 0.1
 
 # The other 15 sense amplifiers see the same RBL, VREF and SE, so they move alike and one of them stands for all:
 # current-controlled sources draw 14 times its input, VREF and SE currents from those nets, and its DONE drives the
-# DONE1 input of the control, copied to DONE2 to DONE15. This simulates 1 amplifier in place of 15 (about 40% of a
-# run); the 15 share one mismatch draw, which gives the kickback on VREF the spread of one amplifier times 15.
+# DONE1 input of the control, copied to DONE2 to DONE15. This simulates 1 amplifier in place of 15, which cut a
+# margin sample at tt from 46 to 34 CPU-seconds; the 15 share one mismatch draw, which gives the kickback on VREF
+# the spread of one amplifier times 15.
 OTHER_AMPLIFIERS = 15
 
 

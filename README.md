@@ -193,13 +193,15 @@ configuration in signoff/ (the macro and the drawn column).
 
 ## CI time
 
-CI runs the tests, draws the column and runs `signoff run -j 5` on both configurations. The two
-signoff runs named under Results took 30 minutes of wall time and 112 CPU-minutes (6,550 s user
-and 154 s sys) on 8 cores, inside the 180 CPU-minutes within which a 2-core machine would finish
-in CI's 120 minutes; the tests and the layout add about a minute. The 100 margin samples take
-about 47 CPU-minutes of it, the seven whole-macro runs (pattern at five corners, pattern55 and
-power) about 7 to 10 each, the trim bench about 1 a corner. Before the margin rig simulated one
-loading amplifier for fifteen, the CI run of 10e6b96 took 67 minutes and 275 CPU-minutes.
+CI runs the tests, draws the column and runs `signoff run -j 5` on both configurations. The
+clean-clone run of `.ci/run` on commit 5fd0c07 (empty HOME, 8 cores) took 29.7 minutes of wall
+time and 111 CPU-minutes (6,521 s user and 152 s sys, all of `.ci/run` and its children), inside
+the 180 CPU-minutes within which a 2-core machine would finish in CI's 120 minutes. The two
+signoff runs named under Results took 30 minutes and 112 CPU-minutes. From single `signoff sim`
+runs, the 100 margin samples come to about 47 CPU-minutes (26 to 28.5 s each at tt and
+ss_cold), a whole-macro run to about 7.4 (pattern at tt), and the trim bench to about 1.4 a
+corner. Before the margin rig simulated one loading amplifier for fifteen, the CI run of 10e6b96
+took 67 minutes and 275 CPU-minutes.
 
 ## Layout of the repository
 
