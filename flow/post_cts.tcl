@@ -1,0 +1,5 @@
+# timing repair against the built tree
+set ::clock_tree_built 1
+source $::env(SAWTAIL_SDC)
+repair_timing_helper
+detailed_placement
