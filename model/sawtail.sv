@@ -2,8 +2,8 @@
 //
 // Timing and the read decision follow the corner's block runs, read once from the file named by +sawtail_params.
 // A read returns the stored bit only when the bitline at sense enable is beyond VREF by the sense amplifier's offset
-// and the latch decides before CLK falls. Anything the macro does not guarantee (a setup or hold violation, a read and
-// write of one row, an undecided read) gives X on Q, so that a bench sees it.
+// and the latch decides before the falling clock edge ends the read. Anything the macro does not guarantee (a setup
+// or hold violation, a read and write of one row, an undecided read) gives X on Q, so that a bench sees it.
 
 `timescale 1ns/1ps
 
@@ -31,17 +31,18 @@ module sawtail (
     real decide_split_v;
     real decide_tau_ns;
     real output_ns;
+    real end_ns;
     real setup_ns;
     real hold_ns;
     real standby_off_a;
     real standby_on_a;
     real standby_supply_a;
 
-    localparam integer COUNT = 23;
+    localparam integer COUNT = 24;
     string names [0:COUNT-1] = '{
         "vdd_v", "rwl_ns", "se_ns_0", "se_ns_1", "se_ns_2", "se_ns_3", "se_ns_4", "se_ns_5", "se_ns_6", "se_ns_7",
         "zero_lag_ns", "zero_slope_v_per_ns", "one_droop_v", "offset_v", "decide_ns", "decide_split_v",
-        "decide_tau_ns", "output_ns", "setup_ns", "hold_ns", "standby_off_a", "standby_on_a", "standby_supply_a"
+        "decide_tau_ns", "output_ns", "setup_ns", "hold_ns", "standby_off_a", "standby_on_a", "standby_supply_a", "end_ns"
     };
 
     reg [15:0] rows [0:15];
@@ -144,6 +145,7 @@ module sawtail (
             20: standby_off_a = value;
             21: standby_on_a = value;
             22: standby_supply_a = value;
+            23: end_ns = value;
         endcase
     endtask
 
@@ -222,6 +224,11 @@ module sawtail (
         violated = changed > rise - setup_ns;
     endfunction
 
+    // The falling clock edge ends a read end_ns later, when SE_START falls and the delay line drops SE.
+    function automatic bit ended(input real rise);
+        ended = last_fall > rise && $realtime >= last_fall + end_ns;
+    endfunction
+
     // clock cycle
 
     integer reads = 0;
@@ -288,7 +295,7 @@ module sawtail (
         end else begin
             se = se_ns[TRIM];
             #(rise + se - $realtime);
-            if (last_fall > rise) begin
+            if (ended(rise)) begin
                 if (mine == reads)
                     Q = 16'bx;
             end else begin
@@ -313,7 +320,7 @@ module sawtail (
             drive = overdrive(stored, bitline(stored, se) - VREF);
             if (drive > 0.0) begin
                 #(decision(drive));
-                outcome = last_fall > rise ? 1'bx : stored;
+                outcome = ended(rise) ? 1'bx : stored;
             end else begin
                 outcome = 1'bx;
             end
