@@ -53,8 +53,8 @@ def simulate(folder, params, code):
     if missing:
         raise BenchError(f"missing: {', '.join(missing)}")
 
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", "selftest.vvp", *map(str, SOURCES)], cwd=folder,
-                              capture_output=True, text=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "benches"), "-o", "selftest.vvp",
+                               *map(str, SOURCES)], cwd=folder, capture_output=True, text=True)
     (folder / "compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode:
         raise BenchError(f"iverilog failed: see {folder / 'compile.log'}")

@@ -69,7 +69,10 @@ and whether they are schematic or extracted, are in the README.
      - serious
      - A model within 10% on access could still fail one code later than the transistors.
      - The model fails a read on bitline against VREF and offset at SE, with per-code figures.
-     - open: the model bench
+     - model bench at every corner: model and transistors both pass code 7 and agree on access
+       within 0.9 to 2.5% at the chosen code; the model bench also bisects how late the wordline
+       may rise on transistors before a read of 0 fails, and the model gives up first (144 to
+       294 ps earlier); pattern bench confirms the chosen code
    * - R9
      - serious
      - A leakage bench that forced NTAIL_EN in both cases could not see an inverted enable.
@@ -87,8 +90,9 @@ and whether they are schematic or extracted, are in the README.
      - The planted wrong-address fault of the self-test was never caught, and the change of
        direction read and wrote one row in one cycle.
      - Overlapped schedule with an idle read slot at each change of direction, faults at a
-       mid-array address.
-     - open: the self-test bench
+       mid-array address. Replaced by R19's separate read and write cycles.
+     - self-test bench (stuck-at and coupling faults at rows 5 and 6, each with its reported
+       address); the planted next-address fault caught by selftest_bench
    * - R12
      - minor
      - The periphery was counted at 1,250 transistors.
@@ -172,12 +176,15 @@ and whether they are schematic or extracted, are in the README.
      - serious
      - A self-test that reads one row while it writes the one before misses a coupling fault.
      - Reads and writes in separate cycles.
-     - open: the self-test bench (listed in signoff/pending)
+     - self-test bench: a transition written into row 5 that forces a bit of row 6 is found at
+       address 6, and one written into row 6 that forces row 5 at address 5, for rising and
+       falling transitions
    * - R20
      - serious
      - The planted delay-leg fault moved no row, since the model is rebuilt from the same netlist.
      - The model bench holds the smallest code step positive and at least 10 ps.
-     - open: the model bench (listed in signoff/pending)
+     - project row sense_enable_step (16.95 ps at ff_hot, the smallest); the planted TRIM2-leg
+       fault gives 0.02 to 0.05 ps and fails it
    * - R21
      - serious
      - Once the column is drawn, a bench that includes the schematic or probes its hierarchical

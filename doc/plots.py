@@ -20,6 +20,12 @@ from sawtail import trim  # noqa: E402
 GENERATOR = "doc/plots.py"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 SOURCES = {"schematic": "schematic", "configured": "extracted column", "layout": "extracted column"}
+
+# In a configuration of kind models signoff names every netlist "schematic", also where the listed column has its
+# layout. The project row column_wiring (at least 100 fF inside the simulated column) shows that a corner's macro
+# benches ran the extracted column, so their figures are labelled as such.
+WIRING_ROW = "column_wiring"
+WIRING_MIN_FF = 100
 ACCESS_LIMIT_NS = 3.5
 MARGIN_LIMIT_MV = 60
 SIZE_IN = (6, 4)
@@ -68,11 +74,17 @@ def read_values(path, known):
 
     wanted = {row: unit for family in (ACCESS, MARGIN, STANDBY, CHOSEN) for row, unit in family.values()}
     prefixes = ("model_access_code", "model_margin0_code", "model_standby_")
-    figures = {}
+    figures, wiring = {}, {}
     for number, line in enumerate(lines[1:], start=2):
         if len(line) != len(HEADER):
             raise PlotError(f"{path} line {number}: {len(line)} fields, not {len(HEADER)}")
         row, where, text, unit, netlist = line
+        if row == WIRING_ROW and where in known:
+            try:
+                wiring[where] = float(text)
+            except ValueError:
+                raise PlotError(f"{path} line {number}: {row} at {where} is {text!r}, not a number") from None
+            continue
         if row not in wanted:
             if row.startswith(prefixes):
                 raise PlotError(f"{path} line {number}: unknown row {row}")
@@ -92,13 +104,17 @@ def read_values(path, known):
         if (row, where) in figures:
             raise PlotError(f"{path} line {number}: {row} at {where} appears twice")
         figures[row, where] = value, unit, SOURCES[netlist]
+    for key, (value, unit, source) in figures.items():
+        if source == "schematic" and wiring.get(key[1], 0) >= WIRING_MIN_FF:
+            figures[key] = value, unit, "extracted column"
     return figures
 
 
-def series(figures, family, known, label, left_out):
+def series(figures, family, known, label, left_out, gaps=False):
     """{corner: {key: value}} of one row family, and the sources it came from.
 
-    A corner with none of the family's rows is left out. A corner with some of them is a broken file.
+    A corner with none of the family's rows is left out. A corner with some of them is a broken file, unless gaps
+    allows it, where the model fails a code and its row holds fewer corners.
     """
     rows = {key: row for key, (row, _) in family.items()}
     if not any((row, corner) in figures for row in rows.values() for corner in known):
@@ -109,7 +125,7 @@ def series(figures, family, known, label, left_out):
         if not have:
             left_out.append(f"{label}: {corner} has no figure")
             continue
-        if len(have) != len(rows):
+        if len(have) != len(rows) and not gaps:
             lacking = [row for key, row in rows.items() if key not in have]
             raise PlotError(f"{label}: {corner} lacks {', '.join(lacking)}")
         found[corner] = {key: value for key, (value, _, _) in have.items()}
@@ -127,7 +143,8 @@ def save(figure, path, title, source):
 def access_plot(access, chosen, codes, source):
     figure, axes = plt.subplots(figsize=SIZE_IN)
     for corner, values in access.items():
-        line, = axes.plot(list(trim.CODES), [values[code] for code in trim.CODES], marker="o", label=corner)
+        shown = [code for code in trim.CODES if code in values]
+        line, = axes.plot(shown, [values[code] for code in shown], marker="o", label=corner)
         if corner in chosen:
             axes.plot([codes[corner]], [chosen[corner]["chosen"]], marker="s", markersize=9, linestyle="none",
                       markerfacecolor="none", color=line.get_color())
@@ -193,7 +210,7 @@ def plot(values, folder, limits, table):
     temps = corners(limits)
     figures = read_values(values, temps)
     left_out = []
-    access, _ = series(figures, ACCESS, temps, "model access", left_out)
+    access, _ = series(figures, ACCESS, temps, "model access", left_out, gaps=True)
     margin, _ = series(figures, MARGIN, temps, "model read-0 margin", left_out)
     chosen, chosen_sources = series(figures, CHOSEN, temps, "access at the chosen code", left_out)
     standby = {}

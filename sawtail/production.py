@@ -50,7 +50,8 @@ def build(folder, sources=None):
     folder.mkdir(parents=True, exist_ok=True)
     program = folder / PROGRAM
     program.unlink(missing_ok=True)
-    _run(["iverilog", "-g2012", "-s", TOP, "-o", str(program), *map(str, sources)], folder, "iverilog")
+    _run(["iverilog", "-g2012", "-I", str(ROOT / "benches"), "-s", TOP, "-o", str(program), *map(str, sources)], folder,
+         "iverilog")
     return program
 
 

@@ -85,6 +85,12 @@ def test_corner_without_figures_is_left_out(tmp_path, capsys):
     assert "left out: model read-0 margin: ff_hot has no figure" in capsys.readouterr().out
 
 
+def test_code_that_the_model_fails_leaves_a_gap(tmp_path):
+    path = edited(tmp_path, without("model_access_code0,ss_cold,"))
+    assert plots.main([str(path), "--out", str(tmp_path)]) == 0
+    assert (tmp_path / "access_by_code.png").is_file()
+
+
 # garbled or incomplete values
 LINE = "model_access_code3,tt,1.5600,ns,configured"
 
@@ -101,7 +107,7 @@ LINE = "model_access_code3,tt,1.5600,ns,configured"
     (replaced(LINE, "model_access_code3,tt,1.5600,ns,spice"), "netlist"),
     (replaced("model_access_code4,tt,1.4800,ns,configured", "model_access_code3,tt,1.48,ns,configured"),
      "appears twice"),
-    (without("model_access_code3,ff_hot,"), "ff_hot lacks model_access_code3"),
+    (without("model_margin0_code3,ff_hot,"), "ff_hot lacks model_margin0_code3"),
     (without("model_margin0_code"), "no model read-0 margin rows"),
     (without("model_standby_on,"), "no model standby, Ntail on rows"),
     (without("access,"), "no access at the chosen code rows"),
@@ -117,3 +123,17 @@ def test_garbled_values_fail(tmp_path, capsys, change, message):
 def test_corner_without_committed_code(tmp_path, capsys):
     assert plots.main([str(VALUES), "--out", str(tmp_path), "--codes", str(CASES / "table_good.csv")]) == 1
     assert "holds no code for sf_cold, fs_hot" in capsys.readouterr().err
+
+
+# signoff names every netlist of a models configuration "schematic"
+@pytest.mark.parametrize("wiring,expected", [(None, "schematic"), ("99.0", "schematic"), ("172.8", "extracted column")])
+def test_schematic_label_follows_the_column_wiring(tmp_path, wiring, expected):
+    def change(lines):
+        lines = [line.replace(",configured", ",schematic") for line in lines]
+        if wiring is not None:
+            lines.append(f"column_wiring,tt,{wiring},fF,schematic")
+        return lines
+    temps = plots.corners(plots.ROOT / "signoff" / "sawtail.limits.toml")
+    figures = plots.read_values(edited(tmp_path, change), temps)
+    assert figures["model_access_code3", "tt"][2] == expected
+    assert figures["model_access_code3", "ff_hot"][2] == "schematic"
