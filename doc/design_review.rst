@@ -196,8 +196,9 @@ and whether they are schematic or extracted, are in the README.
    * - R22
      - serious
      - The new stages would take CI past 50 minutes before extraction adds any element.
-     - A budget for each bench and the margin sample cut (R18): the clean-clone CI run of
-       5fd0c07 took 29.7 minutes and 111 CPU-minutes on 8 cores, against 180.
+     - A budget for each bench and the margin sample cut (R18), and faults aimed at the short
+       model and self-test benches: the clean-clone CI run of 94cbd90, with the model, trim,
+       self-test and flow benches, took 34.7 minutes and 134.5 CPU-minutes on 8 cores, against 180.
      - CI time and CPU-minutes in the README
    * - R23
      - serious

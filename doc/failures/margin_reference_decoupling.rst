@@ -25,7 +25,7 @@ The bench was rebuilt at the same time, to run faster and to measure more closel
 - The largest time step is 0.05 ns. With ngspice's default of about 0.1 ns for these runs, the
   threshold of sample 1 at tt moved by 9 mV, because the simulator took too few steps while the
   latch regenerated. Every step from 0.05 down to 0.005 ns gave decisions consistent with one
-  threshold (runs by hand with ngspice on the deck of ``signoff sim signoff/sawtail.toml margin
+  threshold (run with ngspice outside signoff on the deck of ``signoff sim signoff/sawtail.toml margin
   --corner tt``, schematic).
 - Only bit 0 has a column in this bench, so the data of the other 15 bits is held low.
 

@@ -2,8 +2,8 @@ Slow operating point of the whole macro
 =======================================
 
 The first pattern run at tt did not finish within signoff's 30 minutes. A 13 ns cut of the same
-deck (the deck of ``signoff sim signoff/sawtail.toml pattern --corner tt``, cut and run by hand with
-ngspice on the schematic) showed why: the operating point alone took 9.5 minutes with ngspice's
+deck (the deck of ``signoff sim signoff/sawtail.toml pattern --corner tt``, cut and run with
+ngspice outside signoff on the schematic) showed why: the operating point alone took 9.5 minutes with ngspice's
 default sparse solver,
 because the 512 cell states and the sense latches are forced by ``.ic`` and the solver iterates
 over about 4,500 transistors.

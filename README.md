@@ -106,9 +106,8 @@ slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty, and times the routed design
 Every transistor figure below comes from the extracted column (the drawn read column,
 capacitance only) in the macro, at the chosen codes; the periphery is simulated from its SPICE
 netlists. The model rows compare the real-number model with the transistor read path, and the
-logic rows come from Icarus and the stock flow. All come from one `signoff run -j 5` of both
-configurations on commit d29fd9b (38.5 minutes and 152 CPU-minutes for the macro, 1.1 minutes
-for the column, 8 cores), which ended SIGNOFF PASS for both. The datasheet (doc/datasheet.md)
+logic rows come from Icarus and the stock flow. All come from the clean-clone CI run of commit
+94cbd90, whose `signoff run -j 5` of both configurations ended SIGNOFF PASS for both. The datasheet (doc/datasheet.md)
 gives the same table with each row's source, and the timing at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
@@ -237,14 +236,14 @@ configuration in signoff/ (the macro and the drawn column).
 ## CI time
 
 CI runs the tests, draws the column and runs `signoff run -j 5` on both configurations. The
-clean-clone run of `.ci/run` on commit 5fd0c07 (empty HOME, 8 cores) took 29.7 minutes of wall
-time and 111 CPU-minutes (6,521 s user and 152 s sys, all of `.ci/run` and its children), inside
-the 180 CPU-minutes within which a 2-core machine would finish in CI's 120 minutes. The two
-signoff runs named under Results took 30 minutes and 112 CPU-minutes. From single `signoff sim`
-runs, the 100 margin samples come to about 47 CPU-minutes (26 to 28.5 s each at tt and
-ss_cold), a whole-macro run to about 7.4 (pattern at tt), and the trim bench to about 1.4 a
-corner. Before the margin rig simulated one loading amplifier for fifteen, the CI run of 10e6b96
-took 67 minutes and 275 CPU-minutes.
+clean-clone run of `.ci/run` on commit 94cbd90 (empty HOME, 8 cores) took 34.7 minutes of wall
+time and 134.5 CPU-minutes (7,859 s user and 213 s sys, all of `.ci/run` and its children), inside
+the 180 CPU-minutes within which a 2-core machine would finish in CI's 120 minutes. From single
+runs, the 100 margin samples come to about 47 CPU-minutes (26 to 28.5 s each at tt and ss_cold),
+a whole-macro run to about 7.4 (pattern at tt), the model bench to 58 to 85 CPU-seconds a corner
+(its planted fault runs it five times more), the trim bench to under a minute a corner and the
+flow to about 2 CPU-minutes. Before the margin rig simulated one loading amplifier for fifteen,
+the CI run of 10e6b96 took 67 minutes and 275 CPU-minutes.
 
 ## Layout of the repository
 

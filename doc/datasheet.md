@@ -105,13 +105,15 @@ the address of the first failing read.
 | mem_q[15:0] | input | From the macro's Q |
 
 The controller's outputs must reach the macro within the macro's setup time and no earlier than
-its hold time after the edge. After the kit's stock OpenROAD flow it holds 210 cells (53
-flip-flops) in 3,030 um2.
+its hold time after the edge. Synthesis gives 210 cells, 53 of them flip-flops. After the kit's
+stock OpenROAD flow the controller holds 355 cells (with taps and buffers) of 3,030 um2 in a core
+of 7,687 um2, at 39% utilisation.
 
 ## Results
 
-Every row at every corner comes from one `signoff run -j 5` of both configurations on commit
-d29fd9b (38.5 minutes and 152 CPU-minutes for the macro, 1.1 minutes for the column, 8 cores).
+Every row at every corner comes from the clean-clone CI run of commit 94cbd90, which runs
+`signoff run -j 5` on both configurations (34.7 minutes and 134.5 CPU-minutes for all of CI on 8
+cores).
 The column is drawn and extracted (capacitance only) in every bench of the macro, which the rows
 column_wiring and column_wiring_margin show, and the rest of the macro is simulated from its
 SPICE netlists. Rows marked model come from the real-number model with parameters from the same
@@ -161,18 +163,16 @@ the other 15 columns, so its access is about 0.1 ns shorter than the whole macro
 |---|---|---|
 | Read column, drawn | 651 um2 (14.06 by 46.32 um) | sawtail_column.area_um2, signoff |
 | Macro, estimate | about 17,000 um2 | 16 columns and the periphery's device and cell areas (README) |
-| Self-test controller | 3,030 um2 core at 39% utilisation | stock OpenROAD flow |
+| Self-test controller | 8,246 um2 die, 3,030 um2 of cells | stock OpenROAD flow (flow bench) |
 
 The macro is not drawn, so its area is an estimate and is reported only.
 
 ## Curves
 
-The curves are made by doc/plots.py (`make plots`) from signoff's spec/values.csv. The files here
-come from the run named under Results, with the model's rows from a `signoff sim` of the model
-bench at every corner on the same sources, made after the rows without a figure at every corner
-were limited to the corners that have one (access at code 0 and the standby currents). The model
-misreads code 0 at ss_cold, so that point is missing, and the standby currents at -40 C lie below
-what the standby deck resolves, apart from sf_cold with Ntail held on.
+The curves are made by doc/plots.py (`make plots`) from signoff's spec/values.csv, here that of
+the run named under Results. The model misreads code 0 at ss_cold, so that point is missing, and
+the standby currents at -40 C lie below what the standby deck resolves, apart from sf_cold with
+Ntail held on.
 
 ![access against code](access_by_code.png)
 
