@@ -108,21 +108,12 @@ def loads(names, columns=COLUMNS):
 
 
 def amplifiers(copies):
-    """One sense amplifier on SE and VREF whose currents are drawn copies more times, reading a held 1."""
-    return ["vsense_in rbl_other in_other 0", "vsense_vref vref vref_other 0", "vsense_se se se_other 0",
-            "xsa_other in_other vref_other se_other q_other done_other vdd 0 sawtail_sense",
-            f"fsense_in rbl_other 0 vsense_in {copies}", f"fsense_vref vref 0 vsense_vref {copies}",
-            f"fsense_se se 0 vsense_se {copies}", ".ic v(xsa_other.hold)={vdd} v(xsa_other.holdb)=0",
-            *driven("rbl_other", "{vdd}"), "cother rbl_other 0 20f"]
+    return [*rig.loading_amplifier(copies, "done_other"), ".ic v(xsa_other.hold)={vdd} v(xsa_other.holdb)=0"]
 
 
 def reference():
-    """VREF with the macro's decoupling, charged to its source's level until 0.2 ns."""
-    return ["xvref_decap vref 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=20",
-            "vcharge charge 0 pwl(0 1 0.2n 1 0.25n 0)",
-            "scharge vref_source vref charge 0 charge_switch",
-            ".model charge_switch sw vt=0.5 vh=0 ron=1 roff=1e15",
-            ".ic v(vref)={vdd-vref_drop}"]
+    """VREF charged to its source's level until 0.2 ns."""
+    return [*rig.reference(0.7), ".ic v(vref)={vdd-vref_drop}"]
 
 
 def alter_code(code, vdd):
@@ -175,13 +166,11 @@ def fit_regeneration(overdrives, decisions):
 
 def settled_current(time, current, settle=0.02):
     """Mean magnitude over the last quarter of a run, or None where it has not settled or is under the floor."""
-    span = time[-1] - time[0]
-    quarters = [time[0] + span * share for share in (0.5, 0.75, 1.0)]
-    early = abs(measure.average(time, current, quarters[0], quarters[1]))
-    late = abs(measure.average(time, current, quarters[1], quarters[2]))
-    if late < CURRENT_FLOOR_A or abs(early - late) > settle * late:
+    try:
+        late = measure.settled(time, current, settle)
+    except ValueError:
         return None
-    return late
+    return late if late >= CURRENT_FLOOR_A else None
 
 
 # control with the read decoder
@@ -412,9 +401,9 @@ def sense_one_deck(corner, code):
     return lines + control + [".endc", ".end"]
 
 
-def sense_zero_deck(corner, code, references):
-    """Q starts at 1: the read of a 0 at code 0, the reads at the overdrives below the offset, and a bisection of
-    the wordline's lateness against SE for the edge where a read of 0 at code fails."""
+def sense_zero_deck(corner, code, references, edge=True):
+    """Q starts at 1: the read of a 0 at code 0, the reads at the overdrives below the offset, and with edge a
+    bisection of the wordline's lateness against SE for the edge where a read of 0 at code fails."""
     vdd = corner.vdd
     lines = sense_deck(corner, "sense_zero", 1)
     control = [".control", "set num_threads=1", "alter vref_source dc = {:.4f}".format(vdd - 0.2),
@@ -422,6 +411,8 @@ def sense_zero_deck(corner, code, references):
     for index, level in enumerate(references):
         control += [f"alter vref_source dc = {level:.5f}",
                     *read_run(corner, f"decide_zero{index}", SENSE_ROWS["one"], code, "fall"), "destroy all"]
+    if not edge:
+        return lines + control + [".endc", ".end"]
     control += ["alter vref_source dc = {:.4f}".format(vdd - 0.2),
                 "setplot const", "let early = 0", f"let late = {EDGE_SPAN_NS * 1e-9:.4e}"]
     for trial in range(EDGE_TRIALS):
@@ -630,16 +621,17 @@ def write_params(path, values, notes=(), comments=None):
 
 # parameters of the model
 
-def parameters(corner, pool, code):
+def parameters(corner, pool, code, edge=True):
     """The model's parameters from the block runs, with comments on any that are bounds, the smallest SE step
     between adjacent codes, and the standby currents (None where not resolved).
 
-    code times SE in the sense decks, which place the amplifier's decision runs around its offset.
+    code times SE in the sense decks, which place the amplifier's decision runs around its offset. edge adds the
+    bisection that edge_figures reads.
     """
     control = pool.submit(simulate, corner, "control", control_deck(corner))
     delay = pool.submit(simulate, corner, "delay", delay_deck(corner))
     standby = pool.submit(simulate, corner, "standby", standby_deck(corner))
-    sense = pool.submit(sense_runs, corner, code)
+    sense = pool.submit(sense_runs, corner, code, edge)
 
     delay.result()
     delays = delay_figures(corner)
@@ -666,12 +658,12 @@ def parameters(corner, pool, code):
     return values, comments, min(steps), (off, on)
 
 
-def sense_runs(corner, code):
+def sense_runs(corner, code, edge=True):
     simulate(corner, "sense_one", sense_one_deck(corner, code))
     offset, at_offset, _ = offset_figures(corner)
     # source levels that put the split at the overdrives below the offset
     references = [at_offset + overdrive for overdrive in OVERDRIVES]
-    simulate(corner, "sense_zero", sense_zero_deck(corner, code, references))
+    simulate(corner, "sense_zero", sense_zero_deck(corner, code, references, edge))
 
     bitline = bitline_figures(corner)
     runs = sense_figures(corner, "decide_one", len(OVERDRIVES))

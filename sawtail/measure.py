@@ -127,21 +127,28 @@ def settle_time(time, values, target, tolerance, start, end):
     return float(time[away[-1]]) if len(away) else float(start)
 
 
-def leakage_ratio(time, held_on, standby, settle=0.02):
-    """Read-port current with Ntail held on over the current in standby, from the last quarter of the run.
+def settled(time, current, settle=0.02):
+    """Mean magnitude of a current over the last quarter of a run, which must have settled.
 
-    The standby current must be settled: its averages over the last two quarters may differ by settle at most,
-    since the virtual ground charges slowly through leakage alone.
+    Its averages over the last two quarters may differ by settle at most, since the virtual ground charges slowly
+    through leakage alone.
     """
     span = time[-1] - time[0]
     quarters = [time[0] + span * share for share in (0.5, 0.75, 1.0)]
-    early = abs(average(time, standby, quarters[0], quarters[1]))
-    late = abs(average(time, standby, quarters[1], quarters[2]))
+    early = abs(average(time, current, quarters[0], quarters[1]))
+    late = abs(average(time, current, quarters[1], quarters[2]))
+    if abs(early - late) > settle * late:
+        raise ValueError(f"the current has not settled ({early:.4g} A, then {late:.4g} A)")
+    return late
+
+
+def leakage_ratio(time, held_on, standby, settle=0.02):
+    """Read-port current with Ntail held on over the settled current in standby, from the last quarter of the run."""
+    span = time[-1] - time[0]
+    late = settled(time, standby, settle)
     if late <= 0:
         raise ValueError("the standby read-port current is zero")
-    if abs(early - late) > settle * late:
-        raise ValueError(f"the standby current has not settled ({early:.4g} A, then {late:.4g} A)")
-    return abs(average(time, held_on, quarters[1], quarters[2])) / late
+    return abs(average(time, held_on, time[0] + 0.75 * span, time[-1])) / late
 
 
 def sense_time(table, enable, vdd, after=0.0, share=0.5):

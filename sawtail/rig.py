@@ -24,14 +24,30 @@ SENSE_SHARE = 0.1
 OTHER_AMPLIFIERS = 15
 
 
-def other_amplifiers():
-    copies = OTHER_AMPLIFIERS - 1
-    text = ["vsense_in rbl_other in_other 0", "vsense_vref vref vref_other 0", "vsense_se se se_other 0",
-            "xsa_other in_other vref_other se_other q_other done1 vdd 0 sawtail_sense",
+def loading_amplifier(copies, done):
+    """One sense amplifier reading a held 1, whose RBL, VREF and SE currents are drawn copies more times."""
+    return ["vsrc_other src_other 0 {vdd}",
+            "xdrive_other src_other 0 0 vbench vbench rbl_other sky130_fd_sc_hd__buf_2",
+            "cother rbl_other 0 20f",
+            "vsense_in rbl_other in_other 0", "vsense_vref vref vref_other 0", "vsense_se se se_other 0",
+            f"xsa_other in_other vref_other se_other q_other {done} vdd 0 sawtail_sense",
             f"fsense_in rbl_other 0 vsense_in {copies}", f"fsense_vref vref 0 vsense_vref {copies}",
             f"fsense_se se 0 vsense_se {copies}"]
+
+
+def other_amplifiers():
+    text = loading_amplifier(OTHER_AMPLIFIERS - 1, "done1")
     text += [f"edone{bit} done{bit} 0 done1 0 1" for bit in range(2, OTHER_AMPLIFIERS + 1)]
     return text
+
+
+def reference(first):
+    """VREF's decoupling as in the macro's top level, and a switch that holds VREF at its source's level until 0.5 ns
+    before the first edge, as a user's reference would be; the switch is open for the rest of the run."""
+    return ["xvref_decap vref 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=20",
+            f"vcharge charge 0 pwl(0 1 {first - 0.5}n 1 {first - 0.45}n 0)",
+            "scharge vref_source vref charge 0 charge_switch",
+            ".model charge_switch sw vt=0.5 vh=0 ron=1 roff=1e15"]
 
 
 def words(name, count=16):
@@ -52,17 +68,8 @@ def lines(cycles, stored, code, kind, duty=0.45, first=stimulus.FIRST_EDGE_NS):
         f"xcol {words('rwl')} {words('wwl')} wbl wblb pre_b ntail_en se vref q0 done0 rbl 0 vdd 0 sawtail_column",
         "xnext0 q0 0 0 vbench vbench qnext0 sky130_fd_sc_hd__inv_2",
         "cwire0 q0 0 10f",
-        "* the decoupling of VREF, as in the macro's top level",
-        "xvref_decap vref 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=20",
-        "* VREF is charged to its source's level until 0.5 ns before the first edge, as a user's reference would",
-        "* be; the switch is open for the rest of the run",
-        f"vcharge charge 0 pwl(0 1 {first - 0.5}n 1 {first - 0.45}n 0)",
-        "scharge vref_source vref charge 0 charge_switch",
-        ".model charge_switch sw vt=0.5 vh=0 ron=1 roff=1e15",
+        *reference(first),
         "* sense amplifiers of the other 15 columns, reading a 1",
-        "vsrc_other src_other 0 {vdd}",
-        "xdrive_other src_other 0 0 vbench vbench rbl_other sky130_fd_sc_hd__buf_2",
-        "cother rbl_other 0 20f",
         *other_amplifiers(),
     ]
     for name, load in OTHER_COLUMNS.items():
