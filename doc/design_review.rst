@@ -69,8 +69,9 @@ and whether they are schematic or extracted, are in the README.
      - serious
      - A model within 10% on access could still fail one code later than the transistors.
      - The model fails a read on bitline against VREF and offset at SE, with per-code figures.
-     - model bench at every corner: model and transistors both pass code 7 and agree on access
-       within 0.9 to 2.5% at the chosen code; the model bench also bisects how late the wordline
+     - model bench at every corner (clean-clone CI run of 94cbd90, model against the extracted
+       column): model and transistors both pass code 7 and agree on access within 0.9 to 2.5% at
+       the chosen code; the model bench also bisects how late the wordline
        may rise on transistors before a read of 0 fails, and the model gives up first (144 to
        294 ps earlier); pattern bench confirms the chosen code
    * - R9
@@ -183,7 +184,8 @@ and whether they are schematic or extracted, are in the README.
      - serious
      - The planted delay-leg fault moved no row, since the model is rebuilt from the same netlist.
      - The model bench holds the smallest code step positive and at least 10 ps.
-     - project row sense_enable_step (16.95 ps at ff_hot, the smallest); the planted TRIM2-leg
+     - project row sense_enable_step (16.95 ps at ff_hot, the smallest, delay-line schematic,
+       clean-clone CI run of 94cbd90); the planted TRIM2-leg
        fault gives 0.02 to 0.05 ps and fails it
    * - R21
      - serious

@@ -148,7 +148,8 @@ abstol and gmin of 1e-15, because the defaults drained VVSS and gave 122 at tt.
 
 The pattern bench takes ngspice's default time step (up to 0.1 ns). At tt with a 20 ps largest
 step (`python3 -m sawtail.deck pattern --max-step-ps 20` in a scratch copy of the configuration,
-`signoff sim --corner tt`, this revision) it read 1.708 ns of access and 0 errors, against 1.799
+`signoff sim --corner tt`, extracted column, on the same macro netlists as the run named above)
+it read 1.708 ns of access and 0 errors, against 1.799
 ns and 0 errors with the default step in the run named above, so the default step reads access
 91 ps slow. The 20 ps run took 984 CPU-seconds against 441, 2.2 times as long, so CI keeps the
 default step.

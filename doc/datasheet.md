@@ -75,6 +75,10 @@ with the self-test below. At each corner:
    In CI the project row trim_table holds the committed code equal to the trim bench's choice, and
    the pattern bench confirms each chosen code on transistors (row checkerboard).
 
+The codes and steps below come from the trim and model benches of the run named under Results
+(model, and the transistor read path on the extracted column; the SE steps from the delay line's
+schematic).
+
 | Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | Fastest passing code (model / transistors) | 7 / 7 | 7 / 7 | 7 / 7 | 7 / 7 | 7 / 7 |
@@ -105,7 +109,7 @@ the address of the first failing read.
 | mem_q[15:0] | input | From the macro's Q |
 
 The controller's outputs must reach the macro within the macro's setup time and no earlier than
-its hold time after the edge. Synthesis gives 210 cells, 53 of them flip-flops. After the kit's
+its hold time after the edge. In the flow bench of the run named under Results, synthesis gives 210 cells, 53 of them flip-flops. After the kit's
 stock OpenROAD flow the controller holds 355 cells (with taps and buffers) of 3,030 um2 in a core
 of 7,687 um2, at 39% utilisation.
 
@@ -192,5 +196,6 @@ hold violation, or a read and write of one row, also gives X.
 
 The model is conservative in two places. It takes the bitline at SE's 50% point, while the
 transistors go on integrating the falling bitline, so on a read of 0 it gives up 144 to 294 ps of
-wordline lateness before the transistors do. At ss_cold it fails code 0, where the transistors
+wordline lateness before the transistors do (model bench of the run named under Results, against
+the extracted column). At ss_cold it fails code 0, where the transistors
 still decide while SE falls.
