@@ -69,7 +69,7 @@ and whether they are schematic or extracted, are in the README.
      - serious
      - A model within 10% on access could still fail one code later than the transistors.
      - The model fails a read on bitline against VREF and offset at SE, with per-code figures.
-     - model bench at every corner (clean-clone CI run of 94cbd90, model against the extracted
+     - model bench at every corner (clean-clone CI run of 0a1c310, model against the extracted
        column): model and transistors both pass code 7 and agree on access within 0.9 to 2.5% at
        the chosen code; the model bench also bisects how late the wordline
        may rise on transistors before a read of 0 fails, and the model gives up first (144 to
@@ -185,7 +185,7 @@ and whether they are schematic or extracted, are in the README.
      - The planted delay-leg fault moved no row, since the model is rebuilt from the same netlist.
      - The model bench holds the smallest code step positive and at least 10 ps.
      - project row sense_enable_step (16.95 ps at ff_hot, the smallest, delay-line schematic,
-       clean-clone CI run of 94cbd90); the planted TRIM2-leg
+       clean-clone CI run of 0a1c310); the planted TRIM2-leg
        fault gives 0.02 to 0.05 ps and fails it
    * - R21
      - serious
@@ -199,8 +199,8 @@ and whether they are schematic or extracted, are in the README.
      - serious
      - The new stages would take CI past 50 minutes before extraction adds any element.
      - A budget for each bench and the margin sample cut (R18), and faults aimed at the short
-       model and self-test benches: the clean-clone CI run of 94cbd90, with the model, trim,
-       self-test and flow benches, took 34.7 minutes and 134.5 CPU-minutes on 8 cores, against 180.
+       model and self-test benches: the clean-clone CI run of 0a1c310, with the model, trim,
+       self-test and flow benches, took 36.5 minutes and 140.2 CPU-minutes on 8 cores, against 180.
      - CI time and CPU-minutes in the README
    * - R23
      - serious

@@ -13,4 +13,4 @@ is released through two flip-flops, and start passes through one register before
 machine sees it. The March schedule is unchanged (160 memory cycles), and done now rises 163
 cycles after the edge that samples start. A start pulse must be high across one rising edge. The
 flow then closed with 0.28 ns of setup slack at slow and 0.11 ns of hold slack at fast (flow bench
-of the clean-clone CI run of 94cbd90).
+of the clean-clone CI run of 0a1c310).

@@ -107,7 +107,7 @@ Every transistor figure below comes from the extracted column (the drawn read co
 capacitance only) in the macro, at the chosen codes; the periphery is simulated from its SPICE
 netlists. The model rows compare the real-number model with the transistor read path, and the
 logic rows come from Icarus and the stock flow. All come from the clean-clone CI run of commit
-94cbd90, whose `signoff run -j 5` of both configurations ended SIGNOFF PASS for both. The datasheet (doc/datasheet.md)
+0a1c310, whose `signoff run -j 5` of both configurations ended SIGNOFF PASS for both. The datasheet (doc/datasheet.md)
 gives the same table with each row's source, and the timing at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
@@ -237,8 +237,8 @@ configuration in signoff/ (the macro and the drawn column).
 ## CI time
 
 CI runs the tests, draws the column and runs `signoff run -j 5` on both configurations. The
-clean-clone run of `.ci/run` on commit 94cbd90 (empty HOME, 8 cores) took 34.7 minutes of wall
-time and 134.5 CPU-minutes (7,859 s user and 213 s sys, all of `.ci/run` and its children), inside
+clean-clone run of `.ci/run` on commit 0a1c310 (empty HOME, 8 cores) took 36.5 minutes of wall
+time and 140.2 CPU-minutes (8,201 s user and 213 s sys, all of `.ci/run` and its children), inside
 the 180 CPU-minutes within which a 2-core machine would finish in CI's 120 minutes. From single
 runs, the 100 margin samples come to about 47 CPU-minutes (26 to 28.5 s each at tt and ss_cold),
 a whole-macro run to about 7.4 (pattern at tt), the model bench to 58 to 85 CPU-seconds a corner

@@ -115,8 +115,8 @@ of 7,687 um2, at 39% utilisation.
 
 ## Results
 
-Every row at every corner comes from the clean-clone CI run of commit 94cbd90, which runs
-`signoff run -j 5` on both configurations (34.7 minutes and 134.5 CPU-minutes for all of CI on 8
+Every row at every corner comes from the clean-clone CI run of commit 0a1c310, which runs
+`signoff run -j 5` on both configurations (36.5 minutes and 140.2 CPU-minutes for all of CI on 8
 cores).
 The column is drawn and extracted (capacitance only) in every bench of the macro, which the rows
 column_wiring and column_wiring_margin show, and the rest of the macro is simulated from its
