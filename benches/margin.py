@@ -52,7 +52,7 @@ def latch(kind):
 
 
 def saved(kind):
-    return [".save v(se) v(rbl) v(vref) v(q0) v(done0) " + " ".join(latch(kind))]
+    return [f".save v(se) v(rbl) v(vref) v(q0) v(done0) v(rwl{READ_ZERO}) " + " ".join(latch(kind))]
 
 
 def control(vdd, kind):
@@ -110,6 +110,13 @@ def main():
     split_one = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, first, rig.SENSE_SHARE)
     split_zero = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, second, rig.SENSE_SHARE)
 
+    # where the read of 0 spreads: the wordline to SE time, and the bitline's slope
+    wordline = measure.first_crossing(table.time, table[f"v(rwl{READ_ZERO})"], vdd / 2, 1, second)
+    sense = measure.sense_time(table, "v(se)", vdd, second, rig.SENSE_SHARE)
+    # too few steps fall inside the fitted range of the model's block run, so the slope is taken between two levels
+    falls = [measure.first_crossing(table.time, table["v(rbl)"], share * vdd, -1, wordline) for share in (0.95, 0.8)]
+    slope = 0.15 * vdd / (falls[1] - falls[0])
+
     # offset from the bisection steps
     trials = []
     for trial in range(TRIALS):
@@ -123,6 +130,8 @@ def main():
     margin0, margin1 = measure.margins(split_zero, split_one, offset)
     print(f"column_wiring_ff = {netlist.wiring_farads(os.environ['SIGNOFF_NETLIST']) * 1e15:.3f}")
     print(f"split0_mv = {split_zero * 1e3:.3f}")
+    print(f"wordline_to_sense_ps = {(sense - wordline) * 1e12:.2f}")
+    print(f"zero_slope_v_per_ns = {slope * 1e-9:.4f}")
     print(f"split1_mv = {split_one * 1e3:.3f}")
     print(f"offset_mv = {offset * 1e3:.3f}")
     print(f"margin0_mv = {margin0 * 1e3:.3f}")

@@ -300,7 +300,7 @@ def delay_figures(corner):
     for code in trim.CODES:
         waves = table(corner, f"delay{code}")
         start = crossing(waves, "v(in)", corner.vdd, 1)
-        delays[code] = crossing(waves, "v(se)", corner.vdd, 1, start) - start
+        delays[code] = crossing(waves, "v(se)", corner.vdd, 1, start, rig.SENSE_SHARE) - start
     return delays
 
 
@@ -443,7 +443,7 @@ def edge_figures(corner, values):
         waves = table(corner, f"edge{trial}")
         wordline = measure.crossings(waves.time, waves[f"v(rwl{SENSE_ROWS['zero']})"], vdd / 2, 1)
         # a run can end on a decided 1 before a late wordline rises
-        gap = measure.sense_time(waves, "v(se)", vdd) - wordline[0] if len(wordline) else -np.inf
+        gap = measure.sense_time(waves, "v(se)", vdd, 0, rig.SENSE_SHARE) - wordline[0] if len(wordline) else -np.inf
         start = measure.sense_time(waves, "v(se)", vdd, 0, rig.SENSE_SHARE)
         references.append(measure.value_at(waves.time, waves["v(vref)"], start))
         decided = measure.latch_decision(*(waves[side] for side in latch(corner)), vdd)
@@ -458,18 +458,14 @@ def edge_figures(corner, values):
 
 
 def split_at(corner, waves, after=0.0):
-    """Bitline less VREF as SE starts to rise, before the kickback dummies lift the bitline.
-
-    The model takes the split at SE's 50% point. For a bitline that holds still, as in the read of a 1, the two
-    are the same, and the offset is then the threshold on the undisturbed split.
-    """
+    """Bitline less VREF at the sense point, as SE starts to rise, where the model takes it too."""
     return measure.split_at_sense(waves, "v(se)", "v(rbl)", "v(vref)", corner.vdd, after, rig.SENSE_SHARE)
 
 
 def decision_times(corner, waves):
-    """SE 50% to the latch's decision (its falling buffered output at 50%), and from there to Q at 50%."""
+    """The sense point to the latch's decision (its falling buffered output at 50%), and from there to Q at 50%."""
     vdd = corner.vdd
-    sense = measure.sense_time(waves, "v(se)", vdd)
+    sense = measure.sense_time(waves, "v(se)", vdd, 0, rig.SENSE_SHARE)
     after = waves.time > sense
     decided = min(measure.first_crossing(waves.time, waves[side], vdd / 2, -1, sense) for side in latch(corner)
                   if len(measure.crossings(waves.time[after], waves[side][after], vdd / 2, -1)))

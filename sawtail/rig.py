@@ -12,8 +12,8 @@ from sawtail import netlist, stimulus
 OTHER_COLUMNS = {"wwl": "70f", "rwl": "55f", "pre_b": "60f", "ntail_en": "60f", "se": "155f", "vref": "65f"}
 
 
-# The split between RBL and VREF is taken as SE starts to rise (at this share of the supply), before the kickback
-# dummies lift the bitline.
+# The sense point: the split between RBL and VREF is taken as SE rises through this share of the supply, before the
+# kickback dummies lift the bitline. The model takes its SE times, and so its read decision, at the same point.
 SENSE_SHARE = 0.1
 
 # The other 15 sense amplifiers see the same RBL, VREF and SE, so they move alike and one of them stands for all:

@@ -85,9 +85,9 @@ def test_current_under_the_floor_is_not_resolved():
 
 
 def test_decision_and_output_times():
-    # SE at 1.0 ns, SETA_B falls at 1.5 ns for a 1 and Q rises at 1.8 ns (all at 50%)
+    # SE at 1.0 ns (its 10% sense point), SETA_B falls at 1.5 ns for a 1 and Q rises at 1.8 ns (both at 50%)
     names = ["time", "v(se)", "v(xcol.xsa_setb_b)", "v(xcol.xsa_seta_b)", "v(q)"]
-    signals = [ramp(0.98e-9, 0, VDD), np.full_like(TIME, VDD), ramp(1.48e-9, VDD, 0), ramp(1.78e-9, 0, VDD)]
+    signals = [ramp(0.996e-9, 0, VDD), np.full_like(TIME, VDD), ramp(1.48e-9, VDD, 0), ramp(1.78e-9, 0, VDD)]
     waves = Table(names, np.column_stack([TIME, *signals]))
     decided, output = blocks.decision_times(corner(), waves)
     assert decided == pytest.approx(0.5e-9, abs=1e-12)
@@ -95,10 +95,10 @@ def test_decision_and_output_times():
 
 
 def test_delays_from_raw_files(tmp_path):
-    # code k switches SE (1.0 - 0.1 k) ns after IN, so every step is 100 ps
+    # code k switches SE (1.0 - 0.1 k) ns after IN (IN at 50%, SE at its 10% sense point), so every step is 100 ps
     for code in range(8):
         rawfile.write(tmp_path / f"delay{code}.raw", TIME,
-                      {"v(in)": ramp(0.48e-9, 0, VDD), "v(se)": ramp(1.48e-9 - code * 0.1e-9, 0, VDD)})
+                      {"v(in)": ramp(0.48e-9, 0, VDD), "v(se)": ramp(1.496e-9 - code * 0.1e-9, 0, VDD)})
     delays = blocks.delay_figures(corner(tmp_path))
     for code in range(8):
         assert delays[code] == pytest.approx(1.0e-9 - code * 0.1e-9, abs=1e-12)
