@@ -15,7 +15,7 @@ test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
 # main job: the whole macro's pattern at typical
-pattern: setup
+pattern: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) pattern --corner tt
 
 signoff: setup build

@@ -36,8 +36,9 @@ def pattern(folder, vdd):
 def leakage(folder, vdd):
     table = waveform.read(folder / "leakage.raw")
     ratio = measure.leakage_ratio(table.time, table["i(vheld_on)"], table["i(vstandby)"])
-    # under 50 fA at tt, so printed in picoamperes to four significant digits
-    print(f"standby_pa = {abs(table['i(vstandby)'][-1]) * 1e12:.4g}")
+    # The settled mean, not the last point: the trapezoidal rule rings from step to step on this current (-0.022 and
+    # +0.072 pA about a mean of 0.025 pA at fs_hot). Under 50 fA at tt, so printed in picoamperes.
+    print(f"standby_pa = {measure.settled(table.time, table['i(vstandby)']) * 1e12:.4g}")
     print(f"ratio = {ratio:.4f}")
 
 
