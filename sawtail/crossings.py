@@ -70,6 +70,8 @@ class Bench:
     config: str
     block: str
     shown: tuple
+    samples: int = 0
+    crossings: tuple = ()
 
 
 BENCHES = [
@@ -78,6 +80,10 @@ BENCHES = [
     Bench("leakage", "signoff/sawtail.toml", "column in standby", ("ratio", "standby_pa", "column_extracted")),
     Bench("margin", "signoff/sawtail.toml", "sense amplifier and column on the real bitline, nominal die",
           ("margin0_mv", "margin1_mv", "offset_mv")),
+    # The ramp's capacitor is a MIM and the bitline's is wire and junction, so the margin rows are judged over their
+    # mismatch samples where the passives move against the transistors.
+    Bench("margin", "signoff/sawtail.toml", "sense amplifier and column on the real bitline, mismatch samples",
+          ("margin0_mv", "margin1_mv", "offset_mv"), 20, ("ss_cold_rc_low", "ff_hot_rc_high")),
     Bench("column", "signoff/sawtail_column.toml", "drawn column alone", ("errors", "split_0_mv", "split_1_mv")),
     Bench("trim", "signoff/sawtail.toml", "delay line over its codes",
           ("fastest_code", "chosen_code", "committed_code", "step_min_mv", "column_extracted")),
@@ -232,7 +238,7 @@ class Run:
 
     @property
     def label(self):
-        return f"{self.bench.name}-{self.crossing.name}"
+        return f"{self.bench.name}-{self.crossing.name}" + ("-samples" if self.bench.samples else "")
 
     @property
     def out(self):
@@ -244,8 +250,8 @@ class Run:
 
     @property
     def arguments(self):
-        words = ["signoff", "sim", self.config, self.bench.name, "--corner", self.corner, "--samples", "0", "-j", "1",
-                 "--out", str(self.out.relative_to(ROOT))]
+        words = ["signoff", "sim", self.config, self.bench.name, "--corner", self.corner, "--samples",
+                 str(self.bench.samples), "-j", "1", "--out", str(self.out.relative_to(ROOT))]
         for name, value in self.at:
             words += ["--at", f"{name}={value:g}"]
         return words
@@ -262,6 +268,8 @@ def plan(benches, crossings, configurations, chosen_benches, chosen_crossings, e
             validate(scratch_path, environment)
         for bench in (bench for bench in benches if bench.config == name):
             for crossing in crossings:
+                if bench.crossings and crossing.name not in bench.crossings:
+                    continue
                 run = Run(bench, crossing)
                 base = moved[crossing.name]
                 if base:
@@ -336,6 +344,53 @@ def summary_figures(text):
     return dict(item.split("=", 1) for item in items)
 
 
+SAMPLED = re.compile(rf"(\w+)=({NUMBER})\.\.({NUMBER})\(sigma ({NUMBER})\)")
+
+
+def sample_figures(text):
+    """Each figure's range and sigma over the samples, from signoff's summary line of a mismatch run, or None."""
+    text = re.sub(r" and \d+ more$", "", text)
+    found = {}
+    for item in text.split(", "):
+        match = SAMPLED.fullmatch(item)
+        if not match:
+            plain = re.fullmatch(rf"(\w+)=({NUMBER})", item)
+            if not plain:
+                return None
+            found[plain[1].lower()] = plain[2]
+        else:
+            found[match[1].lower()] = f"{match[2]} to {match[3]}, sigma {match[4]}"
+    return found
+
+
+def assess_samples(run, rows):
+    """A run over mismatch samples: its figures from signoff's summary line, every row judged by signoff."""
+    try:
+        text, told = summary(run.output, run.bench.name, f"{run.corner} mismatch")
+        figures = sample_figures(text)
+        if figures is None:
+            raise CrossingError(text)
+        netlists = sorted((run.out / "spec" / run.bench.name).glob("*/cells.spice"))
+        if len(netlists) != run.bench.samples:
+            raise CrossingError(f"{len(netlists)} sample folders under {_show(run.out)}, not {run.bench.samples}")
+        column = netlist.column_kind(netlists[0])
+    except (CrossingError, OSError, ValueError) as error:
+        return Outcome(run, "run failed", problems=[str(error)])
+    outcome = Outcome(run, "met", figures, column=column)
+    outcome.shown = list(dict.fromkeys([*run.bench.shown, *(row["figure"].split(".", 1)[1].lower() for row in rows)]))
+    outcome.problems = [f"{name} not printed" for name in outcome.shown if name not in figures]
+    if column != "extracted":
+        outcome.problems.append("the column was simulated from its schematic")
+    found = re.search(r"(?m)^Not a sign-off\. (.*?); runs in ", run.output)
+    outcome.netlists = found[1] if found else ""
+    if not found:
+        outcome.problems.append("signoff did not say which netlists ran")
+    outcome.verdicts = [verdict(row, told) for row in rows]
+    if outcome.problems or not all(verdict.met or verdict.stretch for verdict in outcome.verdicts):
+        outcome.status = "FAILED"
+    return outcome
+
+
 def run_figures(run):
     """Every figure of the run from its own log, for the table, and the run's folder."""
     text, _ = summary(run.output, run.bench.name, run.corner)
@@ -363,8 +418,8 @@ class Verdict:
 def verdict(row, told):
     """signoff's own word on a row in this run; a row that it did not judge fails.
 
-    A row held over mismatch samples gets no verdict from a run of the nominal die, which is all that a crossing
-    runs, so such a row is shown as not judged, beside its figures, and fails nothing.
+    A row held over mismatch samples gets no verdict from a run of the nominal die, so there such a row is shown
+    as not judged, beside its figures, and fails nothing.
     """
     stretch = bool(row.get("stretch"))
     if row["name"] not in told and row.get("samples"):
@@ -395,6 +450,8 @@ class Outcome:
 def assess(run, rows):
     if run.skipped:
         return Outcome(run, "not run", problems=[run.skipped])
+    if run.bench.samples:
+        return assess_samples(run, rows)
     try:
         figures, folder = run_figures(run)
         column = netlist.column_kind(folder / "cells.spice")
@@ -441,6 +498,8 @@ def _minutes(seconds):
 
 
 def _figure(values):
+    if isinstance(values, str):
+        return values
     return "none" if not values or any(map(math.isnan, values)) else \
         ", ".join(f"{value:.4g}" for value in dict.fromkeys(values))
 
@@ -515,9 +574,10 @@ def report(outcomes, crossings, wall, cpu, before, after):
                  f"simulate one design** ({'; '.join(changed(before, after))}). The runs table gives the time " \
                  "at which each run started."
     lines = ["# Crossings of the operating ranges", "", state, "",
-             f"Generated by {GENERATOR} (make crossings). Every run is `signoff sim` on the nominal die "
-             "(`--samples 0`), one core each, so a row held over mismatch samples gets no verdict and is shown as not "
-             "judged beside the nominal die's figures. Scratch configurations hold every row at their crossing "
+             f"Generated by {GENERATOR} (make crossings). Every run is `signoff sim` on one core. Most run the "
+             "nominal die (`--samples 0`), where a row held over mismatch samples gets no verdict and is shown as not "
+             "judged beside the nominal die's figures; the margin bench also runs its 20 samples at the two "
+             "crossings of the passives, where signoff judges those rows. Scratch configurations hold every row at their crossing "
              "corners. Each run takes the committed code of the locked corner with the same process. "
              "Each row's verdict is the one that `signoff sim` printed for the run.", "",
              "| Crossing | Conditions | Stress | Code | Run as |", "|---|---|---|---|---|"]

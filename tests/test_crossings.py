@@ -206,3 +206,58 @@ def test_scratch_holds_every_row_at_the_crossings(tmp_path, monkeypatch):
     assert {entry["name"] for entry in rows} == {entry["name"] for entry in configuration.rows}
     assert all(entry["corners"] == ["ss_cold_rc_low", "ff_hot_rc_high"] for entry in rows)
     assert "fault" not in own
+
+
+# the margin bench over its mismatch samples at the crossings of the passives
+SAMPLED = next(bench for bench in crossings.BENCHES if bench.samples)
+MARGIN_ROWS = [row(name="read_margin_0", figure="margin.margin0_mv", min=60, samples=20, statistic="3sigma"),
+               row(name="read_margin_1", figure="margin.margin1_mv", min=60, samples=20, statistic="3sigma")]
+
+
+def sampled_run(tmp_path, monkeypatch, samples=20, cells=EXTRACTED):
+    monkeypatch.setattr(crossings, "RUNS", tmp_path)
+    run = Run(SAMPLED, CROSSING["ss_cold_rc_low"], "build/crossings/config/sawtail.toml", "ss_cold_rc_low")
+    run.output = (CASES / "crossings_sim_samples.txt").read_text()
+    for sample in range(1, samples + 1):
+        folder = run.out / "spec" / "margin" / f"ss_cold_rc_low_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(cells)
+    return run
+
+
+def test_sampled_margin_runs_only_at_the_passives_crossings(monkeypatch):
+    monkeypatch.setattr(crossings, "validate", lambda *_: None)
+    configurations = {"signoff/sawtail.toml": crossings.load("signoff/sawtail.toml")}
+    runs = crossings.plan([SAMPLED], crossings.CROSSINGS, configurations, ["margin"],
+                          [crossing.name for crossing in crossings.CROSSINGS], {})
+    assert sorted(run.crossing.name for run in runs) == ["ff_hot_rc_high", "ss_cold_rc_low"]
+    assert all(run.arguments[run.arguments.index("--samples") + 1] == "20" for run in runs)
+    assert all(run.label.endswith("-samples") for run in runs)
+
+
+def test_sampled_rows_take_signoffs_verdict(tmp_path, monkeypatch):
+    outcome = crossings.assess(sampled_run(tmp_path, monkeypatch), MARGIN_ROWS)
+    assert outcome.met and all(verdict.judged for verdict in outcome.verdicts)
+    assert outcome.verdicts[0].text.startswith("354.4636 mV")
+    assert outcome.figures["offset_mv"] == "-27.602 to 41.764, sigma 16.6"
+
+
+def test_sampled_missed_row_fails(tmp_path, monkeypatch):
+    run = sampled_run(tmp_path, monkeypatch)
+    run.output = run.output.replace("row read_margin_1, met", "row read_margin_1, missed")
+    assert crossings.assess(run, MARGIN_ROWS).status == "FAILED"
+
+
+def test_sampled_run_missing_a_sample_fails(tmp_path, monkeypatch):
+    assert crossings.assess(sampled_run(tmp_path, monkeypatch, samples=19), MARGIN_ROWS).status == "run failed"
+
+
+def test_sampled_garbled_summary_fails(tmp_path, monkeypatch):
+    run = sampled_run(tmp_path, monkeypatch)
+    run.output = run.output.replace("offset_mv=-27.602..41.764(sigma 16.6)", "offset_mv=(sigma")
+    assert crossings.assess(run, MARGIN_ROWS).status == "run failed"
+
+
+def test_sampled_schematic_column_fails(tmp_path, monkeypatch):
+    outcome = crossings.assess(sampled_run(tmp_path, monkeypatch, cells=SCHEMATIC), MARGIN_ROWS)
+    assert outcome.status == "FAILED"
