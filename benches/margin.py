@@ -51,8 +51,13 @@ def latch(kind):
     return [f"v({netlist.node('xcol', f'xsa.{name}', kind)})" for name in ("setb_b", "seta_b")]
 
 
+def sampled(kind):
+    return f"v({netlist.node('xcol', 'xsa.ref', kind)})"
+
+
 def saved(kind):
-    return [f".save v(se) v(rbl) v(vref) v(q0) v(done0) v(rwl{READ_ZERO}) " + " ".join(latch(kind))]
+    return [f".save v(se) v(rbl) v(vref) v(pre_b) v(q0) v(done0) v(rwl{READ_ZERO}) {sampled(kind)} "
+            + " ".join(latch(kind))]
 
 
 def control(vdd, kind):
@@ -105,8 +110,15 @@ def main():
     folder, kind = simulate(vdd, os.environ["SIGNOFF_PROCESS"])
     high, low = latch(kind)
 
-    # both reads at the nominal reference
+    # Both reads at the nominal reference. The split is taken against the VREF pin, as the model takes it, not
+    # against the amplifier's sampled reference. The two differ by the sampling step (the switch's injection and
+    # leakage from PRE_B's rise to the sense point), which is the same in every read of a run, so the margins do
+    # not depend on the choice and the offset includes the step.
     table = waveform.read(folder / "reads.raw")
+    opened = measure.first_crossing(table.time, table["v(pre_b)"], vdd / 2, 1, first)
+    sense_one = measure.sense_time(table, "v(se)", vdd, first, rig.SENSE_SHARE)
+    step = [measure.value_at(table.time, table[sampled(kind)], moment)
+            - measure.value_at(table.time, table["v(vref)"], moment) for moment in (opened + 0.2e-9, sense_one)]
     split_one = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, first, rig.SENSE_SHARE)
     split_zero = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, second, rig.SENSE_SHARE)
 
@@ -133,6 +145,8 @@ def main():
     print(f"wordline_to_sense_ps = {(sense - wordline) * 1e12:.2f}")
     print(f"zero_slope_v_per_ns = {slope * 1e-9:.4f}")
     print(f"split1_mv = {split_one * 1e3:.3f}")
+    print(f"reference_step_mv = {step[1] * 1e3:.3f}")
+    print(f"reference_hold_mv = {(step[1] - step[0]) * 1e3:.3f}")
     print(f"offset_mv = {offset * 1e3:.3f}")
     print(f"margin0_mv = {margin0 * 1e3:.3f}")
     print(f"margin1_mv = {margin1 * 1e3:.3f}")

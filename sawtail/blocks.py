@@ -107,8 +107,8 @@ def loads(names, columns=COLUMNS):
     return text
 
 
-def amplifiers(copies):
-    return [*rig.loading_amplifier(copies, "done_other"), ".ic v(xsa_other.hold)={vdd} v(xsa_other.holdb)=0"]
+def amplifiers(copies, precharge="pre_b"):
+    return [*rig.loading_amplifier(copies, "done_other", precharge), ".ic v(xsa_other.hold)={vdd} v(xsa_other.holdb)=0"]
 
 
 def reference():
@@ -285,7 +285,8 @@ def delay_deck(corner):
     lines += ["xstart start_b 0 0 vdd vdd in sky130_fd_sc_hd__inv_4",
               "xdelay in trim0 trim1 trim2 se vdd 0 sawtail_delay", *stimulus.trim_pins(0),
               ".ic v(xdelay.ramp)={vdd}",
-              *amplifiers(COLUMNS - 1), *reference(),
+              # no precharge here, so the amplifiers' reference switches stay on
+              *amplifiers(COLUMNS - 1, "0"), *reference(),
               *loads({"se": ["se"], "vref": ["vref"]})]
     control = [".save v(in) v(se)", ".control", "set num_threads=1"]
     for code in trim.CODES:
@@ -458,7 +459,11 @@ def edge_figures(corner, values):
 
 
 def split_at(corner, waves, after=0.0):
-    """Bitline less VREF at the sense point, as SE starts to rise, where the model takes it too."""
+    """Bitline less VREF at the sense point, as SE starts to rise, where the model takes it too.
+
+    VREF is the pin, not the amplifier's sampled reference, as in the margin bench: the offset then includes the
+    sampling step, which is the same in every read of a deck, and the model needs no node that it does not have.
+    """
     return measure.split_at_sense(waves, "v(se)", "v(rbl)", "v(vref)", corner.vdd, after, rig.SENSE_SHARE)
 
 

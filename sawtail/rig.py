@@ -24,13 +24,13 @@ SENSE_SHARE = 0.1
 OTHER_AMPLIFIERS = 15
 
 
-def loading_amplifier(copies, done):
+def loading_amplifier(copies, done, precharge="pre_b"):
     """One sense amplifier reading a held 1, whose RBL, VREF and SE currents are drawn copies more times."""
     return ["vsrc_other src_other 0 {vdd}",
             "xdrive_other src_other 0 0 vbench vbench rbl_other sky130_fd_sc_hd__buf_2",
             "cother rbl_other 0 20f",
             "vsense_in rbl_other in_other 0", "vsense_vref vref vref_other 0", "vsense_se se se_other 0",
-            f"xsa_other in_other vref_other se_other q_other {done} vdd 0 sawtail_sense",
+            f"xsa_other in_other vref_other {precharge} se_other q_other {done} vdd 0 sawtail_sense",
             f"fsense_in rbl_other 0 vsense_in {copies}", f"fsense_vref vref 0 vsense_vref {copies}",
             f"fsense_se se 0 vsense_se {copies}"]
 

@@ -14,7 +14,7 @@ CELLS = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky
 OUT = Path(__file__).resolve().parent / "tables" / "sense.csv"
 
 # RBL less the amplifier's own input (23.6 fF in all at tt). IN floats on it, so kickback is included.
-RBL_REST_FF = 18
+RBL_REST_FF = 15
 SEEDS = range(1, 21)
 STEPS = 6
 STEP = "5p"
@@ -34,13 +34,17 @@ def bench(corner, inputs, holds, mismatch=False, seed=None, measures=(), stop="3
     if seed is not None:
         lines.append(f".option seed={seed}")
     lines += ["vvdd vdd 0 {vdd}", "vref vref 0 {vdd-0.2}",
+              f"vpre pre_b 0 pwl 0 0 0.05n 0 0.1n {vdd}",
               f"vse se 0 pwl 0 0 0.15n 0 0.25n {vdd} 1.65n {vdd} 1.75n 0"]
     preset = []
     for copy, (difference, hold) in enumerate(zip(inputs, holds)):
-        lines += [f"xsa{copy} in{copy} vref se q{copy} done{copy} vdd 0 sawtail_sense",
+        # IN is set through a copy of the column's precharge device, which opens with the reference's switch
+        lines += [f"vin{copy} src{copy} 0 {vdd - 0.2 + difference}",
+                  f"xpre{copy} in{copy} pre_b src{copy} vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 "
+                  "ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+                  f"xsa{copy} in{copy} vref pre_b se q{copy} done{copy} vdd 0 sawtail_sense",
                   f"cin{copy} in{copy} 0 {RBL_REST_FF}f", f"cq{copy} q{copy} 0 20f", f"cdone{copy} done{copy} 0 20f"]
-        preset.append(f"v(in{copy})={vdd - 0.2 + difference} v(xsa{copy}.hold)={vdd if hold else 0} "
-                      f"v(xsa{copy}.holdb)={0 if hold else vdd}")
+        preset.append(f"v(xsa{copy}.hold)={vdd if hold else 0} v(xsa{copy}.holdb)={0 if hold else vdd}")
     lines += [".ic " + " ".join(preset), ".control", "set num_threads=1", f"tran {step} {stop}", *measures, ".endc", ".end"]
     return "\n".join(lines)
 

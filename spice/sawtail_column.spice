@@ -25,6 +25,6 @@ XMtail vvss NTAIL_EN VSSR VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.
 * read bitline precharge
 XMpre RBL PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, RBL within 10 mV in 2.29 ns at sf_cold
 
-xsa RBL VREF SE Q DONE VDD VSS sawtail_sense
+xsa RBL VREF PRE_B SE Q DONE VDD VSS sawtail_sense
 
 .ends

@@ -1,39 +1,37 @@
-* sawtail read sense amplifier, StrongARM latch with SR hold
-.subckt sawtail_sense IN VREF SE Q DONE VDD VSS
+* sawtail read sense amplifier, StrongARM latch on a sampled reference, with SR hold
+.subckt sawtail_sense IN VREF PRE_B SE Q DONE VDD VSS
+
+* sampled reference
+* REF follows VREF while PRE_B holds the bitline's precharge and floats once a read starts. The
+* switch copies the precharge device and REF carries about the bitline's capacitance, so the
+* switch's injection and the kickback of the input pair move REF and RBL alike.
+XMsw ref PRE_B VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the precharge device
+XMcap VSS ref VSS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ RBL less the input side, inverted at VREF
 
 * tail
-* The min-size tail keeps the input pair at low overdrive while the latch is being set, so latch
-* mismatch reaches the input at about half weight. The boost device joins two buffers later to
-* speed up regeneration.
-XMtail tail SE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The tail joins in two steps, the second one buffer later, so that the input pair still leads
+* while the latch is being set.
+XMtail tail SE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdelay SE VSS VSS VDD VDD se_delay sky130_fd_sc_hd__buf_1
-xlate se_delay VSS VSS VDD VDD se_late sky130_fd_sc_hd__buf_1
-XMboost tail se_late VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ SE to Q at ss_cold 0.88 to 0.77 ns
+XMboost tail se_delay VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as tall as the pair
 
 * input pair
-XMina da IN tail VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 1.2 um2, offset sigma under 8 mV with the latch pair
-XMinb db VREF tail VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 1.2 um2, offset sigma under 8 mV with the latch pair
-
-* kickback dummies
-* When the tail falls, the input channel draws charge from the floating bitline but hardly moves
-* the decoupled VREF, which alone is an offset of 130 mV. The dummies give that charge back because
-* their channels vanish as SE rises. Both inputs carry one to keep the pair symmetric.
-XMka SE IN SE VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.4 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ zero offset at tt, -14 to +22 mV over corners
-XMkb SE VREF SE VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.4 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ zero offset at tt, -14 to +22 mV over corners
+* Both inputs float while the latch decides, so the pair's kickback is common mode and needs no
+* dummies.
+XMina da IN tail VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 2.4 um2 for mismatch
+XMinb db ref tail VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 2.4 um2 for mismatch
 
 * regenerative latch
-XMna outa outb da VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 um2, second to the input pair in offset
-XMnb outb outa db VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 um2, second to the input pair in offset
-XMpa outa outb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ engage late, under 1 mV of offset
-XMpb outb outa VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ engage late, under 1 mV of offset
+XMna outa outb da VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.2 um2, next to the pair in mismatch
+XMnb outb outa db VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.2 um2, next to the pair in mismatch
+XMpa outa outb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ engage late
+XMpb outb outa VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ engage late
 
-* reset while SE is low, min size, settled 0.9 ns after SE falls at ss_cold
+* reset while SE is low
 * The tail is reset too. Left floating, it charged through the input pair for as long as the column
-* was idle, from 0 V after a read to 1.4 V at rest (tt), and the decision threshold moved by 15 mV
-* between a read 2 ns after the tail was discharged and one at rest (margin bench deck run by hand,
-* tt, sample 1, schematic; doc/failures/sense_kickback.rst).
-* Held at VDD, it starts every read from the same state.
-XMrt tail SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, as the other reset devices
+* was idle, and the decision threshold moved by 15 mV between a read 2 ns after the previous one
+* and a read at rest (margin bench run with ngspice outside signoff, tt, sample 1, schematic).
+XMrt tail SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
 XMra outa SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrb outb SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrda da SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -45,10 +43,12 @@ XMrdb db SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xseta outa VSS VSS VDD VDD seta_b sky130_fd_sc_hd__buf_1
 xsetb outb VSS VSS VDD VDD setb_b sky130_fd_sc_hd__buf_1
 
-* result hold, outa falls when IN is above VREF
+* result hold, outa falls when IN is above REF
 xhold seta_b holdb VSS VSS VDD VDD hold sky130_fd_sc_hd__nand2_1
-xholdb setb_b hold VSS VSS VDD VDD holdb sky130_fd_sc_hd__nand2_1
-xq holdb VSS VSS VDD VDD Q sky130_fd_sc_hd__inv_4
+xholdb setb_b hold VSS VSS VDD VDD holdb sky130_fd_sc_hd__nand2_2
+
+* Q repeats hold's gate, so a 1 reaches Q one gate after seta_b rather than three.
+xq seta_b holdb VSS VSS VDD VDD Q sky130_fd_sc_hd__nand2_2
 
 * decision flag
 xready seta_b setb_b VSS VSS VDD VDD ready sky130_fd_sc_hd__nand2_1
