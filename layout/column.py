@@ -193,7 +193,7 @@ def draw_column(library):
 
     # VREF and SE across the column on met3, below the input pads
     _, vref_x, vref_y = port["VREF"]
-    vref_line = vref_y - 1.0
+    vref_line = in_y - 1.0
     se_line = vref_line - 0.7
     devices.vwire(cell, layers.MET3, vref_x, vref_line, vref_y, 0.3)
     devices.hwire(cell, layers.MET3, 0, width, vref_line, 0.3)
@@ -204,6 +204,11 @@ def draw_column(library):
     devices.vwire(cell, layers.MET2, se_drop, se_line, se_y, 0.26)
     devices.via2(cell, se_drop, se_line)
     devices.hwire(cell, layers.MET3, 0, width, se_line, 0.3)
+
+    # PRE_B from the footer down beside the array to the amplifier's reference switch
+    _, pre_x, pre_y = port["PRE_B"]
+    devices.vwire(cell, layers.MET2, pre_x, pre_y - 0.15, footer_y + lines["PRE_B"] + 0.16, 0.26)
+    devices.via1(cell, pre_x, footer_y + lines["PRE_B"])
 
     # wordlines and footer lines across the column
     for row in range(ROWS):

@@ -24,6 +24,9 @@ X_SE_RIGHT = 4.0
 X_VSS_TIE = 4.4
 X_OUTB = 4.85
 X_INPUT = 2.3
+# reference switch in the reset row beside the latch, and PRE_B's column up to the cell's top
+X_SWITCH = 3.78
+X_PRE_B = 5.45
 
 # input pair: gate centres of IN and VREF from the cell's centre line, and the gap between its
 # two diffusions; the tail device and boost start at TAIL_X from the centre line
@@ -36,7 +39,7 @@ TAIL_X = 2.7
 # then n and p finger widths; one tuple an island
 BUF_1 = [(["A", "a"], ["a", "VSS", "X"], ["a", "VDD", "X"], 0.52, 0.79)]
 NAND2_1 = [(["A", "B"], ["Y", None, "VSS"], ["Y", "VDD", "Y"], 0.65, 1.0)]
-INV_4 = [(["A"] * 4, ["Y", "VSS", "Y", "VSS", "Y"], ["Y", "VDD", "Y", "VDD", "Y"], 0.65, 1.0)]
+NAND2_2 = [(["A", "B", "B", "A"], ["Y", "m", "VSS", "m", "Y"], ["Y", "VDD", "Y", "VDD", "Y"], 0.65, 1.0)]
 BUF_2 = [(["A"], ["a", "VSS"], ["a", "VDD"], 0.42, 0.64),
          (["a", "a"], ["VSS", "X", "VSS"], ["VDD", "X", "VDD"], 0.65, 1.0)]
 
@@ -201,12 +204,11 @@ def draw_sense(library):
     # logic rows: hold latch, Q and DONE below, buffers and SE delay above
     y_vss_rail = 0.0
     lower = [("xhold", NAND2_1, {"A": "seta_b", "B": "holdb", "Y": "hold"}),
-             ("xq", INV_4, {"A": "holdb", "Y": "Q"}),
-             ("xholdb", NAND2_1, {"A": "setb_b", "B": "hold", "Y": "holdb"}),
+             ("xq", NAND2_2, {"A": "seta_b", "B": "holdb", "Y": "Q"}),
+             ("xholdb", NAND2_2, {"A": "setb_b", "B": "hold", "Y": "holdb"}),
              ("xdone", BUF_2, {"A": "ready", "X": "DONE"})]
     upper = [("xseta", BUF_1, {"A": "outa", "X": "seta_b"}),
              ("xdelay", BUF_1, {"A": "SE", "X": "se_delay"}),
-             ("xlate", BUF_1, {"A": "se_delay", "X": "se_late"}),
              ("xready", NAND2_1, {"A": "seta_b", "B": "setb_b", "Y": "ready"}),
              ("xsetb", BUF_1, {"A": "outb", "X": "setb_b"})]
     islands_low, _ = place_logic(lower, -place_logic(lower, 0.0)[1] / 2)
@@ -217,7 +219,7 @@ def draw_sense(library):
 
     # pins of the upper row, to place the columns of the crossing nets
     scratch = gdstk.Cell("scratch")
-    entries_up = {"outa": [X_OUTA], "SE": [X_SE_LEFT], "outb": [X_OUTB], "se_late": [X_SE_LATE]}
+    entries_up = {"outa": [X_OUTA], "SE": [X_SE_LEFT], "outb": [X_OUTB], "se_delay": [X_SE_LATE]}
     _, _, pins_up = logic_row(scratch, [dict(i) for i in islands_up], 0.0, 0, 0, False, entries_up)
     used = [X_VDD_TIE, X_OUTA, X_SE_LEFT, X_SE_LATE, X_SE_RIGHT, X_OUTB, X_VSS_TIE]
     for net in crossing:
@@ -252,21 +254,19 @@ def draw_sense(library):
     rail(cell, y_vdd_strap, "VDD")
     rail(cell, y_vss_strap, "VSS")
 
-    # kickback dummies, ABBA, every source and drain on SE
+    # reference capacitor, one finger under each REF gate of the pair and joined to it in poly,
+    # sources and drains on the VSS strap below
     y_in_kick = y_vss_strap + 0.56
     y_kick = y_in_kick + dev.GATE_CONTACT_GAP + dev.LICON / 2
-    kick_w = 0.525
-    kick_x = -PAIR_IN - 0.2 - dev.SD_END
-    kick = dev.mos(cell, kick_x, y_kick, "nfet", kick_w, 0.4, gate=["bottom", "none", "none", "bottom"],
-                   centers=[x - kick_x for x in (-PAIR_IN, -PAIR_VREF, PAIR_VREF, PAIR_IN)],
-                   length=-2 * kick_x)
+    kick_w = 0.7
+    cap_l = 0.9
+    kick_x = -PAIR_VREF - cap_l / 2 - dev.SD_END
+    cap = dev.mos(cell, kick_x, y_kick, "nfet", kick_w, cap_l, gate="none",
+                  centers=[x - kick_x for x in (-PAIR_VREF, PAIR_VREF)], length=-2 * kick_x)
     y_kick_mid = y_kick + kick_w / 2
-    for x, y in kick.sd:
-        dev.mcon(cell, x, y, m1="h")
+    for x, _ in cap.sd:
+        to_rail(cell, x, y_kick + dev.contact_rows(kick_w)[0] - 0.175, y_vss_strap)
     dev.hwire(cell, lay.MET1, -HALF_WIDTH, X_SE_RIGHT + 0.17, y_kick_mid, 0.26)
-    for x, y in kick.gates:
-        gate_pin(cell, x, y)
-    track(cell, y_in_kick, -X_INPUT, kick.poly[-1])
     for x in (kick_x - 0.275, 0.275 - kick_x):
         dev.rect(cell, lay.POLY, x - 0.2, y_kick - dev.ENDCAP, x + 0.2, y_kick + kick_w + dev.ENDCAP)
 
@@ -276,7 +276,7 @@ def draw_sense(library):
     # The decision moves by about 37 mV per fF of difference between da and db (margin bench
     # at tt, extracted), so their wiring is matched too.
     y_in = y_kick + kick_w + 0.80
-    in_w = 1.2
+    in_w = 2.4
     y_vref = y_in - dev.GATE_CONTACT_GAP - dev.LICON / 2
     pair_end = PAIR_GAP / 2 + 2 * dev.SD_END + 0.28 + 2 * 0.5
     pair_left = dev.mos(cell, -pair_end, y_in, "nfet", in_w, 0.5, 2, gate=["top", "bottom"])
@@ -285,12 +285,12 @@ def draw_sense(library):
     pair_gates = pair_left.gates + pair_right.gates
     in_gates = [pair_left.gates[0], pair_right.gates[1]]
     y_gate_in = in_gates[0][1]
-    for x in kick.poly[1:3]:
-        dev.rect(cell, lay.POLY, x - 0.2, y_kick + kick_w, x + 0.2, y_vref)
+    for x in cap.poly:
+        dev.rect(cell, lay.POLY, x - 0.25, y_kick + kick_w, x + 0.25, y_vref)
     for x in (-pair_end - 0.325, pair_end + 0.325):
         dev.rect(cell, lay.POLY, x - 0.25, y_in - dev.ENDCAP, x + 0.25, y_in + in_w + dev.ENDCAP)
-    tail = dev.mos(cell, -TAIL_X - 0.69, y_in, "nfet", 0.42, 0.15, gate="bottom")
-    boost = dev.mos(cell, TAIL_X, y_in, "nfet", 1.0, 0.15, gate="none", poly_top=y_gate_in)
+    tail = dev.mos(cell, -TAIL_X - 0.69, y_in, "nfet", 2.0, 0.15, gate="bottom")
+    boost = dev.mos(cell, TAIL_X, y_in, "nfet", in_w, 0.15, gate="none", poly_top=y_gate_in)
     dev.gate_contact(cell, boost.poly[0], y_gate_in)
     for x, y in pair_gates + tail.gates + [(boost.poly[0], y_gate_in)]:
         gate_pin(cell, x, y)
@@ -300,11 +300,11 @@ def draw_sense(library):
     track(cell, y_vref, tail.gates[0][0], X_SE_LEFT)
     track(cell, y_gate_in, boost.poly[0], X_SE_LATE)
     drop(cell, X_SE_LEFT, y_vref, y_kick_mid, via_at=(y_vref, y_kick_mid))
-    drop(cell, -X_INPUT, y_in_kick, y_gate_in, via_at=(y_in_kick, y_gate_in))
+    drop(cell, -X_INPUT, y_in_kick, y_gate_in, via_at=(y_gate_in,))
     drop(cell, X_INPUT, y_in_kick, y_gate_in, via_at=(y_vref,))
     for x in (-X_INPUT, X_INPUT):
         dev.via2(cell, x, y_kick_mid)
-    drop(cell, X_SE_LATE, tracks_up["se_late"], y_gate_in, via_at=(tracks_up["se_late"], y_gate_in))
+    drop(cell, X_SE_LATE, tracks_up["se_delay"], y_gate_in, via_at=(tracks_up["se_delay"], y_gate_in))
     drop(cell, X_SE_LEFT, tracks_up["SE"], y_kick_mid, via_at=(tracks_up["SE"],))
     for x, y in (tail.sd[0], boost.sd[1]):
         sd_pin(cell, x, y)
@@ -317,7 +317,7 @@ def draw_sense(library):
     y_tail = y_db + 0.46
     y_da = y_tail + 0.46
     y_latch_n = y_da + 0.46
-    latch_n_w = 1.0
+    latch_n_w = 2.0
     y_latch_n_mid = y_latch_n + latch_n_w / 2
     for (x, y), net in zip(pair_sd, ["da", "tail", "db", "db", "tail", "da"]):
         sd_pin(cell, x, y)
@@ -404,6 +404,22 @@ def draw_sense(library):
     # top rail and its ties
     y_vdd_rail = y_latch_p + latch_p_w + 0.27 + TAP_HEIGHT / 2
     rail(cell, y_vdd_rail, "VDD")
+
+    # Reference switch, REF on the left and VREF on the right. Long ends keep the met3 pads of
+    # its two stacks apart, and its gate reaches PRE_B's column in li below the outb track's end.
+    switch = dev.mos(cell, X_SWITCH, y_latch_p, "pfet", 0.42, 0.15, gate="none", end=0.45,
+                     poly_bottom=y_latch_p - dev.GATE_CONTACT_GAP - dev.LICON / 2)
+    y_switch_gate = y_latch_p - dev.GATE_CONTACT_GAP - dev.LICON / 2
+    dev.gate_contact(cell, switch.poly[0], y_switch_gate)
+    dev.hwire(cell, lay.LI, switch.poly[0] - 0.085, X_PRE_B + 0.085, y_switch_gate, 0.17)
+    dev.stack(cell, X_PRE_B, y_switch_gate)
+    y_top = y_vdd_rail + RAIL_HEIGHT / 2 + 0.3
+    drop(cell, X_PRE_B, y_switch_gate, y_top)
+    (ref_x, switch_y), (vref_x, _) = switch.sd
+    for x in (ref_x, vref_x):
+        dev.stack(cell, x, switch_y, top="met3")
+    dev.vwire(cell, lay.MET3, ref_x, y_kick_mid - 0.15, switch_y, 0.3)
+    dev.hwire(cell, lay.MET3, X_INPUT, ref_x + 0.15, y_kick_mid, 0.3)
     strip_top = y_latch_p + 0.42 / 2 + 0.175
     for x in (latch_p.sd[1][0], latch_p.sd[3][0], left.sd[1][0], right.sd[1][0], reset_tail.sd[1][0]):
         to_rail(cell, x, strip_top - 0.1, y_vdd_rail)
@@ -414,12 +430,14 @@ def draw_sense(library):
 
     # ports
     def port(name, layer, x, y):
-        label, pin = {lay.MET1: (lay.MET1_LABEL, lay.MET1_PIN), lay.MET3: (lay.MET3_LABEL, lay.MET3_PIN)}[layer]
+        label, pin = {lay.MET1: (lay.MET1_LABEL, lay.MET1_PIN), lay.MET2: (lay.MET2_LABEL, lay.MET2_PIN),
+                      lay.MET3: (lay.MET3_LABEL, lay.MET3_PIN)}[layer]
         dev.label(cell, label, x, y, name, pin, size=(0.26, 0.26))
         ports[name] = (layer, x, y)
 
     port("IN", lay.MET3, -X_INPUT, y_kick_mid)
-    port("VREF", lay.MET3, X_INPUT, y_kick_mid)
+    port("VREF", lay.MET3, vref_x, switch_y)
+    port("PRE_B", lay.MET2, X_PRE_B, y_top - 0.15)
     port("SE", lay.MET1, -HALF_WIDTH + 0.2, y_kick_mid)
     port("Q", lay.MET1, min(drains(islands_low, "Q")), tracks_low["Q"])
     port("DONE", lay.MET1, max(drains(islands_low, "DONE")), tracks_low["DONE"])

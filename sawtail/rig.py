@@ -85,4 +85,5 @@ def lines(cycles, stored, code, kind, duty=0.45, first=stimulus.FIRST_EDGE_NS):
     text.append(f".ic v({column('xsa.hold')})=0 v({column('xsa.holdb')})={{vdd}}")
     text.append(".ic v(xsa_other.hold)={vdd} v(xsa_other.holdb)=0")
     text.append(".ic v(vref)={vdd-vref_drop} v(rbl)={vdd}")
+    text.append(f".ic v({column('xsa.ref')})={{vdd-vref_drop}} v(xsa_other.ref)={{vdd-vref_drop}}")
     return text

@@ -6,7 +6,7 @@
 * switch copies the precharge device and REF carries about the bitline's capacitance, so the
 * switch's injection and the kickback of the input pair move REF and RBL alike.
 XMsw ref PRE_B VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the precharge device
-XMcap VSS ref VSS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ RBL less the input side, inverted at VREF
+XMcap VSS ref VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.9 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ RBL less the input side, inverted at VREF
 
 * tail
 * The tail joins in two steps, the second one buffer later, so that the input pair still leads
