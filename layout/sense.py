@@ -264,9 +264,11 @@ def draw_sense(library):
     cap = dev.mos(cell, kick_x, y_kick, "nfet", kick_w, cap_l, gate="none",
                   centers=[x - kick_x for x in (-PAIR_VREF, PAIR_VREF)], length=-2 * kick_x)
     y_kick_mid = y_kick + kick_w / 2
+    # SE runs below the capacitor, which coupled to it when it ran across the middle
+    y_se = y_in_kick
     for x, _ in cap.sd:
         to_rail(cell, x, y_kick + dev.contact_rows(kick_w)[0] - 0.175, y_vss_strap)
-    dev.hwire(cell, lay.MET1, -HALF_WIDTH, X_SE_RIGHT + 0.17, y_kick_mid, 0.26)
+    dev.hwire(cell, lay.MET1, -HALF_WIDTH, X_SE_RIGHT + 0.17, y_se, 0.26)
     for x in (kick_x - 0.275, 0.275 - kick_x):
         dev.rect(cell, lay.POLY, x - 0.2, y_kick - dev.ENDCAP, x + 0.2, y_kick + kick_w + dev.ENDCAP)
 
@@ -299,13 +301,13 @@ def draw_sense(library):
     track(cell, y_vref, -PAIR_VREF, X_INPUT)
     track(cell, y_vref, tail.gates[0][0], X_SE_LEFT)
     track(cell, y_gate_in, boost.poly[0], X_SE_LATE)
-    drop(cell, X_SE_LEFT, y_vref, y_kick_mid, via_at=(y_vref, y_kick_mid))
+    drop(cell, X_SE_LEFT, y_vref, y_se, via_at=(y_vref, y_se))
     drop(cell, -X_INPUT, y_in_kick, y_gate_in, via_at=(y_gate_in,))
     drop(cell, X_INPUT, y_in_kick, y_gate_in, via_at=(y_vref,))
     for x in (-X_INPUT, X_INPUT):
         dev.via2(cell, x, y_kick_mid)
     drop(cell, X_SE_LATE, tracks_up["se_delay"], y_gate_in, via_at=(tracks_up["se_delay"], y_gate_in))
-    drop(cell, X_SE_LEFT, tracks_up["SE"], y_kick_mid, via_at=(tracks_up["SE"],))
+    drop(cell, X_SE_LEFT, tracks_up["SE"], y_se, via_at=(tracks_up["SE"],))
     for x, y in (tail.sd[0], boost.sd[1]):
         sd_pin(cell, x, y)
         drop(cell, x, y_vss_strap, y, via_at=(y_vss_strap,))
@@ -380,7 +382,7 @@ def draw_sense(library):
     track(cell, y_bar, reset_tail.poly[0], X_SE_LEFT)
     track(cell, y_bar, right.poly[-1], X_SE_RIGHT)
     drop(cell, X_SE_LEFT, y_vref, y_bar, via_at=(y_bar,))
-    drop(cell, X_SE_RIGHT, y_kick_mid, y_bar, via_at=(y_kick_mid, y_bar))
+    drop(cell, X_SE_RIGHT, y_se, y_bar, via_at=(y_se, y_bar))
 
     # reset drains: outa and outb through li to the gate tracks, the rest down in met2
     y_reset_bottom = y_latch_p + 0.42 / 2 - 0.175
@@ -418,8 +420,9 @@ def draw_sense(library):
     (ref_x, switch_y), (vref_x, _) = switch.sd
     for x in (ref_x, vref_x):
         dev.stack(cell, x, switch_y, top="met3")
-    dev.vwire(cell, lay.MET3, ref_x, y_kick_mid - 0.15, switch_y, 0.3)
-    dev.hwire(cell, lay.MET3, X_INPUT, ref_x + 0.15, y_kick_mid, 0.3)
+    # REF rises in met3 above its pad as RBL comes down above IN's, so that both cross the same tracks
+    dev.vwire(cell, lay.MET3, X_INPUT, y_kick_mid, switch_y + 0.15, 0.3)
+    dev.hwire(cell, lay.MET3, X_INPUT - 0.15, ref_x, switch_y, 0.3)
     strip_top = y_latch_p + 0.42 / 2 + 0.175
     for x in (latch_p.sd[1][0], latch_p.sd[3][0], left.sd[1][0], right.sd[1][0], reset_tail.sd[1][0]):
         to_rail(cell, x, strip_top - 0.1, y_vdd_rail)
@@ -438,7 +441,7 @@ def draw_sense(library):
     port("IN", lay.MET3, -X_INPUT, y_kick_mid)
     port("VREF", lay.MET3, vref_x, switch_y)
     port("PRE_B", lay.MET2, X_PRE_B, y_top - 0.15)
-    port("SE", lay.MET1, -HALF_WIDTH + 0.2, y_kick_mid)
+    port("SE", lay.MET1, -HALF_WIDTH + 0.2, y_se)
     port("Q", lay.MET1, min(drains(islands_low, "Q")), tracks_low["Q"])
     port("DONE", lay.MET1, max(drains(islands_low, "DONE")), tracks_low["DONE"])
     port("VDD", lay.MET1, 0.0, y_vdd_rail)
