@@ -13,8 +13,9 @@ SPICE = kit.ROOT / "spice"
 CELLS = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 OUT = Path(__file__).resolve().parent / "tables" / "sense.csv"
 
-# RBL less the amplifier's own input (23.6 fF in all at tt). IN floats on it, so kickback is included.
-RBL_REST_FF = 15
+# IN floats on this, the reference on the amplifier's own capacitor, so kickback is included on both. Equal
+# capacitors make the kickback common mode; the drawn column's RBL and REF both hold 20.4 fF at tt.
+RBL_REST_FF = 10
 SEEDS = range(1, 21)
 STEPS = 6
 STEP = "5p"
