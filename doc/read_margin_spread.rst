@@ -46,6 +46,12 @@ slope with 481 ps at tt and 259 ps at ff_hot, where the slope alone would give t
 (237 and 141 ps), so a strong cell both falls faster and starts sooner. With the slope and the wordline-to-SE time together the
 regression explains 93% of the split's variance at tt (a residual sigma of 19 mV) and 84% at ff_hot (25 mV).
 
+The early part is not the wordline's edge. The read wordline rises in 206 ps (10 to 90% at tt), and a
+row gate of twice the width, tried in a scratch copy, sharpened it by only 6% and left the split's sigma
+at 84 mV over the 14 samples that ran (tt, code 6). In sample 8 the bitline reaches 99% of the supply
+43 ps after the wordline's 50% point, and in sample 6 after 6 ps, so the two cells differ in when they
+turn on by far more than a threshold shift moves on that edge.
+
 Conclusion
 ----------
 
