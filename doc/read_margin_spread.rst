@@ -50,7 +50,11 @@ The early part is not the wordline's edge. The read wordline rises in 206 ps (10
 row gate of twice the width, tried in a scratch copy, sharpened it by only 6% and left the split's sigma
 at 84 mV over the 14 samples that ran (tt, code 6). In sample 8 the bitline reaches 99% of the supply
 43 ps after the wordline's 50% point, and in sample 6 after 6 ps, so the two cells differ in when they
-turn on by far more than a threshold shift moves on that edge.
+turn on by far more than a threshold shift moves on that edge. The cell conducts below threshold while
+its wordline rises, where its current depends exponentially on the threshold, and that charge stays
+on the bitline. A wordline driver of twice the width (8/0.15 and 4/0.15, with the row gate doubled)
+shortened the edge to 126 ps and moved the sigma only from 74 to 67 mV (18 samples, tt, code 6, scratch
+copy), so we kept the driver and sized the step for the spread.
 
 Conclusion
 ----------
