@@ -109,7 +109,7 @@ def loads(names, columns=COLUMNS):
 
 def amplifiers(copies, precharge="pre_b"):
     return [*rig.loading_amplifier(copies, "done_other", precharge), ".ic v(xsa_other.hold)={vdd} v(xsa_other.holdb)=0",
-            ".ic v(xsa_other.ref)={vdd-vref_drop}"]
+            ".ic v(xsa_other.ref)={vdd-vref_drop}", rig.amplifier_at_rest(lambda net: f"xsa_other.{net}")]
 
 
 def reference():
@@ -343,7 +343,8 @@ def sense_deck(corner, name, output):
         lines.append(f".ic v({corner.column(f'xr{row}.q')})={high} v({corner.column(f'xr{row}.qb')})={low}")
     held, released = ("{vdd}", "0") if output else ("0", "{vdd}")
     lines += [f".ic v({corner.column('xsa.hold')})={held} v({corner.column('xsa.holdb')})={released}",
-              ".ic v(rbl)={vdd} v(xdelay.ramp)={vdd}", f".ic v({corner.column('xsa.ref')})={{vdd-vref_drop}}"]
+              ".ic v(rbl)={vdd} v(xdelay.ramp)={vdd}", f".ic v({corner.column('xsa.ref')})={{vdd-vref_drop}}",
+              rig.amplifier_at_rest(lambda net: corner.column(f"xsa.{net}"))]
     saved = ["se", "rbl", "vref", "q", f"rwl{SENSE_ROWS['one']}", f"rwl{SENSE_ROWS['zero']}",
              corner.column("xsa.seta_b"), corner.column("xsa.setb_b")]
     lines.append(".save " + " ".join(f"v({net})" for net in saved))

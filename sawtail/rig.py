@@ -35,6 +35,17 @@ def loading_amplifier(copies, done, precharge="pre_b"):
             f"fsense_se se 0 vsense_se {copies}"]
 
 
+# Nodes that the amplifier's reset holds at VDD while SE is low. A run must start them there: from 0 V they
+# rose through the reset devices and lifted REF and RBL by about 0.4 V through the pair's gates, and the
+# reference switch had not brought REF back to VREF when the first read began.
+RESET_NODES = ("tail", "da", "db", "outa", "outb")
+
+
+def amplifier_at_rest(name):
+    """.ic line starting one amplifier's reset nodes at VDD; name maps an inner net to its name in the deck."""
+    return ".ic " + " ".join(f"v({name(net)})={{vdd}}" for net in RESET_NODES)
+
+
 def other_amplifiers():
     text = loading_amplifier(OTHER_AMPLIFIERS - 1, "done1")
     text += [f"edone{bit} done{bit} 0 done1 0 1" for bit in range(2, OTHER_AMPLIFIERS + 1)]
@@ -84,6 +95,8 @@ def lines(cycles, stored, code, kind, duty=0.45, first=stimulus.FIRST_EDGE_NS):
         text.append(f".ic v({column(f'xr{row}.q')})={high} v({column(f'xr{row}.qb')})={low}")
     text.append(f".ic v({column('xsa.hold')})=0 v({column('xsa.holdb')})={{vdd}}")
     text.append(".ic v(xsa_other.hold)={vdd} v(xsa_other.holdb)=0")
+    text.append(amplifier_at_rest(lambda net: column(f"xsa.{net}")))
+    text.append(amplifier_at_rest(lambda net: f"xsa_other.{net}"))
     text.append(".ic v(vref)={vdd-vref_drop} v(rbl)={vdd}")
     text.append(f".ic v({column('xsa.ref')})={{vdd-vref_drop}} v(xsa_other.ref)={{vdd-vref_drop}}")
     return text
