@@ -42,6 +42,14 @@ TRIALS = 5
 SPAN = 0.1
 CENTER = 0.03
 
+# REF's hold is taken over the longest read, the read of the 1 at the slowest code. PRE_B's edge still lifts REF
+# through the switch while it rises, so the window opens once PRE_B is within 2% of the supply. It closes as SE
+# leaves ground, because SE's edge lifts REF and RBL alike (by about 5 mV each before the sense point at ff_hot),
+# which is part of the sampling step and not of the hold.
+SLOWEST_CODE = 0
+SETTLED_SHARE = 0.98
+SE_START_SHARE = 0.02
+
 
 def edge(cycle):
     return stimulus.edge_time(cycle, FIRST_EDGE_NS)
@@ -60,7 +68,7 @@ def saved(kind):
             + " ".join(latch(kind))]
 
 
-def control(vdd, kind):
+def control(vdd, kind, code):
     """Both reads at the nominal reference, then a bisection of the reference in the read of the 1.
 
     Every run is a new transient in this one ngspice process, so the mismatch sample stays the same. A step
@@ -73,6 +81,10 @@ def control(vdd, kind):
              # both reads, until the column reports the decision of the second
              f"stop when time > {(edge(1) + 0.3) * 1e-9:.4e} when {done}",
              f"tran {step.format(stop=edge(1) + READ_NS)}", "write reads.raw", "delete all",
+             # the read of the 1 at the slowest code, up to the sense point
+             *alter_code(SLOWEST_CODE, vdd),
+             f"stop when time > {(edge(0) + 0.2) * 1e-9:.4e} when v(se) > {0.5 * vdd:.4f}",
+             f"tran {step.format(stop=edge(0) + READ_NS)}", "write hold.raw", "delete all", *alter_code(code, vdd),
              # from here on a run ends as soon as one side of the column's latch has fallen in the first read;
              # the latch outputs may move while the logic settles from the initial conditions
              *[f"stop when time > {(edge(0) + 0.2) * 1e-9:.4e} when {side} < {0.25 * vdd:.4f}" for side in latch(kind)],
@@ -90,11 +102,16 @@ def control(vdd, kind):
     return lines + [".endc"]
 
 
+def alter_code(code, vdd):
+    return [f"alter vsrc_trim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(3)]
+
+
 def simulate(vdd, process):
     header, included, folder = (os.environ[f"SIGNOFF_{key}"] for key in ("HEADER", "NETLIST", "DIR"))
     kind = netlist.column_kind(included)
+    code = deck.corner_code(process)
     lines = ["* margin bench", f".include {header}", f".include {included}", f".include {ROOT}/benches/supplies.spice",
-            *rig.lines(CYCLES, STORED, deck.corner_code(process), kind, first=FIRST_EDGE_NS), *saved(kind), *control(vdd, kind), ".end"]
+            *rig.lines(CYCLES, STORED, code, kind, first=FIRST_EDGE_NS), *saved(kind), *control(vdd, kind, code), ".end"]
     Path(folder, "margin.sp").write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", "margin.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
     log = done.stdout + done.stderr
@@ -102,6 +119,12 @@ def simulate(vdd, process):
     if done.returncode or re.search(r"(?mi)^\s*error\b|timestep too small|simulation\(s\) aborted|failed", log):
         raise RuntimeError("ngspice failed: see margin.log")
     return Path(folder), kind
+
+
+def reference_step(table, kind, moment):
+    """The amplifier's sampled reference less the VREF pin."""
+    return (measure.value_at(table.time, table[sampled(kind)], moment)
+            - measure.value_at(table.time, table["v(vref)"], moment))
 
 
 def main():
@@ -115,10 +138,15 @@ def main():
     # leakage from PRE_B's rise to the sense point), which is the same in every read of a run, so the margins do
     # not depend on the choice and the offset includes the step.
     table = waveform.read(folder / "reads.raw")
-    opened = measure.first_crossing(table.time, table["v(pre_b)"], vdd / 2, 1, first)
-    sense_one = measure.sense_time(table, "v(se)", vdd, first, rig.SENSE_SHARE)
-    step = [measure.value_at(table.time, table[sampled(kind)], moment)
-            - measure.value_at(table.time, table["v(vref)"], moment) for moment in (opened + 0.2e-9, sense_one)]
+    step = reference_step(table, kind, measure.sense_time(table, "v(se)", vdd, first, rig.SENSE_SHARE))
+    hold = waveform.read(folder / "hold.raw")
+    settled = measure.first_crossing(hold.time, hold["v(pre_b)"], SETTLED_SHARE * vdd, 1, first)
+    enabled = measure.sense_time(hold, "v(se)", vdd, first, SE_START_SHARE)
+    if enabled <= settled:
+        raise ValueError("SE rose before PRE_B settled in the read at the slowest code")
+    # REF's own movement: the VREF pin floats on its decoupling in this bench and sags during the read
+    drift = (measure.value_at(hold.time, hold[sampled(kind)], enabled)
+             - measure.value_at(hold.time, hold[sampled(kind)], settled))
     split_one = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, first, rig.SENSE_SHARE)
     split_zero = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, second, rig.SENSE_SHARE)
 
@@ -145,8 +173,9 @@ def main():
     print(f"wordline_to_sense_ps = {(sense - wordline) * 1e12:.2f}")
     print(f"zero_slope_v_per_ns = {slope * 1e-9:.4f}")
     print(f"split1_mv = {split_one * 1e3:.3f}")
-    print(f"reference_step_mv = {step[1] * 1e3:.3f}")
-    print(f"reference_hold_mv = {(step[1] - step[0]) * 1e3:.3f}")
+    print(f"reference_step_mv = {step * 1e3:.3f}")
+    print(f"reference_hold_ns = {(enabled - settled) * 1e9:.3f}")
+    print(f"reference_hold_mv = {drift * 1e3:.3f}")
     print(f"offset_mv = {offset * 1e3:.3f}")
     print(f"margin0_mv = {margin0 * 1e3:.3f}")
     print(f"margin1_mv = {margin1 * 1e3:.3f}")
