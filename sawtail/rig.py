@@ -35,9 +35,9 @@ def loading_amplifier(copies, done, precharge="pre_b"):
             f"fsense_se se 0 vsense_se {copies}"]
 
 
-# Nodes that the amplifier's reset holds at VDD while SE is low. A run must start them there: from 0 V they
-# rose through the reset devices and lifted REF and RBL by about 0.4 V through the pair's gates, and the
-# reference switch had not brought REF back to VREF when the first read began.
+# Nodes that the amplifier's reset holds at VDD while SE is low. Every run starts them there. From 0 V they rose
+# through the reset devices and lifted REF and RBL by about 0.4 V through the pair's gates, and REF still sat
+# 100 mV above VREF at the sense point of the first read (model bench, tt, extracted column).
 RESET_NODES = ("tail", "da", "db", "outa", "outb")
 
 
