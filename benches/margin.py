@@ -35,9 +35,9 @@ MAX_STEP_NS = 0.05
 
 # Bisection of the reference over 0.2 V of the read of the 1, in 5 steps, leaves a gap of 6.25 mV around the
 # offset. A reference at the precharge level gives a split of about +37 mV (tt, ss_cold and sf_cold), so the middle
-# of the range lies 30 mV above it and the splits tried run from about -93 to +107 mV: the offsets' means and
-# sigmas over the corners (-6.7 to +23.5 mV, 12.4 to 17.0 mV, 20 samples each) keep four sigma inside. An offset outside fails the sample,
-# since every trial then decides alike. Each step costs about 4 CPU-seconds, most of a sample.
+# of the range lies 30 mV above it and the splits tried run from about -93 to +107 mV. The offsets over the
+# corners (means +21.8 to +45.6 mV, sigmas 5.7 to 7.6 mV, 20 samples each, extracted) keep four sigma inside. An
+# offset outside fails the sample, since every trial then decides alike. Each step costs about 4 CPU-seconds, most of a sample.
 TRIALS = 5
 SPAN = 0.1
 CENTER = 0.03

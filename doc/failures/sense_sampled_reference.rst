@@ -37,3 +37,96 @@ VREF pin at the sense point, and the remaining 0.3 fF of unequal coupling accoun
 rest. REF also moves by 7.1 to 8.0 mV between 0.2 ns after PRE_B's rise and the sense point, which
 is above the 5 mV that the plan allows, and part of it is PRE_B still rising at that time. The
 sigma is within the budget but not the 6 mV aimed for, and the other corners were not run.
+
+Start-up of the benches
+-----------------------
+
+The model bench then failed at tt and ss_cold with "the reference trials never changed the
+decision". Its sense deck starts the read 0.5 ns after time zero, and REF sat 98 to 104 mV above
+the VREF pin at the sense point at tt and 155 to 169 mV at ss_cold, outside the bisection's range
+(``signoff sim signoff/sawtail.toml model --corner tt``, extracted). The runs start with uic, so
+tail, da, db, outa and outb began at 0 V and rose through the reset devices. Through the pair's
+gates they lifted REF and RBL by about 0.4 V, and the minimum-size reference switch and precharge
+device had not brought them back when the read began.
+
+Every run of the rig and of the sense decks now starts those five nodes at VDD, where the reset
+holds them anyway. REF then settles within 2 mV of VREF before PRE_B rises, and the model bench
+runs at both corners. The margin bench had settled better, since its first edge comes 1 ns after
+time zero, but part of its sampling step was still start-up. The step at the sense point fell from
+28 to 31 mV to 15.1 to 16.6 mV at tt, and the offset mean from +49.2 to +37.1 mV (margin bench,
+tt, 20 samples, extracted).
+
+REF's hold
+----------
+
+The 7.1 to 8.0 mV of movement quoted above was taken from 0.2 ns after PRE_B's midpoint, while
+PRE_B was still rising, and against the VREF pin, which floats on its decoupling in the margin
+bench and sags by about 5 mV/ns at ff_hot. The margin bench now runs one more read, of the 1 at
+code 0 (the slowest), and reports REF's own movement from PRE_B reaching 98% of the supply to SE
+leaving ground (2% of the supply). SE's edge lifts REF and RBL alike from there on, which belongs
+to the sampling step. Over the longest read at ff_hot the window is 0.22 to 0.29 ns and REF moves
+by 1.09 to 1.13 mV, against the 5 mV allowed (margin bench, ff_hot, 20 samples, extracted). Most
+of that is the start of SE's edge, and REF stays within 0.1 mV before it.
+
+Sense enable to Q
+-----------------
+
+SE to Q is 0.911 ns at ss_cold (0.598 ns to the decision at 200 mV of overdrive and 0.313 ns from
+there to Q) against the 0.9 ns asked for, and 0.602 ns at tt (0.406 and 0.196 ns), from
+``signoff sim signoff/sawtail.toml model --corner ss_cold`` and ``--corner tt`` with the extracted
+column. The decision run at 200 mV above the offset at ss_cold shows where the time goes, measured
+from the sense point to each node's 50% crossing:
+
+=============================  ==========
+Node                           Time (ps)
+=============================  ==========
+SE                             55
+tail                           113
+da                             184
+outa                           304
+seta_b (buf_1 output)          631
+Q (read of 1)                  855
+setb_b, read of 0              566
+holdb, read of 0               733
+Q (read of 0)                  878
+=============================  ==========
+
+The boost's buffer crosses 50% at 290 ps, when the latch has already split, so the boost does
+nothing at ss_cold. The largest share is the buffer after the latch, whose output crosses 50%
+327 ps after outa. Its first stage pulls up through a 0.79 um high-threshold pMOS, which is slow
+at ss_cold, and outa's last few hundred millivolts fall slowly through the long-channel pair. The
+read of 0 also takes two gates after setb_b (holdb, then Q) where the read of 1 takes one.
+
+We tried buf_2 for both latch buffers, with xsetb mirrored so that outb reaches its input as outa
+reaches xseta's. It was slower: 0.666 ns to the decision and 0.293 ns to Q, 0.959 ns in all (same
+command at ss_cold). Its first stage has a smaller pMOS (0.64 um) and drives a stage twice as
+large, and seta_b crossed 50% 401 ps after outa in place of 327 ps. The change was reverted.
+
+The target is not met. The next step is to shorten the read of 0 by one gate. Each buffer would
+become two inverters, equal on both sides, and Q would come from an o21ai of seta_b, holdb and the
+first inverter's output on the outb side. That would leave the read of 1's 224 ps as the output time, about
+0.82 ns in all at ss_cold. The decision would then be taken at the latch outputs rather than at
+the buffered ones, because Q could fall before setb_b.
+
+Offset over the corners
+-----------------------
+
+With the start-up fixed, the offset meets the 8 mV budget for its sigma at every corner. Each
+corner ran ``signoff sim signoff/sawtail.toml margin --corner C --samples 20 -j 3`` and
+``--samples 0`` for the nominal die, with the extracted column at the committed code 6. The offset
+still includes the sampling step, since it is taken against the VREF pin.
+
+=========  ===========  ============  ===============  ================  ================
+Corner     Mean (mV)    Sigma (mV)    Nominal (mV)     margin0, mean     margin1, mean
+                                                       - 3 sigma (mV)    - 3 sigma (mV)
+=========  ===========  ============  ===============  ================  ================
+tt         +37.1        7.12          +34.9            372               154
+ss_cold    +27.0        5.73          +28.3            528               166
+ff_hot     +45.6        7.55          +41.0            259               146
+sf_cold    +34.7        6.04          +32.6            315               162
+fs_hot     +21.8        6.79          +20.0            246               167
+=========  ===========  ============  ===============  ================  ================
+
+The sample means lie within 4.6 mV of the nominal die at every corner. The sigma is above the
+6 mV aimed for at tt, ff_hot and fs_hot. The 0.3 fF of unequal coupling from RBL and REF to tail,
+da and db was left as drawn, since it moves the mean and not the sigma.
