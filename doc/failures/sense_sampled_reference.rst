@@ -102,11 +102,36 @@ reaches xseta's. It was slower: 0.666 ns to the decision and 0.293 ns to Q, 0.95
 command at ss_cold). Its first stage has a smaller pMOS (0.64 um) and drives a stage twice as
 large, and seta_b crossed 50% 401 ps after outa in place of 327 ps. The change was reverted.
 
-The target is not met. The next step is to shorten the read of 0 by one gate. Each buffer would
-become two inverters, equal on both sides, and Q would come from an o21ai of seta_b, holdb and the
-first inverter's output on the outb side. That would leave the read of 1's 224 ps as the output time, about
-0.82 ns in all at ss_cold. The decision would then be taken at the latch outputs rather than at
-the buffered ones, because Q could fall before setb_b.
+The target was then not met. The next step shortened the read of 0 by one gate. Each buffer
+became two inverters, equal on both sides, and Q now comes from an o21ai of seta_b, holdb and setb,
+the first inverter's output on the outb side. A read of 0 pulls Q down from setb, one inverter after
+outb, and a read of 1 still pulls it up from seta_b. At rest setb is low and seta_b high, so Q
+repeats hold and holds until the next read. The decision is still taken at seta_b and setb_b,
+because Q crosses 50% after them in every decision run.
+
+The inverters were first sized on the amplifier alone (``sizing/sense.py``'s bench with 200 mV of
+input and Q on 13 fF, run with ngspice outside signoff at ss_cold). SE to Q was 568 ps for a read
+of 1 and 677 ps for a read of 0 with the buffers, against these:
+
+====================================================  ============  ============
+Inverters' pMOS, Q's gate                             Read of 1     Read of 0
+                                                      (ps)          (ps)
+====================================================  ============  ============
+kit inv_1 twice, kit o21ai_2                          548           623
+kit inv_1 twice, kit o21ai_1                          664           618
+1.0 um high threshold, o21ai with doubled B1          573           633
+1.5 um high threshold, o21ai with doubled B1          554           595
+1.0 um standard threshold, o21ai with doubled B1      534           565
+====================================================  ============  ============
+
+The last one was kept. The kit's o21ai_2 loads setb with two pairs of A1 devices, and o21ai_1's
+0.7 um B1 pMOS is too weak for Q's load. Our own o21ai has the B1 devices doubled and single A1 and
+A2 devices, so that it fits the four-finger slot of the nand2_2 it replaces. The high-threshold
+pMOS of the kit's inverters pulls seta up 36 ps later at ss_cold.
+
+With the extracted column, SE to Q is 0.747 ns at ss_cold (0.550 ns to the decision and 0.197 ns
+to Q) and 0.507 ns at tt (0.388 and 0.118 ns), from the same commands. The model's access agrees
+with the transistors to 2.31% at ss_cold, where it was 5.68%. The target of 0.9 ns is met.
 
 Offset over the corners
 -----------------------
