@@ -102,12 +102,11 @@ reaches xseta's. It was slower: 0.666 ns to the decision and 0.293 ns to Q, 0.95
 command at ss_cold). Its first stage has a smaller pMOS (0.64 um) and drives a stage twice as
 large, and seta_b crossed 50% 401 ps after outa in place of 327 ps. The change was reverted.
 
-The target was then not met. The next step shortened the read of 0 by one gate. Each buffer
-became two inverters, equal on both sides, and Q now comes from an o21ai of seta_b, holdb and setb,
-the first inverter's output on the outb side. A read of 0 pulls Q down from setb, one inverter after
-outb, and a read of 1 still pulls it up from seta_b. At rest setb is low and seta_b high, so Q
-repeats hold and holds until the next read. The decision is still taken at seta_b and setb_b,
-because Q crosses 50% after them in every decision run.
+We next shortened the read of 0 by one gate. Each buffer became two inverters, equal on both
+sides, and Q came from an o21ai of seta_b, holdb and setb, the first inverter's output on the outb
+side. A read of 0 pulled Q down from setb, one inverter after outb, and a read of 1 still pulled it
+up from seta_b. At rest setb is low and seta_b high, so Q repeated hold. The decision could stay at
+seta_b and setb_b, because Q crossed 50% after them in every decision run.
 
 The inverters were first sized on the amplifier alone (``sizing/sense.py``'s bench with 200 mV of
 input and Q on 13 fF, run with ngspice outside signoff at ss_cold). SE to Q was 568 ps for a read
@@ -124,14 +123,19 @@ kit inv_1 twice, kit o21ai_1                          664           618
 1.0 um standard threshold, o21ai with doubled B1      534           565
 ====================================================  ============  ============
 
-The last one was kept. The kit's o21ai_2 loads setb with two pairs of A1 devices, and o21ai_1's
+The last one was drawn. The kit's o21ai_2 loads setb with two pairs of A1 devices, and o21ai_1's
 0.7 um B1 pMOS is too weak for Q's load. Our own o21ai has the B1 devices doubled and single A1 and
 A2 devices, so that it fits the four-finger slot of the nand2_2 it replaces. The high-threshold
 pMOS of the kit's inverters pulls seta up 36 ps later at ss_cold.
 
-With the extracted column, SE to Q is 0.747 ns at ss_cold (0.550 ns to the decision and 0.197 ns
-to Q) and 0.507 ns at tt (0.388 and 0.118 ns), from the same commands. The model's access agrees
-with the transistors to 2.31% at ss_cold, where it was 5.68%. The target of 0.9 ns is met.
+With the extracted column, SE to Q was 0.747 ns at ss_cold (0.550 ns to the decision and 0.197 ns
+to Q) and 0.507 ns at tt (0.388 and 0.118 ns), from the same commands, and the column passed its
+sign-off. The offset got worse, though. Over 20 samples its sigma was 7.37 mV at tt (mean
++33.6 mV) and 8.69 mV at ff_hot (mean +40.8 mV), above the 8 mV budget (margin bench with
+``--samples 20 -j 3``). We suspect the standard-threshold inverters, which start to conduct while
+outa and outb still fall together, so that their mismatch reaches the latch through their gate to
+drain capacitance. The change was reverted. The target is not met. The next attempt would use the
+1.5 um high-threshold inverters of the table and check the offset at ff_hot first.
 
 Offset over the corners
 -----------------------
