@@ -40,9 +40,6 @@ TAIL_X = 2.7
 BUF_1 = [(["A", "a"], ["a", "VSS", "X"], ["a", "VDD", "X"], 0.52, 0.79)]
 NAND2_1 = [(["A", "B"], ["Y", None, "VSS"], ["Y", "VDD", "Y"], 0.65, 1.0)]
 NAND2_2 = [(["A", "B", "B", "A"], ["Y", "m", "VSS", "m", "Y"], ["Y", "VDD", "Y", "VDD", "Y"], 0.65, 1.0)]
-# two inverters on standard-threshold pMOS, and Q's o21ai with doubled B1
-INVERTERS = [(["A", "a"], ["a", "VSS", "X"], ["a", "VDD", "X"], 0.65, 1.0, False)]
-O21AI = [(["A2", "A1", "B1", "B1"], ["m", "VSS", "m", "Y", "m"], ["VDD", "p", "Y", "VDD", "Y"], 0.65, 1.0)]
 BUF_2 = [(["A"], ["a", "VSS"], ["a", "VDD"], 0.42, 0.64),
          (["a", "a"], ["VSS", "X", "VSS"], ["VDD", "X", "VDD"], 0.65, 1.0)]
 
@@ -93,7 +90,7 @@ def place_logic(gates, x0):
     x = x0
     for name, kind, inputs in gates:
         nets = dict(inputs)
-        for gate_nets, n_nets, p_nets, wn, wp, *vt in kind:
+        for gate_nets, n_nets, p_nets, wn, wp in kind:
             def rename(net):
                 if net in (None, "VSS", "VDD"):
                     return net
@@ -101,8 +98,7 @@ def place_logic(gates, x0):
             fingers = len(gate_nets)
             length = 2 * LOGIC_END + 0.15 + (fingers - 1) * LOGIC_PITCH
             islands.append(dict(x=x, length=length, gates=[rename(n) for n in gate_nets],
-                                n=[rename(n) for n in n_nets], p=[rename(n) for n in p_nets], wn=wn, wp=wp,
-                                hvt=vt[0] if vt else True))
+                                n=[rename(n) for n in n_nets], p=[rename(n) for n in p_nets], wn=wn, wp=wp))
             x += length + ISLAND_GAP
     return islands, x - ISLAND_GAP
 
@@ -168,7 +164,7 @@ def logic_row(cell, islands, n_outer, n_rail, p_rail, up, entries):
                 poly_top=None if not up else p_y + island["wp"] + dev.ENDCAP,
                 poly_bottom=None if up else p_y - dev.ENDCAP)
         dev.mos(cell, x, p_y, "pfet", island["wp"], 0.15, gate="none", centers=island["centers"],
-                length=island["length"], hvt=island["hvt"])
+                length=island["length"], hvt=True)
         for net, c in zip(island["gates"], island["centers"]):
             dev.gate_contact(cell, x + c, track_y[net])
             gate_pin(cell, x + c, track_y[net])
@@ -208,18 +204,18 @@ def draw_sense(library):
     # logic rows: hold latch, Q and DONE below, buffers and SE delay above
     y_vss_rail = 0.0
     lower = [("xhold", NAND2_1, {"A": "seta_b", "B": "holdb", "Y": "hold"}),
-             ("xq", O21AI, {"A1": "setb", "A2": "holdb", "B1": "seta_b", "Y": "Q"}),
+             ("xq", NAND2_2, {"A": "seta_b", "B": "holdb", "Y": "Q"}),
              ("xholdb", NAND2_2, {"A": "setb_b", "B": "hold", "Y": "holdb"}),
              ("xdone", BUF_2, {"A": "ready", "X": "DONE"})]
-    upper = [("xseta", INVERTERS, {"A": "outa", "a": "seta", "X": "seta_b"}),
+    upper = [("xseta", BUF_1, {"A": "outa", "X": "seta_b"}),
              ("xdelay", BUF_1, {"A": "SE", "X": "se_delay"}),
              ("xready", NAND2_1, {"A": "seta_b", "B": "setb_b", "Y": "ready"}),
-             ("xsetb", INVERTERS, {"A": "outb", "a": "setb", "X": "setb_b"})]
+             ("xsetb", BUF_1, {"A": "outb", "X": "setb_b"})]
     islands_low, _ = place_logic(lower, -place_logic(lower, 0.0)[1] / 2)
     islands_up, _ = place_logic(upper, -place_logic(upper, 0.0)[1] / 2)
 
     # nets crossing from the upper logic row to the lower one, at these columns
-    crossing = {"seta_b": None, "setb_b": None, "ready": None, "setb": None}
+    crossing = {"seta_b": None, "setb_b": None, "ready": None}
 
     # pins of the upper row, to place the columns of the crossing nets
     scratch = gdstk.Cell("scratch")

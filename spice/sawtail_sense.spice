@@ -38,33 +38,17 @@ XMrda da SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMrdb db SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output buffers
-* Each latch output drives two inverters, equal on both sides. The first pMOS is standard threshold,
-* since the kit's high-threshold pMOS crossed 36 ps later at ss_cold (sense amplifier alone, 200 mV
-* of input, run with ngspice outside signoff), and it leaks only while the amplifier rests.
-XMpa1 seta outa VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls seta up on a falling outa
-XMna1 seta outa VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ kit inverter's nMOS
-XMpa2 seta_b seta VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same island as the first stage
-XMna2 seta_b seta VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ pulls seta_b down
-XMpb1 setb outb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as on the outa side
-XMnb1 setb outb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as on the outa side
-XMpb2 setb_b setb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as on the outa side
-XMnb2 setb_b setb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as on the outa side
+* The latch outputs drive equal buffers, not the NAND latch itself. A NAND input loads its
+* driver differently depending on the held state, which gave 27 mV of hysteresis.
+xseta outa VSS VSS VDD VDD seta_b sky130_fd_sc_hd__buf_1
+xsetb outb VSS VSS VDD VDD setb_b sky130_fd_sc_hd__buf_1
 
 * result hold, outa falls when IN is above REF
 xhold seta_b holdb VSS VSS VDD VDD hold sky130_fd_sc_hd__nand2_1
 xholdb setb_b hold VSS VSS VDD VDD holdb sky130_fd_sc_hd__nand2_2
 
-* Q, an o21ai of (setb or holdb) and seta_b
-* A read of 0 pulls Q down from setb, one inverter after outb, without waiting for the hold latch.
-* A read of 1 pulls it up from seta_b. At rest setb is low and seta_b high, so Q repeats hold.
-XMqp1 Q seta_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives Q's load on a read of 1
-XMqp2 Q seta_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives Q's load on a read of 1
-XMqph qp holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds a 1 only
-XMqps Q setb qp VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds a 1 only
-XMqn1 Q seta_b qn VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ kit gate's nMOS
-XMqn2 Q seta_b qn VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ kit gate's nMOS
-XMqns qn setb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ kit gate's nMOS
-XMqnh qn holdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ kit gate's nMOS
+* Q repeats hold's gate, so a 1 reaches Q one gate after seta_b rather than three.
+xq seta_b holdb VSS VSS VDD VDD Q sky130_fd_sc_hd__nand2_2
 
 * decision flag
 xready seta_b setb_b VSS VSS VDD VDD ready sky130_fd_sc_hd__nand2_1
