@@ -124,8 +124,8 @@ kit inv_1 twice, kit o21ai_1                          664           618
 ====================================================  ============  ============
 
 The last one was drawn. The kit's o21ai_2 loads setb with two pairs of A1 devices, and o21ai_1's
-0.7 um B1 pMOS is too weak for Q's load. Our own o21ai has the B1 devices doubled and single A1 and
-A2 devices, so that it fits the four-finger slot of the nand2_2 it replaces. The high-threshold
+0.7 um B1 pMOS is too weak for Q's load. Our own o21ai had the B1 devices doubled and single A1 and
+A2 devices, so that it fitted the four-finger slot of the nand2_2 it replaced. The high-threshold
 pMOS of the kit's inverters pulls seta up 36 ps later at ss_cold.
 
 With the extracted column, SE to Q was 0.747 ns at ss_cold (0.550 ns to the decision and 0.197 ns
