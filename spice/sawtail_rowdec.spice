@@ -14,6 +14,16 @@ XMp4 WL gate VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.5
 XMn4 WL gate VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ doubled with the pull-up, the first cut's 2:1 ratio
 .ends
 
+.subckt sawtail_rowdec_replica EN WLR VDD VSS
+* The sense-enable delay line starts its ramp on WLR, so the replica rises well ahead of every wordline and
+* falls after every one. Rise and fall take separate devices: a single wide nMOS and a wide pull-up for the
+* rise, a narrow pMOS on the gate node for a late fall.
+XMn1 gate EN VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ no address stack, so WLR leads
+XMp1 gate EN VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow against the driver gates, so WLR falls at least 50 ps after every wordline (sizing/rowdec.py, schematic)
+XMp4 WLR gate VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica load and the delay line's 32 legs and reset
+XMn4 WLR gate VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sharp fall once the gate node has turned
+.ends
+
 .subckt sawtail_rowdec A0 A1 A2 A3 EN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLR VDD VSS
 * address complements
 xa0 A0 VSS VSS VDD VDD A0B sky130_fd_sc_hd__inv_1
@@ -55,6 +65,6 @@ xrow15 LOW3 HIGH3 EN WL15 VDD VSS sawtail_rowdec_row
 * A drawn write wordline is 50 fF of wire (3.1 fF in each column's extraction) and 32 pass gates of
 * about 0.75 fF. The gates hold most of their charge near vdd, so a linear capacitor needs 35% extra
 * on their part for WLR to fall after every wordline.
-xreplica VDD VDD EN WLR VDD VSS sawtail_rowdec_row
+xreplica EN WLR VDD VSS sawtail_rowdec_replica
 Creplica WLR VSS 85f $ replica of a drawn write wordline
 .ends
