@@ -183,7 +183,7 @@ ADDRESS_LEAD_NS = 2.0
 
 
 def control_deck(corner):
-    """Control and read decoder reading rows 5 and 10, with the delay line on SE_START and the columns' loads."""
+    """Control and read decoder reading rows 5 and 10, with the delay line on RWLR and the columns' loads."""
     first, second = CONTROL_EDGES_NS
     clock = [(0, 0)]
     for edge in CONTROL_EDGES_NS:
@@ -200,10 +200,10 @@ def control_deck(corner):
     inputs = ["clk", "low", "re", *["low"] * 4, *[f"raddr{bit}" for bit in range(4)], *["low"] * 16, *["low"] * 16]
     lines += [
         f"xctrl {' '.join(inputs)}",
-        f"+ low rwlr wen wwlen ren pre_b ntail_en se_start {rig.words('wa', 4)} {rig.words('ra', 4)} "
+        f"+ low rwlr wen wwlen ren pre_b ntail_en {rig.words('wa', 4)} {rig.words('ra', 4)} "
         f"{rig.words('dl')} vdd 0 sawtail_ctrl",
         f"xrdec {rig.words('ra', 4)} ren {rig.words('rwl')} rwlr vdd 0 sawtail_rowdec",
-        "xdelay se_start trim0 trim1 trim2 se vdd 0 sawtail_delay",
+        "xdelay rwlr trim0 trim1 trim2 se vdd 0 sawtail_delay",
         *stimulus.trim_pins(0),
         ".ic v(xdelay.ramp)={vdd}",
         # The write side holds still in a read, so capacitors stand for the write drivers and decoder.
@@ -213,7 +213,7 @@ def control_deck(corner):
         "cload_se se 0 165f",
     ]
     lines += loads({"rwl": [f"rwl{row}" for row in range(16)], "pre_b": ["pre_b"], "ntail_en": ["ntail_en"]})
-    saved = ["clk", "ren", "se_start", "xctrl.gate_n", *[f"raddr{bit}" for bit in range(4)],
+    saved = ["clk", "ren", "rwlr", "xctrl.gate_n", *[f"raddr{bit}" for bit in range(4)],
              *[f"xctrl.raddr{bit}_d" for bit in range(4)], *[f"ra{bit}" for bit in range(4)],
              *[f"xrdec.{group}{index}" for group in ("low", "high") for index in range(4)],
              *[f"rwl{row}" for row in CONTROL_ROWS]]
@@ -224,7 +224,7 @@ def control_deck(corner):
 
 
 def control_figures(corner, table):
-    """CLK to RWL and SE_START, and setup and hold at the pins, from the two cycles.
+    """CLK to RWL and RWLR, and setup and hold at the pins, from the two cycles.
 
     Setup: each input passes a delay cell and a latch that is open while CLK is low. The latch must pass the new
     value before CLK closes it, and the predecoded row must have settled before the enable reaches the row gates.
@@ -237,14 +237,14 @@ def control_figures(corner, table):
     clock = measure.rising_edges(table, "v(clk)", vdd)
     if len(clock) != len(CONTROL_EDGES_NS):
         raise BlockError(f"the control deck's clock rose {len(clock)} times")
-    rwl, se_start, setup, hold = [], [], [], []
+    rwl, replica, setup, hold = [], [], [], []
     # the buffered clock settles from the initial conditions first, so only falls after the first edge count
     falls = measure.crossings(table.time, table["v(clk)"], vdd / 2, -1)
     falls = falls[falls > clock[0]]
     if not len(falls):
         raise BlockError("the control deck's clock never fell after its first edge")
-    # DONE is held low, so only the falling clock edge ends the first read
-    end = crossing(table, "v(se_start)", vdd, -1, falls[0]) - falls[0]
+    # DONE is held low, so only the falling clock edge ends the first read, once RWLR falls and takes SE down
+    end = crossing(table, "v(rwlr)", vdd, -1, falls[0]) - falls[0]
     previous = 0
     for edge, row in zip(clock, CONTROL_ROWS):
         changed = [bit for bit in range(4) if (row ^ previous) >> bit & 1]
@@ -268,8 +268,8 @@ def control_figures(corner, table):
         setup.append(max(moments["latch_out"] - start - close, max(predecode) - start - enable))
         hold.append(close - (moments["latch_in"] - start))
         rwl.append(crossing(table, f"v(rwl{row})", vdd, 1, edge) - edge)
-        se_start.append(crossing(table, "v(se_start)", vdd, 1, edge) - edge)
-    return {"rwl": float(np.mean(rwl)), "se_start": float(np.mean(se_start)), "end": float(end),
+        replica.append(crossing(table, "v(rwlr)", vdd, 1, edge) - edge)
+    return {"rwl": float(np.mean(rwl)), "rwlr": float(np.mean(replica)), "end": float(end),
             "setup": float(max(setup)), "hold": float(max(hold))}
 
 
@@ -279,10 +279,14 @@ DELAY_START_NS = 0.5
 
 
 def delay_deck(corner):
-    """The delay line at every code, IN driven as by the control, OUT on 16 sense amplifiers and the SE wire."""
+    """The delay line at every code, IN on the read decoder's replica row enabled as by the control, OUT on 16 sense
+    amplifiers and the SE wire."""
     lines = head(corner, "delay line")
     lines += driven("start_b", stimulus.pwl([(0, 1), (DELAY_START_NS, 0)]))
-    lines += ["xstart start_b 0 0 vdd vdd in sky130_fd_sc_hd__inv_4",
+    lines += driven("low", "0")
+    lines += ["xstart start_b 0 0 vdd vdd ren sky130_fd_sc_hd__inv_4",
+              f"xrdec low low low low ren {rig.words('rwl')} in vdd 0 sawtail_rowdec",
+              *loads({"rwl": [f"rwl{row}" for row in range(16)]}),
               "xdelay in trim0 trim1 trim2 se vdd 0 sawtail_delay", *stimulus.trim_pins(0),
               ".ic v(xdelay.ramp)={vdd}",
               *amplifiers(COLUMNS - 1), *reference(),
@@ -319,15 +323,18 @@ def sense_deck(corner, name, output):
     lines += driven("read_b", stimulus.pwl([(0, 1), (start, 0)]))
     # the decoder's enable has a source of its own, so that a run can hold the wordline back against SE
     lines += driven("ren_b", pulse_edge(start))
-    for net in ("ren", "pre_b", "ntail_en", "se_start"):
+    # The delay line starts from a replica row of its own, enabled with the read, so that the bisection below
+    # moves the selected wordline alone against SE.
+    for net in ("ren", "pre_b", "ntail_en", "replica_en"):
         lines.append(f"x{net} {'ren_b' if net == 'ren' else 'read_b'} 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_4")
     for bit in range(4):
         lines += driven(f"a{bit}", "dc 0")
     lines += driven("low", "0")
     lines += driven("high", "{vdd}")
     lines += [
-        f"xrdec {rig.words('a', 4)} ren {rig.words('rwl')} rwlr vdd 0 sawtail_rowdec",
-        "xdelay se_start trim0 trim1 trim2 se vdd 0 sawtail_delay", *stimulus.trim_pins(0),
+        f"xrdec {rig.words('a', 4)} ren {rig.words('rwl')} rwlr_read vdd 0 sawtail_rowdec",
+        f"xreplica {rig.words('a', 4)} replica_en {rig.words('spare')} rwlr vdd 0 sawtail_rowdec",
+        "xdelay rwlr trim0 trim1 trim2 se vdd 0 sawtail_delay", *stimulus.trim_pins(0),
         f"xcol {rig.words('rwl')} {' '.join(['low'] * 16)} high high pre_b ntail_en se vref q done rbl 0 vdd 0 "
         "sawtail_column",
         "xnext q 0 0 vbench vbench qnext sky130_fd_sc_hd__inv_2", "cwire q 0 10f",
@@ -533,9 +540,9 @@ def standby_deck(corner):
     inputs = " ".join(["low"] * 27 + ["done0", "done1"] + ["low"] * 14)
     lines += [
         f"xctrl {inputs}",
-        f"+ wwlr rwlr wen wwlen ren pre_b ntail_en se_start {rig.words('wa', 4)} {rig.words('ra', 4)} "
+        f"+ wwlr rwlr wen wwlen ren pre_b ntail_en {rig.words('wa', 4)} {rig.words('ra', 4)} "
         f"{rig.words('dl')} vdd_ctrl 0 sawtail_ctrl",
-        "xdelay se_start trim0 trim1 trim2 se vdd_delay 0 sawtail_delay", *stimulus.trim_pins(0),
+        "xdelay rwlr trim0 trim1 trim2 se vdd_delay 0 sawtail_delay", *stimulus.trim_pins(0),
         f"xwdec {rig.words('wa', 4)} wwlen {rig.words('wwl')} wwlr vdd_wdec 0 sawtail_rowdec",
         f"xrdec {rig.words('ra', 4)} ren {rig.words('rwl')} rwlr vdd_rdec 0 sawtail_rowdec",
         "xwdrv0 dl0 wen wbl0 wblb0 vdd_wdrv 0 sawtail_wdrv",
@@ -639,7 +646,7 @@ def parameters(corner, pool, code, edge=True):
 
     values = {"vdd_v": corner.vdd, "rwl_ns": timing["rwl"] * 1e9}
     for index in trim.CODES:
-        values[f"se_ns_{index}"] = (timing["se_start"] + delays[index]) * 1e9
+        values[f"se_ns_{index}"] = (timing["rwlr"] + delays[index]) * 1e9
     values |= sense_results
     values |= {"setup_ns": timing["setup"] * 1e9, "hold_ns": timing["hold"] * 1e9, "end_ns": timing["end"] * 1e9}
 

@@ -60,8 +60,8 @@ def lines(cycles, stored, code, kind, duty=0.45, first=stimulus.FIRST_EDGE_NS):
     text = [
         f"xctrl clk we re {words('waddr', 4)} {words('raddr', 4)} {words('d')}",
         f"+ done0 {' '.join(f'done{i}' for i in range(1, 16))}",
-        f"+ wwlr rwlr wen wwlen ren pre_b ntail_en se_start {words('wa', 4)} {words('ra', 4)} {words('dl')} vdd 0 sawtail_ctrl",
-        "xdelay se_start trim0 trim1 trim2 se vdd 0 sawtail_delay",
+        f"+ wwlr rwlr wen wwlen ren pre_b ntail_en {words('wa', 4)} {words('ra', 4)} {words('dl')} vdd 0 sawtail_ctrl",
+        "xdelay rwlr trim0 trim1 trim2 se vdd 0 sawtail_delay",
         f"xwdec {words('wa', 4)} wwlen {words('wwl')} wwlr vdd 0 sawtail_rowdec",
         f"xrdec {words('ra', 4)} ren {words('rwl')} rwlr vdd 0 sawtail_rowdec",
         "xwdrv dl0 wen wbl wblb vdd 0 sawtail_wdrv",

@@ -1,7 +1,7 @@
 """Clock-to-enable timing, latch timing and the hold of sawtail_ctrl at every locked corner.
 
 Writes sizing/tables/ctrl.csv. The replica wordlines are modelled as RC-delayed copies of
-WWLEN and REN, and the done signals of the sense amplifiers as gated copies of SE_START.
+WWLEN and REN, and the done signals of the sense amplifiers as gated copies of RWLR.
 """
 
 import csv
@@ -25,7 +25,7 @@ HIGH = 2.75
 CHANGE = RISES[0] + HIGH + 0.1
 EDGE = 0.1
 LOADS = {"WEN": "45f", "WWLEN": "30f", "REN": "30f", "PRE_B": "50f", "NTAIL_EN": "50f"}
-ENABLES = ("REN", "WWLEN", "PRE_B", "NTAIL_EN", "SE_START")
+ENABLES = ("REN", "WWLEN", "PRE_B", "NTAIL_EN")
 
 
 def pwl(points, vdd):
@@ -76,10 +76,10 @@ def bench(corner):
     lines += ["rwrep WWLEN WWLR_RC 10k", "cwrep WWLR_RC 0 15f", "xwrep WWLR_RC 0 0 VDD VDD WWLR sky130_fd_sc_hd__buf_1",
               "rrrep REN RWLR_RC 10k", "crrep RWLR_RC 0 15f", "xrrep RWLR_RC 0 0 VDD VDD RWLR sky130_fd_sc_hd__buf_1"]
     lines += [f"vtrim{bit} TRIM{bit} 0 {vdd * bit_on}" for bit, bit_on in ((0, 1), (1, 1), (2, 0))]
-    lines += ["xdelay SE_START TRIM0 TRIM1 TRIM2 SE VDD 0 sawtail_delay", "cse SE 0 120f"]
-    # Sense amplifiers: done follows SE_START rather than SE, so that the read finishes well inside
+    lines += ["xdelay RWLR TRIM0 TRIM1 TRIM2 SE VDD 0 sawtail_delay", "cse SE 0 120f"]
+    # Sense amplifiers: done follows RWLR rather than SE, so that the read finishes well inside
     # the high phase at every corner and the hold is exercised. The last column is two buffers later.
-    lines += ["xdone SE_START DONE_ENABLE 0 0 VDD VDD DONE_EARLY sky130_fd_sc_hd__and2_4", "cdone DONE_EARLY 0 30f",
+    lines += ["xdone RWLR DONE_ENABLE 0 0 VDD VDD DONE_EARLY sky130_fd_sc_hd__and2_4", "cdone DONE_EARLY 0 30f",
               "xlast1 DONE_EARLY 0 0 VDD VDD DONE_LATE sky130_fd_sc_hd__buf_1",
               "xlast2 DONE_LATE 0 0 VDD VDD DONE15 sky130_fd_sc_hd__buf_1", "clast DONE_LATE 0 10f"]
 
@@ -137,7 +137,7 @@ def input_capacitance(corner):
     connect.update({"VDD": "VDD", **{kind: kind for kind in kinds}})
     connect.update({f"DONE{i}": "VDD" for i in range(1, 16)})
     for port in ports():
-        if re.fullmatch(r"WWLEN|WEN|REN|PRE_B|NTAIL_EN|SE_START|WA\d|RA\d|DL\d+", port):
+        if re.fullmatch(r"WWLEN|WEN|REN|PRE_B|NTAIL_EN|WA\d|RA\d|DL\d+", port):
             connect[port] = port
     lines += [f"v{kind.lower()} {kind} 0 pwl(0 0 {time}n 0 {time + EDGE}n {vdd})" for kind, time in kinds.items()]
     lines.append("xctrl " + " ".join(connect.values()) + " sawtail_ctrl")

@@ -1,96 +1,166 @@
-"""Delay of sawtail_delay against trim code at every locked corner.
+"""Sense-enable delay of sawtail_delay on the read decoder's replica row, against trim code at every locked corner.
 
-Writes sizing/tables/delay.csv. The step in mV is the read bitline movement over one code step,
-taken with the read current of each corner into 20 fF.
+Writes sizing/tables/delay.csv. SE is taken at 10% of the supply from the selected read wordline's 50% point, and
+each step is turned into read-0 bitline movement with the corner's slope. With --samples N, N fixed-seed mismatch
+samples of RWLR to SE at code 5 give the delay line's own spread at every corner.
 """
 
+import argparse
 import csv
 import io
+import os
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import kit
+import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-BLOCK = ROOT / "spice" / "sawtail_delay.spice"
+import kit
+from sawtail import waveform
+from sawtail.measure import first_crossing, value_at
+
+DELAY = kit.ROOT / "spice" / "sawtail_delay.spice"
+ROWDEC = kit.ROOT / "spice" / "sawtail_rowdec.spice"
+CELLS = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 OUT = Path(__file__).resolve().parent / "tables" / "delay.csv"
 
-# Read bitline current per corner (uA) into 20 fF
-READ_CURRENT = {"tt": 95, "ss_cold": 61, "ff_hot": 134, "sf_cold": 100, "fs_hot": 52}
-BITLINE = 20e-15
+# Read-0 bitline slope (V/ns) and lag from RWL's 50% point to the start of the fall (ns), model bench, extracted
+# column, before this delay line
+SLOPE = {"tt": 3.73, "ss_cold": 2.42, "ff_hot": 5.12, "sf_cold": 3.62, "fs_hot": 2.12}
+LAG = {"tt": 0.056, "ss_cold": 0.116, "ff_hot": 0.029, "sf_cold": 0.079, "fs_hot": 0.083}
+
+# Code 7 must land before the bitline has fallen this far, so that it fails, and every step must move the
+# bitline by a similar amount.
+FAIL_V = 0.15
+STEP_MV = (170, 260)
+
 # SE load: 16 sense amplifiers at 11.1 fF of SE charge each (sizing/tables/sense.csv, tt) and 20 fF of wire
-LOAD = 200e-15
-MINIMUM_STEP_MV = 90
+LOAD = "200f"
+# the selected read wordline: 16 read access gates and the drawn wire
+WORDLINE_GATES, WORDLINE_WIRE = 16, "45f"
+
+# two reads at 200 MHz and 45% duty, the second after the ramp has reset
+PERIOD_NS, HIGH_NS, FIRST_NS = 5.0, 2.25, 1.0
+MISMATCH_CODE = 5
 
 
-def simulate(name, corner, code):
-    # Two reads 2.75 ns long (55% duty) at 200 MHz: the second shows the ramp has recovered in between.
+def deck(corner, mismatch_seed=None, codes=range(8)):
     vdd = corner["vdd"]
-    half = vdd / 2
-    trims = "".join(f"vtrim{bit} TRIM{bit} 0 {vdd * ((code >> bit) & 1)}\n" for bit in range(3))
-    deck = "\n".join([
-        kit.header(corner),
-        f".include {BLOCK}",
+    wordlines = " ".join(f"WL{row}" for row in range(16))
+    junctions = kit.junctions(0.42)
+    lines = [kit.header(corner, mismatch_seed is not None)]
+    if mismatch_seed is not None:
+        lines.append(f".option seed={mismatch_seed}")
+    lines += [
+        f".include {CELLS}", f".include {ROWDEC}", f".include {DELAY}",
         "vdd VDD 0 {vdd}",
-        "vin IN 0 pulse(0 {vdd} 0.5n 50p 50p 2.7n 5n)",
-        trims,
-        "xdelay IN TRIM0 TRIM1 TRIM2 OUT VDD 0 sawtail_delay",
-        f"cload OUT 0 {LOAD}",
-        ".control", "set num_threads=1",
-        "tran 2p 8.2n",
-        f"meas tran rise_first trig v(IN) val={half} rise=1 targ v(OUT) val={half} rise=1",
-        f"meas tran rise_second trig v(IN) val={half} rise=2 targ v(OUT) val={half} rise=2",
-        f"meas tran fall_delay trig v(IN) val={half} fall=1 targ v(OUT) val={half} fall=1",
-        f"meas tran rise_time trig v(OUT) val={0.1 * vdd} rise=1 targ v(OUT) val={0.9 * vdd} rise=1",
-        f"meas tran fall_time trig v(OUT) val={0.9 * vdd} fall=1 targ v(OUT) val={0.1 * vdd} fall=1",
-        f"meas tran recovery trig v(IN) val={half} fall=1 targ v(xdelay.RAMP) val={0.9 * vdd} rise=1",
-        "meas tran in_charge integ i(vin) from=0.45n to=0.65n",
-        ".endc", ".end"])
-    found = kit.values(kit.run(deck, title=f"sawtail_delay code {code} at {name}"))
-    wanted = ("rise_first", "rise_second", "fall_delay", "rise_time", "fall_time", "recovery", "in_charge")
-    missing = [key for key in wanted if key not in found]
-    if missing:
-        raise RuntimeError(f"{name} code {code}: no {', '.join(missing)}")
-    return found
+        f"vclk clk 0 pulse(0 {vdd} {FIRST_NS - 0.15}n 50p 50p {HIGH_NS - 0.05}n {PERIOD_NS}n)",
+        "xbuffer clk 0 0 VDD VDD EN sky130_fd_sc_hd__buf_4", "cen EN 0 20f",
+        "vaddress A 0 0",
+        f"xdec A A A A EN {wordlines} WLR VDD 0 sawtail_rowdec",
+        *[f"vtrim{bit} TRIM{bit} 0 0" for bit in range(3)],
+        "xdelay WLR TRIM0 TRIM1 TRIM2 SE VDD 0 sawtail_delay", f"cse SE 0 {LOAD}",
+    ]
+    for row in range(16):
+        lines.append(f"cwire{row} WL{row} 0 {WORDLINE_WIRE}")
+        if row:
+            lines.append(f"cgates{row} WL{row} 0 8f")
+    lines += [f"XMgate{gate} 0 WL0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 {junctions}"
+              for gate in range(WORDLINE_GATES)]
+    lines += [".control", "set num_threads=1"]
+    for code in codes:
+        lines += [f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(3)]
+        lines += [f"tran 2p {FIRST_NS + PERIOD_NS + 2.4}n 0 5p",
+                  f"write code{code}.raw v(WL0) v(WLR) v(SE) v(xdelay.ramp)", "destroy all"]
+    return "\n".join(lines + [".endc", ".end"])
+
+
+def figures(waves, vdd):
+    time = waves.time
+    wordline, replica, se = waves["v(wl0)"], waves["v(wlr)"], waves["v(se)"]
+    rise = first_crossing(time, wordline, vdd / 2, 1)
+    replica_rise = first_crossing(time, replica, vdd / 2, 1)
+    sense = first_crossing(time, se, 0.1 * vdd, 1, rise - 0.5e-9)
+    top = first_crossing(time, se, 0.9 * vdd, 1, sense)
+    fall = first_crossing(time, wordline, vdd / 2, -1, rise)
+    replica_fall = first_crossing(time, replica, vdd / 2, -1, replica_rise)
+    off = first_crossing(time, se, vdd / 2, -1, replica_fall - 0.2e-9)
+    second = first_crossing(time, wordline, vdd / 2, 1, fall)
+    second_sense = first_crossing(time, se, 0.1 * vdd, 1, second - 0.5e-9)
+    return {"se_ps": (sense - rise) * 1e12, "second_ps": (second_sense - second) * 1e12,
+            "from_rwlr_ps": (sense - replica_rise) * 1e12, "rwlr_lead_ps": (rise - replica_rise) * 1e12,
+            "rwlr_fall_lag_ps": (replica_fall - fall) * 1e12, "se_rise_ps": (top - sense) * 1e12,
+            "se_off_ps": (off - replica_fall) * 1e12,
+            "reset_mv": (vdd - value_at(time, waves["v(xdelay.ramp)"], second - 0.3e-9)) * 1e3}
+
+
+def sweep(name, corner):
+    with tempfile.TemporaryDirectory() as folder:
+        kit.run(deck(corner), folder, title=f"sawtail_delay on the replica row at {name}")
+        return {code: figures(waveform.read(Path(folder) / f"code{code}.raw"), corner["vdd"]) for code in range(8)}
+
+
+def sample(name, corner, seed):
+    with tempfile.TemporaryDirectory() as folder:
+        kit.run(deck(corner, seed, [MISMATCH_CODE]), folder, title=f"sawtail_delay sample {seed} at {name}")
+        found = figures(waveform.read(Path(folder) / f"code{MISMATCH_CODE}.raw"), corner["vdd"])
+    return found["from_rwlr_ps"]
 
 
 def main():
-    jobs = [(name, corner, code) for name, corner in kit.corners().items() for code in range(8)]
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--samples", type=int, default=0)
+    options = parser.parse_args()
+    corners = kit.corners()
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda job: simulate(*job), jobs))
-    found = {(name, code): result for (name, _, code), result in zip(jobs, results)}
+        found = dict(zip(corners, pool.map(lambda item: sweep(*item), corners.items())))
+        spread = {}
+        if options.samples:
+            jobs = [(name, seed) for name in corners for seed in range(1, options.samples + 1)]
+            times = list(pool.map(lambda job: sample(job[0], corners[job[0]], job[1]), jobs))
+            for name in corners:
+                spread[name] = float(np.std([t for (which, _), t in zip(jobs, times) if which == name], ddof=1))
 
     buffer = io.StringIO()
     table = csv.writer(buffer, lineterminator="\n")
     table.writerow(["# generated by sizing/delay.py"])
-    table.writerow(["corner", "code", "delay_ps", "second_read_ps", "step_ps", "step_mv",
-                    "out_rise_ps", "out_fall_ps", "fall_delay_ps", "ramp_recovery_ps", "in_cap_ff"])
-    print(f"{'corner':8} {'code':>4} {'delay':>7} {'2nd':>7} {'step':>6} {'mV':>5} {'rise':>5} {'fall':>5} {'off':>5} "
-          f"{'reset':>5} {'Cin':>5}")
-    worst = {}
-    for name, corner in kit.corners().items():
-        slope = READ_CURRENT[name] * 1e-6 / BITLINE * 1e-12 * 1e3
-        for code in range(8):
-            result = found[name, code]
-            delay = result["rise_first"] * 1e12
-            step = delay - found[name, code + 1]["rise_first"] * 1e12 if code < 7 else float("nan")
-            millivolts = step * slope
-            if code < 7:
-                worst[name] = min(worst.get(name, 1e9), millivolts)
-            row = [name, code, round(delay, 1), round(result["rise_second"] * 1e12, 1), round(step, 1),
-                   round(millivolts, 1), round(result["rise_time"] * 1e12, 1), round(result["fall_time"] * 1e12, 1),
-                   round(result["fall_delay"] * 1e12, 1), round(result["recovery"] * 1e12, 1),
-                   round(abs(result["in_charge"]) / corner["vdd"] * 1e15, 1)]
-            table.writerow(row)
-            print(f"{row[0]:8} {row[1]:4} {row[2]:7.1f} {row[3]:7.1f} {row[4]:6.1f} {row[5]:5.0f} "
-                  f"{row[6]:5.1f} {row[7]:5.1f} {row[8]:5.1f} {row[9]:5.0f} {row[10]:5.1f}")
-    devices = sum(line.startswith("XM") for line in BLOCK.read_text().splitlines())
+    table.writerow(["corner", "code", "se_from_rwl_ps", "second_read_ps", "bitline_mv", "step_ps", "step_mv",
+                    "se_from_rwlr_ps", "rwlr_lead_ps", "rwlr_fall_lag_ps", "se_rise_ps", "se_off_ps", "reset_mv"])
+    failures = []
+    for name, codes in found.items():
+        slope, lag = SLOPE[name], LAG[name]
+        print(f"{name}: code 7 at most {(lag + FAIL_V / slope) * 1e3:.0f} ps after RWL")
+        print(f"  {'code':>4} {'SE ps':>7} {'2nd':>7} {'mV':>6} {'step ps':>8} {'step mV':>8}")
+        for code, result in codes.items():
+            step = result["se_ps"] - codes[code + 1]["se_ps"] if code < 7 else float("nan")
+            millivolts = max(0.0, result["se_ps"] * 1e-3 - lag) * slope * 1e3
+            table.writerow([name, code, *(round(value, 1) for value in (
+                result["se_ps"], result["second_ps"], millivolts, step, step * slope, result["from_rwlr_ps"],
+                result["rwlr_lead_ps"], result["rwlr_fall_lag_ps"], result["se_rise_ps"], result["se_off_ps"],
+                result["reset_mv"]))])
+            print(f"  {code:4} {result['se_ps']:7.1f} {result['second_ps']:7.1f} {millivolts:6.0f} {step:8.1f} "
+                  f"{step * slope:8.0f}")
+            if code < 7 and not STEP_MV[0] <= step * slope <= STEP_MV[1]:
+                failures.append(f"{name}: step {code} to {code + 1} moves the bitline {step * slope:.0f} mV")
+        last = codes[7]
+        print(f"  RWLR leads RWL by {last['rwlr_lead_ps']:.0f} ps and falls {last['rwlr_fall_lag_ps']:.0f} ps after "
+              f"it; SE rises in {last['se_rise_ps']:.0f} ps and falls {codes[0]['se_off_ps']:.0f} ps after RWLR; "
+              f"ramp {codes[0]['reset_mv']:.1f} mV short of VDD before the second read")
+        if last["se_ps"] > (lag + FAIL_V / slope) * 1e3:
+            failures.append(f"{name}: code 7 lands {last['se_ps']:.0f} ps after RWL")
+        if last["rwlr_fall_lag_ps"] <= 0:
+            failures.append(f"{name}: RWLR falls before RWL")
+        if name in spread:
+            print(f"  RWLR to SE at code {MISMATCH_CODE} over {options.samples} samples: sigma {spread[name]:.2f} ps, "
+                  f"{spread[name] * slope:.1f} mV of bitline")
+    devices = sum(line.startswith("XM") for line in DELAY.read_text().splitlines())
     buffer.write(f"# transistors: {devices}\n")
+    for name, sigma in spread.items():
+        buffer.write(f"# {name}: RWLR to SE at code {MISMATCH_CODE}, sigma {sigma:.2f} ps over {options.samples} "
+                     "mismatch samples\n")
     OUT.write_text(buffer.getvalue())
     print("transistors:", devices)
-    for name, millivolts in worst.items():
-        verdict = "ok" if millivolts >= MINIMUM_STEP_MV else "BELOW 90 mV"
-        print(f"{name}: smallest step {millivolts:.0f} mV of bitline, {verdict}")
+    print("\n".join(failures) or "every corner meets the code 7 and step targets")
 
 
 if __name__ == "__main__":

@@ -7,9 +7,9 @@
 xctrl CLK WE RE WADDR0 WADDR1 WADDR2 WADDR3 RADDR0 RADDR1 RADDR2 RADDR3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + DONE0 DONE1 DONE2 DONE3 DONE4 DONE5 DONE6 DONE7 DONE8 DONE9 DONE10 DONE11 DONE12 DONE13 DONE14 DONE15
-+ WWLR RWLR WEN WWLEN REN PRE_B NTAIL_EN SE_START WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3
++ WWLR RWLR WEN WWLEN REN PRE_B NTAIL_EN WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 VDD VSS sawtail_ctrl
-xdelay SE_START TRIM0 TRIM1 TRIM2 SE VDD VSS sawtail_delay
+xdelay RWLR TRIM0 TRIM1 TRIM2 SE VDD VSS sawtail_delay
 
 * row decoders
 xwdec WA0 WA1 WA2 WA3 WWLEN WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WWLR VDD VSS sawtail_rowdec

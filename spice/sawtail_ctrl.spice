@@ -1,7 +1,7 @@
 * Clock, input latches and read/write enables of the register file
 .subckt sawtail_ctrl CLK WE RE WADDR0 WADDR1 WADDR2 WADDR3 RADDR0 RADDR1 RADDR2 RADDR3 D0 D1 D2 D3
 + D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DONE0 DONE1 DONE2 DONE3 DONE4 DONE5 DONE6 DONE7 DONE8
-+ DONE9 DONE10 DONE11 DONE12 DONE13 DONE14 DONE15 WWLR RWLR WEN WWLEN REN PRE_B NTAIL_EN SE_START
++ DONE9 DONE10 DONE11 DONE12 DONE13 DONE14 DONE15 WWLR RWLR WEN WWLEN REN PRE_B NTAIL_EN
 + WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14
 + DL15 VDD VSS
 
@@ -92,11 +92,10 @@ xtie VSS VSS VDD VDD HIGH TIELOW sky130_fd_sc_hd__conb_1
 xhold HIGH ALLDONE CLKI VSS VSS VDD VDD HOLD sky130_fd_sc_hd__dlrtp_1
 
 * read enables
-* Four parallel inverters off one NAND keep PRE_B, NTAIL_EN and SE_START level with REN.
+* Three parallel inverters off one NAND keep PRE_B and NTAIL_EN level with REN.
 xread HOLD CLKI RE_L VSS VSS VDD VDD READ_B sky130_fd_sc_hd__nand3b_4 $ clock on the middle input, hold on the inner one
 cread READ_B VSS 10f $ estimated wire load
 xren READ_B VSS VSS VDD VDD REN sky130_fd_sc_hd__inv_4 $ read decoder enable, about 30 fF
 xprecharge READ_B VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__inv_4 $ 16 precharge gates and wire, about 50 fF
 xntail READ_B VSS VSS VDD VDD NTAIL_EN sky130_fd_sc_hd__inv_4 $ 16 footers and wire, about 50 fF
-xsestart READ_B VSS VSS VDD VDD SE_START sky130_fd_sc_hd__inv_4 $ delay line input, about 35 fF
 .ends sawtail_ctrl

@@ -112,6 +112,27 @@ def test_delay_without_a_rising_output_fails(tmp_path):
         blocks.delay_figures(corner(tmp_path))
 
 
+def instances(lines, cell):
+    return [line.split() for line in lines if line.split() and line.split()[-1] == cell]
+
+
+def test_delay_deck_starts_the_line_from_a_replica_row():
+    lines = blocks.delay_deck(corner())
+    (delay,) = instances(lines, "sawtail_delay")
+    (decoder,) = instances(lines, "sawtail_rowdec")
+    # the decoder's WLR port comes after its 4 addresses, enable and 16 wordlines
+    assert decoder[1 + 4 + 1 + 16] == delay[1] == "in"
+    assert not [line for line in lines if line.split()[:1] and line[0] in "vVeEbB" and " in " in f" {line} "]
+
+
+def test_sense_deck_enables_the_replica_apart_from_the_wordline():
+    # the edge bisection moves REN, so the delay line must not follow it
+    lines = blocks.sense_deck(corner(), "sense", 0)
+    (delay,) = instances(lines, "sawtail_delay")
+    decoders = {words[1 + 4 + 1 + 16]: words[1 + 4] for words in instances(lines, "sawtail_rowdec")}
+    assert decoders[delay[1]] != "ren"
+
+
 def test_parameter_file_round_trip(tmp_path):
     values = blocks.read_params(CASES / "model_params.txt")
     path = tmp_path / "model.params"
