@@ -2,12 +2,12 @@
 .subckt sawtail_delay IN TRIM0 TRIM1 TRIM2 OUT VDD VSS
 
 * ramp reset
-XMRESET RAMP IN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ full ramp and units back to VDD well inside the low phase at 200 MHz
+XMRESET RAMP IN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ ramp within 2.3 mV of VDD before the next read at 200 MHz, ss_cold code 0 (sizing/delay.py, schematic)
 
 * replica read stacks
 * Each leg copies one cell's read port (access, driver) and the column's footer, so the ramp current follows
-* the read-0 bitline current over the corners. Thirty-two legs average their mismatch down to about 3 ps
-* of SE at tt.
+* the read-0 bitline current over the corners. Thirty-two legs average their mismatch down to a sigma of
+* RWLR to SE of 3.3 ps at tt and 7.8 ps at ss_cold, 12 and 19 mV of bitline (sizing/delay.py, 6 samples).
 XMLEG0A RAMP IN LEG0_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLEG0D LEG0_1 VDD LEG0_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.14 ps=1.14
 XMLEG0F LEG0_2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -106,16 +106,17 @@ XMLEG31D LEG31_1 VDD LEG31_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 
 XMLEG31F LEG31_2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trimmed ramp capacitance
-* A unit is a 8.8 um MIM square. Each group hangs from the ramp with its bottom plate held at VDD by a pMOS
+* MIM units are linear over the ramp's swing and match to well under a percent, and they sit in the metal
+* stack over the legs. A unit is an 8.8 um square, a step of 176 to 287 mV of read-0 bitline. Each group hangs from the ramp with its bottom plate held at VDD by a pMOS
 * whose source sits at VDD, so the switch has its full gate drive whatever the ramp does. TRIMn high opens
 * the switch and leaves the bottom plate floating, which takes the group out. The switches are 20 um per
 * unit, so every group charges through the same RC.
-XMSW0 BOTTOM0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMSW0 BOTTOM0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 um a unit
 XC0A RAMP BOTTOM0 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
-XMSW1 BOTTOM1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMSW1 BOTTOM1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 um a unit
 XC1A RAMP BOTTOM1 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 XC1B RAMP BOTTOM1 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
-XMSW2 BOTTOM2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMSW2 BOTTOM2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 20 um a unit
 XC2A RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 XC2B RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 XC2C RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
@@ -141,7 +142,8 @@ XMGATENIN GATEMID IN VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.1
 
 * output driver
 * The pull-ups set the SE edge into the 16 sense amplifiers and their wire. The pull-downs are only wide
-* enough for SE to fall within about 200 ps of IN at ss_cold.
+* enough for SE to fall within about 200 ps of IN at ss_cold. Into 200 fF SE rises from 10% to 90% in
+* 115 ps and falls 208 ps after RWLR at ss_cold (sizing/delay.py, schematic).
 XMOUTP0 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMOUTN0 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMOUTP1 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
