@@ -2,12 +2,12 @@
 .subckt sawtail_delay IN TRIM0 TRIM1 TRIM2 OUT VDD VSS
 
 * ramp reset
-XMRESET RAMP IN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ ramp within 2.3 mV of VDD before the next read at 200 MHz, ss_cold code 0 (sizing/delay.py, schematic)
+XMRESET RAMP IN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ ramp within 2.4 mV of VDD before the next read at 200 MHz, ss_cold code 0 (sizing/delay.py, schematic)
 
 * replica read stacks
 * Each leg copies one cell's read port (access, driver) and the column's footer, so the ramp current follows
 * the read-0 bitline current over the corners. Thirty-two legs average their mismatch down to a sigma of
-* RWLR to SE of 3.3 ps at tt and 7.8 ps at ss_cold, 12 and 19 mV of bitline (sizing/delay.py, 6 samples).
+* RWLR to SE of 3.2 ps at tt and 7.7 ps at ss_cold, 12 and 19 mV of bitline (sizing/delay.py, 6 samples).
 XMLEG0A RAMP IN LEG0_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLEG0D LEG0_1 VDD LEG0_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.14 ps=1.14
 XMLEG0F LEG0_2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -107,7 +107,7 @@ XMLEG31F LEG31_2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.2
 
 * trimmed ramp capacitance
 * MIM units are linear over the ramp's swing and match to well under a percent, and they sit in the metal
-* stack over the legs. A unit is an 8.8 um square, a step of 176 to 287 mV of read-0 bitline. Each group hangs from the ramp with its bottom plate held at VDD by a pMOS
+* stack over the legs. A unit is an 8.8 um square, a step of 177 to 293 mV of read-0 bitline. Each group hangs from the ramp with its bottom plate held at VDD by a pMOS
 * whose source sits at VDD, so the switch has its full gate drive whatever the ramp does. TRIMn high opens
 * the switch and leaves the bottom plate floating, which takes the group out. The switches are 20 um per
 * unit, so every group charges through the same RC.
@@ -131,37 +131,38 @@ XMTRIPP DELAYED RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.1
 XMTRIPN DELAYED RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * AND with IN
-* IN pulls GATE_B up directly, so OUT falls with IN and the sense amplifiers reset at once. The pull-up has
-* to beat the pull-down stack while IN is still half way, hence its width against the small IN device.
-XMGATEINA GATE_B IN VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMGATEINB GATE_B IN VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMGATEINC GATE_B IN VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* IN pulls GATE_B up directly, so OUT falls with IN and the sense amplifiers reset at once. The 15 um of
+* pull-up beats the 8 um stack while IN is still half way down. The stack's IN device is as wide as the
+* DELAYED one, because the stack sets SE's rising edge.
+XMGATEINA GATE_B IN VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMGATEINB GATE_B IN VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMGATEINC GATE_B IN VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMGATED GATE_B DELAYED VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds GATE_B before the ramp trips
-XMGATEND GATE_B DELAYED GATEMID VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMGATENIN GATEMID IN VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGATEND GATE_B DELAYED GATEMID VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMGATENIN GATEMID IN VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output driver
 * The pull-ups set the SE edge into the 16 sense amplifiers and their wire. The pull-downs are only wide
 * enough for SE to fall within about 200 ps of IN at ss_cold. Into 200 fF SE rises from 10% to 90% in
-* 115 ps and falls 208 ps after RWLR at ss_cold (sizing/delay.py, schematic).
-XMOUTP0 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 100 ps and falls 204 ps after RWLR at ss_cold (sizing/delay.py, schematic).
+XMOUTP0 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMOUTN0 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMOUTP1 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOUTP1 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMOUTN1 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMOUTP2 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOUTP2 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMOUTN2 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMOUTP3 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOUTP3 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMOUTN3 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMOUTP4 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOUTP4 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMOUTN4 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMOUTP5 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOUTP5 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMOUTN5 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMOUTP6 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOUTP6 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMOUTN6 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMOUTP7 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOUTP7 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMOUTN7 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMOUTP8 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOUTP8 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMOUTN8 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMOUTP9 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOUTP9 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMOUTN9 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 .ends sawtail_delay

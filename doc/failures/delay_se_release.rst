@@ -8,7 +8,7 @@ same stack still took 320 to 360 ps at ss_cold, and buffering IN for the pull-up
 the buffer only switched near half supply (delay line on the read decoder, run with ngspice outside
 signoff, schematic).
 
-The pull-up on GATE_B is now three 4 um pMOS on IN, and the stack's IN device is 4 um against a 6 um
-DELAYED device, so the pull-up wins while IN is still high. The driver's pull-downs are 1.2 um, and
+The pull-up on GATE_B is now three 5 um pMOS on IN against an 8 um plus 8 um stack, so the pull-up wins
+while IN is still half way down. The driver's pull-downs are 1.2 um, and
 the replica row pulls WLR down through 8 um. SE now falls about 200 ps after RWLR at ss_cold and
 110 ps at ff_hot (sizing/delay.py, schematic).

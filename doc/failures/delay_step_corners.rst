@@ -10,7 +10,7 @@ The inverter's trip point sits lower at the cold corners, so the ramp must fall 
 1.62 V and -40 C the trip stage works near threshold, so its delay grows as the ramp slows, which adds
 to every step.
 
-The trip stage is now a 4 um over 4 um inverter into a 6 um input, whose trip point moves least
-between ss_cold and ff_hot of the sizes tried. The steps are 258 to 287 mV at ss_cold and 176 to
-196 mV at fs_hot and ff_hot (sizing/delay.py, schematic). The ss_cold steps are still above the 260 mV
+The trip stage is now a 4 um over 4 um inverter into an 8 um input, whose trip point moves least
+between ss_cold and ff_hot of the sizes tried. The steps are 261 to 293 mV at ss_cold and 177 to
+198 mV at fs_hot and ff_hot (sizing/delay.py, schematic). The ss_cold steps are still above the 260 mV
 aimed for, and a smaller unit would take fs_hot below 170 mV.

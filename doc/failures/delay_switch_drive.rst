@@ -13,5 +13,5 @@ Each group now has its top plate on the ramp and its bottom plate held at VDD by
 is at VDD, so the switch has full gate drive whatever the ramp does. A switch that is off leaves the
 bottom plate floating below VDD, which only reverse-biases its junction. The switches are 20 um per
 unit, so every group charges through the same RC, and a half unit behind a switch that is always on
-gives code 7 the same lag as the other codes. The step from code 7 to 6 is now 0.94 of the others at
+gives code 7 the same lag as the other codes. The step from code 7 to 6 is now 0.96 of the others at
 ff_hot (sizing/delay.py, schematic).
