@@ -2,12 +2,12 @@
 .subckt sawtail_delay IN TRIM0 TRIM1 TRIM2 OUT VDD VSS
 
 * ramp reset
-XMRESET RAMP IN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ ramp within 2.4 mV of VDD before the next read at 200 MHz, ss_cold code 0 (sizing/delay.py, schematic)
+XMRESET RAMP IN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ ramp within 1.4 mV of VDD before the next read at 200 MHz, ss_cold code 0 (sizing/delay.py, schematic)
 
 * replica read stacks
 * Each leg copies one cell's read port (access, driver) and the column's footer, so the ramp current follows
 * the read-0 bitline current over the corners. Thirty-two legs average their mismatch down to a sigma of
-* RWLR to SE of 3.2 ps at tt and 7.7 ps at ss_cold, 12 and 19 mV of bitline (sizing/delay.py, 6 samples).
+* RWLR to SE of 3.0 ps at tt and 7.3 ps at ss_cold, 11 and 18 mV of bitline (sizing/delay.py, 6 samples).
 XMLEG0A RAMP IN LEG0_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLEG0D LEG0_1 VDD LEG0_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.14 ps=1.14
 XMLEG0F LEG0_2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -107,24 +107,26 @@ XMLEG31F LEG31_2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.2
 
 * trimmed ramp capacitance
 * MIM units are linear over the ramp's swing and match to well under a percent, and they sit in the metal
-* stack over the legs. A unit is an 8.8 um square, a step of 177 to 293 mV of read-0 bitline. Each group hangs from the ramp with its bottom plate held at VDD by a pMOS
-* whose source sits at VDD, so the switch has its full gate drive whatever the ramp does. TRIMn high opens
-* the switch and leaves the bottom plate floating, which takes the group out. The switches are 20 um per
-* unit, so every group charges through the same RC.
+* stack over the legs. A unit is an 8.45 um square, a step of 176 to 277 mV
+* of read-0 bitline over the corners (model bench, extracted column).
+* Each group hangs from the ramp with its bottom plate held at VDD by a pMOS whose source sits at VDD, so
+* the switch has its full gate drive whatever the ramp does. TRIMn high opens the switch and leaves the
+* bottom plate floating, which takes the group out. The switches are 20 um per unit, so every group
+* charges through the same RC.
 XMSW0 BOTTOM0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 um a unit
-XC0A RAMP BOTTOM0 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
+XC0A RAMP BOTTOM0 sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
 XMSW1 BOTTOM1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 um a unit
-XC1A RAMP BOTTOM1 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
-XC1B RAMP BOTTOM1 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
+XC1A RAMP BOTTOM1 sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
+XC1B RAMP BOTTOM1 sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
 XMSW2 BOTTOM2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 20 um a unit
-XC2A RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
-XC2B RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
-XC2C RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
-XC2D RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
+XC2A RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
+XC2B RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
+XC2C RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
+XC2D RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
 * A half unit behind a switch that is always on lags the ramp as the trimmed units do, so that the step
 * from code 7 to 6 is not shortened by that lag alone.
 XMSWH BOTTOMH VSS VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCH RAMP BOTTOMH sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+XCH RAMP BOTTOMH sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0
 
 * trip
 XMTRIPP DELAYED RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal widths, the trip point moves least between ss_cold and ff_hot

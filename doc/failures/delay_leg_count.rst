@@ -8,5 +8,5 @@ copies of the read stack, so their current mismatch dominates, and it averages d
 them (delay line on the read decoder, run with ngspice outside signoff, schematic).
 
 The line now has 32 legs, with the capacitor units, switches and reset scaled to match, and the same
-samples give 3.2 ps at tt and 7.7 ps at ss_cold (12 and 19 mV, sizing/delay.py). The selected wordline against RWLR adds about 6 ps at tt from the
+samples give 3.0 ps at tt and 7.3 ps at ss_cold (11 and 18 mV, sizing/delay.py). The selected wordline against RWLR adds about 6 ps at tt from the
 two rows' own mismatch, which belongs to the decoder.

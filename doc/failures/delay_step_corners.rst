@@ -11,6 +11,7 @@ The inverter's trip point sits lower at the cold corners, so the ramp must fall 
 to every step.
 
 The trip stage is now a 4 um over 4 um inverter into an 8 um input, whose trip point moves least
-between ss_cold and ff_hot of the sizes tried. The steps are 261 to 293 mV at ss_cold and 177 to
-198 mV at fs_hot and ff_hot (sizing/delay.py, schematic). The ss_cold steps are still above the 260 mV
-aimed for, and a smaller unit would take fs_hot below 170 mV.
+between ss_cold and ff_hot of the sizes tried. With 8.45 um units the steps are 263 to 277 mV at
+ss_cold, 209 to 232 mV at tt and sf_cold, and 176 to 191 mV at ff_hot and fs_hot (model bench,
+extracted column). The ss_cold steps are still above the 260 mV aimed for. The unit is as small as
+ff_hot's step from code 7 to 6 allows, and a larger unit makes the ss_cold steps larger still.
