@@ -74,7 +74,7 @@ def bench(corner):
     lines += [f"cload{name.lower()} {name} 0 10f" for name in connect if re.fullmatch(r"WA\d|RA\d|DL\d+", name)]
     # Replica wordlines: decoder and wordline delay of about 0.25 ns at tt and 0.45 ns at ss_cold
     lines += ["rwrep WWLEN WWLR_RC 10k", "cwrep WWLR_RC 0 15f", "xwrep WWLR_RC 0 0 VDD VDD WWLR sky130_fd_sc_hd__buf_1",
-              "rrrep REN RWLR_RC 10k", "crrep RWLR_RC 0 15f", "xrrep RWLR_RC 0 0 VDD VDD RWLR sky130_fd_sc_hd__buf_1"]
+              "rrrep REN RWLR_RC 10k", "crrep RWLR_RC 0 15f", "xrrep RWLR_RC 0 0 VDD VDD RWLR sky130_fd_sc_hd__buf_8"]
     lines += [f"vtrim{bit} TRIM{bit} 0 {vdd * bit_on}" for bit, bit_on in ((0, 1), (1, 1), (2, 0))]
     lines += ["xdelay RWLR TRIM0 TRIM1 TRIM2 SE VDD 0 sawtail_delay", "cse SE 0 120f"]
     # Sense amplifiers: done follows RWLR rather than SE, so that the read finishes well inside
