@@ -327,8 +327,10 @@ def sense_deck(corner, name, output):
     lines += driven("ren_b", pulse_edge(start))
     # The delay line starts from a replica row of its own, enabled with the read, so that the bisection below
     # moves the selected wordline alone against SE.
-    for net in ("ren", "pre_b", "ntail_en", "replica_en"):
-        lines.append(f"x{net} {'ren_b' if net == 'ren' else 'read_b'} 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_4")
+    # each enable through the control's own driver cell
+    drivers = {"ren": "inv_4", "pre_b": "inv_12", "ntail_en": "inv_4", "replica_en": "inv_4"}
+    for net, cell in drivers.items():
+        lines.append(f"x{net} {'ren_b' if net == 'ren' else 'read_b'} 0 0 vdd vdd {net} sky130_fd_sc_hd__{cell}")
     for bit in range(4):
         lines += driven(f"a{bit}", "dc 0")
     lines += driven("low", "0")

@@ -6,10 +6,11 @@ The margin and trim benches share it. The column comes from signoff's netlist, s
 from sawtail import netlist, stimulus
 
 # What the other 15 columns add to each wordline and column control: their piece of the wire in the drawn column's
-# extraction (3.1 fF of WWL, 2.8 of RWL, 3.4 of PRE_B, 2.5 of NTAIL_EN, 10.3 of SE and 4.3 of VREF) and the gates
-# on it (two pass gates, one read access device, the precharge and Ntail, at about 0.75 fF for a minimum device and
-# 1.6 fF for Ntail). The other sense amplifiers are simulated (OTHER_AMPLIFIERS), so SE and VREF get only the wire.
-OTHER_COLUMNS = {"wwl": "70f", "rwl": "55f", "pre_b": "60f", "ntail_en": "60f", "se": "155f", "vref": "65f"}
+# extraction (3.1 fF of WWL, 2.8 of RWL, 7.2 of PRE_B, 2.5 of NTAIL_EN, 11.5 of SE and 4.2 of VREF) and the gates
+# on it (two pass gates, one read access device, the precharge and the reference switch, and Ntail, at about 0.75 fF
+# for a minimum device and 1.6 fF for Ntail). The other sense amplifiers are simulated (OTHER_AMPLIFIERS), so SE and
+# VREF get only the wire.
+OTHER_COLUMNS = {"wwl": "70f", "rwl": "55f", "pre_b": "130f", "ntail_en": "60f", "se": "175f", "vref": "65f"}
 
 
 # The sense point: the split between RBL and VREF is taken as SE rises through this share of the supply, before the

@@ -96,6 +96,6 @@ xhold HIGH ALLDONE CLKI VSS VSS VDD VDD HOLD sky130_fd_sc_hd__dlrtp_1
 xread HOLD CLKI RE_L VSS VSS VDD VDD READ_B sky130_fd_sc_hd__nand3b_4 $ clock on the middle input, hold on the inner one
 cread READ_B VSS 10f $ estimated wire load
 xren READ_B VSS VSS VDD VDD REN sky130_fd_sc_hd__inv_4 $ read decoder enable, about 30 fF
-xprecharge READ_B VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__inv_4 $ 16 precharge gates and wire, about 50 fF
+xprecharge READ_B VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__inv_12 $ 16 precharges, 16 reference switches and wire, about 140 fF
 xntail READ_B VSS VSS VDD VDD NTAIL_EN sky130_fd_sc_hd__inv_4 $ 16 footers and wire, about 50 fF
 .ends sawtail_ctrl
