@@ -8,7 +8,9 @@ that shows the fix. Findings are numbered as in the plan review (sawtail plan re
 findings). A row marked open names the part that will cover it once that part is built. Times and
 voltages in the failing cases of R1 to R13 and R20 to R26 are the reviewers' estimates from the
 kit's Liberty and models, not simulations. R14 to R19 come from a reading of the first cut with
-the pattern bench rerun on the schematic. The design's own figures, with the runs that made them
+the pattern bench rerun on the schematic. R27 to R35 come from a review of the built specification
+that read its netlists, benches and run files; R30 and R36 to R41 belong to the standby and sleep
+work and stay open until it is built. The design's own figures, with the runs that made them
 and whether they are schematic or extracted, are in the README.
 
 .. list-table::
@@ -223,9 +225,60 @@ and whether they are schematic or extracted, are in the README.
      - If code 7 passes everywhere, the trim never finds an edge.
      - The trim bench prints the read-0 split of every code. Code 7 passes at every corner, and
        from its waveforms the edge lies 95 ps (ff_hot) to 370 ps (ss_cold) of sense enable beyond
-       it. We keep the range, because a faster one would leave one step of margin at ff_hot,
-       where the step is smallest. Access at the chosen code meets 3.5 ns, not the 2.5 ns goal.
+       it. The first design kept that range. R27 replaced it.
      - trim bench, recorded in the README
+   * - R27
+     - serious
+     - The trim never found its edge. Code 7 passed at every corner, so code 6 was chosen everywhere,
+       with 205 to 558 mV of read-0 margin, and access at ss_cold was 2.81 ns.
+     - The delay line starts from the read decoder's replica wordline and discharges a ramp of binary
+       MIM units with 32 replica read stacks, so code 7 fires SE before the bitline has fallen
+       0.2 V at every corner. The amplifier decides on a sampled reference and is faster.
+     - project row trim_edge (model bench), access_stretch (pattern bench), margin rows
+   * - R28
+     - serious
+     - The model took the bitline at SE's 50% point and the margin bench at 10%.
+     - One sense point, SE rising through 10% of the supply, for the model's SE times, its decision
+       and the margin bench (sawtail/rig.py). The datasheet names it.
+     - margin rows at the chosen code, with the edge inside the range
+   * - R29
+     - serious
+     - The read-0 margin's spread was about 11% of the bitline's fall, so a step sized for the offset
+       alone left the margin rows short.
+     - The spread was taken apart (doc/read_margin_spread.rst). Most of it is the selected cell's
+       turn-on, which does not shrink with the fall, so the step was sized for about 50 mV of
+       sigma near the edge and the replica current averages 32 stacks.
+     - margin rows at the chosen codes, and at the two crossings of the passives
+   * - R31
+     - minor
+     - `make pattern` failed on a fresh clone, because the column's layout was not built.
+     - The pattern target draws the column first.
+     - the README's commands on a fresh clone
+   * - R32
+     - minor
+     - The input pair's comment claimed an offset sigma under 8 mV that was never measured.
+     - The amplifier was redesigned, and its comments give measured figures with their run or none.
+     - reading the netlist
+   * - R33
+     - minor
+     - The leakage bench and the standby deck disagreed on one current at fs_hot.
+     - The leakage bench printed the last point of a current on which the trapezoidal rule rings.
+       It now prints the settled mean, as the standby deck does
+       (doc/failures/standby_current_ringing.rst).
+     - leakage bench and standby deck at fs_hot (0.0248 pA from both)
+   * - R34
+     - serious
+     - The step must also carry the spread of the selected cell's read current and of the shared
+       SE time, not only the offset.
+     - As R29. The delay line's own SE sigma is 1.8 to 7.8 ps over its corners (sizing/delay.py).
+     - margin rows at the chosen codes
+   * - R35
+     - serious
+     - The ramp started with REN, so it timed the decoder with a MIM capacitor, and the crossing with
+       low passives could take a whole step.
+     - The ramp starts from the replica wordline. The margin bench runs its 20 samples at both
+       crossings of the passives, where signoff judges the margin rows (make crossings).
+     - margin rows at the passives crossings, recorded in the README
 
 Repairs from the review of the first cut: the leakage bench reads femtoamperes at every corner
 but ss_cold (R17), the pattern bench's step was checked (R16), a margin sample takes 26 to 28.5
