@@ -224,7 +224,7 @@ module sawtail (
         violated = changed > rise - setup_ns;
     endfunction
 
-    // The falling clock edge ends a read end_ns later, when SE_START falls and the delay line drops SE.
+    // The falling clock edge ends a read end_ns later, when the replica wordline falls and the delay line drops SE.
     function automatic bit ended(input real rise);
         ended = last_fall > rise && $realtime >= last_fall + end_ns;
     endfunction
