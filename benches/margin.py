@@ -42,11 +42,12 @@ TRIALS = 5
 SPAN = 0.1
 CENTER = 0.03
 
-# REF's hold is taken over the longest read, the read of the 1 at the slowest code. PRE_B's edge still lifts REF
+# REF's hold is taken over a long read, the read of the 1 at code 2, three codes slower than the chosen code of every
+# corner. Code 0 fires after the falling clock has ended the read in some samples at ss_cold. PRE_B's edge still lifts REF
 # through the switch while it rises, so the window opens once PRE_B is within 2% of the supply. It closes as SE
 # leaves ground, because SE's edge lifts REF and RBL alike (by about 5 mV each before the sense point at ff_hot),
 # which is part of the sampling step and not of the hold.
-SLOWEST_CODE = 0
+HOLD_CODE = 2
 SETTLED_SHARE = 0.98
 SE_START_SHARE = 0.02
 
@@ -81,8 +82,8 @@ def control(vdd, kind, code):
              # both reads, until the column reports the decision of the second
              f"stop when time > {(edge(1) + 0.3) * 1e-9:.4e} when {done}",
              f"tran {step.format(stop=edge(1) + READ_NS)}", "write reads.raw", "delete all",
-             # the read of the 1 at the slowest code, up to the sense point
-             *alter_code(SLOWEST_CODE, vdd),
+             # the read of the 1 at code 2, up to the sense point
+             *alter_code(HOLD_CODE, vdd),
              f"stop when time > {(edge(0) + 0.2) * 1e-9:.4e} when v(se) > {0.5 * vdd:.4f}",
              f"tran {step.format(stop=edge(0) + READ_NS)}", "write hold.raw", "delete all", *alter_code(code, vdd),
              # from here on a run ends as soon as one side of the column's latch has fallen in the first read;
@@ -143,7 +144,7 @@ def main():
     settled = measure.first_crossing(hold.time, hold["v(pre_b)"], SETTLED_SHARE * vdd, 1, first)
     enabled = measure.sense_time(hold, "v(se)", vdd, first, SE_START_SHARE)
     if enabled <= settled:
-        raise ValueError("SE rose before PRE_B settled in the read at the slowest code")
+        raise ValueError(f"SE rose before PRE_B settled in the read at code {HOLD_CODE}")
     # REF's own movement: the VREF pin floats on its decoupling in this bench and sags during the read
     drift = (measure.value_at(hold.time, hold[sampled(kind)], enabled)
              - measure.value_at(hold.time, hold[sampled(kind)], settled))

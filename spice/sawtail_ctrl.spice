@@ -86,10 +86,13 @@ xdoned DONE12 DONE13 DONE14 DONE15 VSS VSS VDD VDD DONED sky130_fd_sc_hd__and4_1
 xalldone DONEA DONEB DONEC DONED VSS VSS VDD VDD ALLDONE sky130_fd_sc_hd__and4_1
 
 * hold
-* HOLD is set once every column is done and cleared while the clock is low. DONE must be
-* low again by the next rising edge, or HOLD sets at once and blocks that read.
+* HOLD is set once every column is done and cleared while the clock is low. DONE counts only
+* while the replica wordline is high: after a read that the falling edge ended at ss_cold, the
+* amplifiers' DONE can still be high at the next rising edge, and would set HOLD at once and
+* block that read.
 xtie VSS VSS VDD VDD HIGH TIELOW sky130_fd_sc_hd__conb_1
-xhold HIGH ALLDONE CLKI VSS VSS VDD VDD HOLD sky130_fd_sc_hd__dlrtp_1
+xdonegate ALLDONE RWLR VSS VSS VDD VDD READ_DONE sky130_fd_sc_hd__and2_1
+xhold HIGH READ_DONE CLKI VSS VSS VDD VDD HOLD sky130_fd_sc_hd__dlrtp_1
 
 * read enables
 * Three parallel inverters off one NAND keep PRE_B and NTAIL_EN level with REN.

@@ -107,22 +107,22 @@ XMLEG31F LEG31_2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.2
 
 * trimmed ramp capacitance
 * MIM units are linear over the ramp's swing and match to well under a percent, and they sit in the metal
-* stack over the legs. A unit is an 8.45 um square, a step of 176 to 277 mV
+* stack over the legs. A unit is an 8.95 um square, a step of 210 to 310 mV
 * of read-0 bitline over the corners (model bench, extracted column).
 * Each group hangs from the ramp with its bottom plate held at VDD by a pMOS whose source sits at VDD, so
 * the switch has its full gate drive whatever the ramp does. TRIMn high opens the switch and leaves the
 * bottom plate floating, which takes the group out. The switches are 20 um per unit, so every group
 * charges through the same RC.
 XMSW0 BOTTOM0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 um a unit
-XC0A RAMP BOTTOM0 sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
+XC0A RAMP BOTTOM0 sky130_fd_pr__cap_mim_m3_1 w=8.95 l=8.95
 XMSW1 BOTTOM1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 um a unit
-XC1A RAMP BOTTOM1 sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
-XC1B RAMP BOTTOM1 sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
+XC1A RAMP BOTTOM1 sky130_fd_pr__cap_mim_m3_1 w=8.95 l=8.95
+XC1B RAMP BOTTOM1 sky130_fd_pr__cap_mim_m3_1 w=8.95 l=8.95
 XMSW2 BOTTOM2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 20 um a unit
-XC2A RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
-XC2B RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
-XC2C RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
-XC2D RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
+XC2A RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.95 l=8.95
+XC2B RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.95 l=8.95
+XC2C RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.95 l=8.95
+XC2D RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.95 l=8.95
 * A half unit behind a switch that is always on lags the ramp as the trimmed units do, so that the step
 * from code 7 to 6 is not shortened by that lag alone.
 XMSWH BOTTOMH VSS VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

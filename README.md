@@ -42,7 +42,7 @@ come with it, and doc/datasheet.md gives the pins, timing, trim procedure and re
 | WE, WADDR[3:0], D[15:0] | input | Write enable, row and data, captured at the rising edge |
 | RE, RADDR[3:0] | input | Read enable and row, captured at the rising edge |
 | Q[15:0] | output | Read data, held until the next read |
-| TRIM[2:0] | input | Sense-enable delay code, static; code 0 is the slowest, code 6 at every corner |
+| TRIM[2:0] | input | Sense-enable delay code, static; code 0 is the slowest, code 5 at every corner |
 | VREF | analog input | Sense reference, VDD - 0.2 V |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
@@ -59,12 +59,14 @@ to what the bench finds in CI. Every other bench reads its corner's code from th
 run at a crossing of the ranges takes the code of the locked corner with the same process. The
 datasheet gives the procedure step by step.
 
-Code 7 passes at every corner, on the model and on the transistor read path of the model bench,
-so the passing edge lies beyond the range and the trim chooses code 6 everywhere. We keep the
-range, because the chosen code's read-0 margin then holds several hundred millivolts, while a
-faster range would leave one step at ff_hot, where the step near the chosen code is smallest
-(62.6 mV from code 6 to 7, from the transistor trim bench that the model replaced, CI run of
-c8d8dab). The cost is access: the 2.5 ns goal is missed at ss_cold.
+The delay line starts its ramp when the read decoder's replica wordline rises. The replica row has
+no address stack and a strong driver, so it leads every read wordline, and 32 copies of the read
+stack discharge the ramp. TRIM switches binary-weighted MIM units onto the ramp (code 0 all of them,
+code 7 none), so the steps are nearly equal, about 180 to 270 mV of bitline fall depending on the
+corner (sizing/tables/delay.csv). Code 7 fires SE before the bitline has fallen to VREF at every
+corner, so the model's fastest passing code is 6 and the chosen code 5 at every corner. The step is
+sized for the spread of the read-0 margin near the edge, which is mostly the selected cell's
+turn-on and does not shrink with the fall (doc/read_margin_spread.rst).
 
 ## Model and self-test
 

@@ -9,10 +9,18 @@ up and every read port sees a negative gate-source voltage, so the read ports le
 less than with the footer held on.
 
 A read is single-ended. The addressed cell pulls its precharged read bitline (RBL) down if it
-stores 0, and a StrongARM sense amplifier compares RBL with VREF once a trimmed delay line raises
-sense enable (SE). The delay line is starved by copies of the read stack, so SE follows the read
-current over the corners, and a 3-bit code on the TRIM pins moves SE in eight steps. The code is
-chosen once for each corner by the production trim described below.
+stores 0, and a StrongARM sense amplifier compares RBL with a local copy of VREF once a trimmed
+delay line raises sense enable (SE). Each amplifier samples VREF onto its own reference node while
+the precharge holds RBL, and both inputs float during the read on about the same capacitance, so
+the amplifier's kickback moves them alike. The delay line starts when the read decoder's replica
+wordline rises. 32 copies of the read stack discharge a ramp whose capacitance the 3-bit code on
+the TRIM pins switches in binary-weighted MIM units, so SE follows the read current over the
+corners and every step moves SE by about the same bitline voltage. The code is chosen once for
+each corner by the production trim described below.
+
+The amplifier decides on the bitline where SE rises through 10% of the supply, before the input
+pair conducts. We call this the sense point. The model and the margin bench both take the bitline
+there, so a read-0 margin means the same in both.
 
 ## Pins
 
@@ -22,7 +30,7 @@ chosen once for each corner by the production trim described below.
 | WE, WADDR[3:0], D[15:0] | input | Write enable, row and data, captured at the rising edge |
 | RE, RADDR[3:0] | input | Read enable and row, captured at the rising edge |
 | Q[15:0] | output | Read data, held until the next read |
-| TRIM[2:0] | input | Sense-enable code, static. Code 0 is the slowest and code 7 the fastest. |
+| TRIM[2:0] | input | Sense-enable code, static. Code 0 is the slowest and code 7 the fastest. The chosen code is 5 at every corner. |
 | VREF | analog input | Sense reference, VDD - 0.2 V, through the user's source. The macro holds 1 pF of MIM capacitance on it. |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
