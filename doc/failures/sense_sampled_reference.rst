@@ -159,3 +159,46 @@ fs_hot     +21.8        6.79          +20.0            246               167
 The sample means lie within 4.6 mV of the nominal die at every corner. The sigma is above the
 6 mV aimed for at tt, ff_hot and fs_hot. The 0.3 fF of unequal coupling from RBL and REF to tail,
 da and db was left as drawn, since it moves the mean and not the sigma.
+
+Offset at ff_hot
+----------------
+
+With the new delay line at code 5, the offset's sigma at ff_hot rose to 8.84 and 8.26 mV in two
+runs (means about +41 to +46 mV), against the 8 mV budget. We looked for its sources on the
+amplifier alone, with ``sizing/sense.py``'s bench run with ngspice outside signoff at ff_hot. A
+5 mV source in series with one gate moved the decision by these amounts, and the spread of each
+device's gate voltage at a fixed current density came from 40 to 60 mismatch draws:
+
+=======================  ===================  =====================
+Device                   Offset per mV (mV)   Gate sigma (mV)
+=======================  ===================  =====================
+Input pair 4.8/0.5       0.98                 2.0 to 2.8
+Latch nMOS 4/0.3         0.56                 3.6 to 4.1
+Latch pMOS 1/0.15        0.15                 11.4
+Reset pMOS, buffers      below 0.02
+=======================  ===================  =====================
+
+The latch nMOS contribute as much as the pair. Their share falls when the pair has more gain
+before they conduct, so we tried these on the same bench (SE to Q for a read of 1 and of 0 at
+ss_cold, against 667 and 686 ps for the drawn sizes):
+
+=====================================  ==============  ==============  ===============
+Change                                 Latch nMOS      Latch pMOS      SE to Q (ps)
+                                       per mV (mV)     per mV (mV)
+=====================================  ==============  ==============  ===============
+Latch nMOS 4/0.5                       0.67            0.38            817, 814
+Latch nMOS 8/0.3                       0.66            0.21            791, 806
+Latch pMOS 2/0.15                      0.51            0.21            682, 705
+Input pair 8/0.5                       0.45            0.11            693, 738
+Input pair 8/0.5, latch pMOS 2/0.15    0.43            0.16            710, 761
+=====================================  ==============  ==============  ===============
+
+A longer latch nMOS is slower and no better, because the latch pMOS then weigh more. The wider
+pair lowers all three contributions and costs about 50 ps, so it was drawn. Each pair device is
+now 8/0.5 in two fingers of 4 um, and the boost keeps its 2.4 um. RBL and REF each gained
+0.56 fF of wiring in the extracted column, so the reference capacitor was left as it was.
+
+Over 20 samples at ff_hot the offset has a sigma of 3.94 mV and a mean of +36.6 mV (25.3 to
+43.2 mV), from ``signoff sim signoff/sawtail.toml margin --corner ff_hot --samples 20 -j 3`` with
+the extracted column at code 5. SE to Q at ss_cold is 0.929 ns (0.616 ns to the decision and
+0.313 ns to Q, model bench, extracted).
