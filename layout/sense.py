@@ -278,8 +278,7 @@ def draw_sense(library):
     # The decision moves by about 37 mV per fF of difference between da and db (margin bench
     # at tt, extracted), so their wiring is matched too.
     y_in = y_kick + kick_w + 0.80
-    in_w = 4.0
-    boost_w = 2.4
+    in_w = 2.4
     y_vref = y_in - dev.GATE_CONTACT_GAP - dev.LICON / 2
     pair_end = PAIR_GAP / 2 + 2 * dev.SD_END + 0.28 + 2 * 0.5
     pair_left = dev.mos(cell, -pair_end, y_in, "nfet", in_w, 0.5, 2, gate=["top", "bottom"])
@@ -293,7 +292,7 @@ def draw_sense(library):
     for x in (-pair_end - 0.325, pair_end + 0.325):
         dev.rect(cell, lay.POLY, x - 0.25, y_in - dev.ENDCAP, x + 0.25, y_in + in_w + dev.ENDCAP)
     tail = dev.mos(cell, -TAIL_X - 0.69, y_in, "nfet", 2.0, 0.15, gate="bottom")
-    boost = dev.mos(cell, TAIL_X, y_in, "nfet", boost_w, 0.15, gate="none", poly_top=y_gate_in)
+    boost = dev.mos(cell, TAIL_X, y_in, "nfet", in_w, 0.15, gate="none", poly_top=y_gate_in)
     dev.gate_contact(cell, boost.poly[0], y_gate_in)
     for x, y in pair_gates + tail.gates + [(boost.poly[0], y_gate_in)]:
         gate_pin(cell, x, y)

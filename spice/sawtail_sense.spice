@@ -13,13 +13,13 @@ XMcap VSS ref VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.9 ad=0.406 as=0.406 pd=3
 * while the latch is being set.
 XMtail tail SE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdelay SE VSS VSS VDD VDD se_delay sky130_fd_sc_hd__buf_1
-XMboost tail se_delay VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ about the tail, one buffer later
+XMboost tail se_delay VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as tall as the pair
 
 * input pair
 * Both inputs float while the latch decides, so the pair's kickback is common mode and needs no
 * dummies.
-XMina da IN tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 um2, and gain ahead of the latch's mismatch
-XMinb db ref tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 um2, and gain ahead of the latch's mismatch
+XMina da IN tail VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 2.4 um2 for mismatch
+XMinb db ref tail VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 2.4 um2 for mismatch
 
 * regenerative latch
 XMna outa outb da VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.2 um2, next to the pair in mismatch

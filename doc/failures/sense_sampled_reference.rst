@@ -180,7 +180,7 @@ Reset pMOS, buffers      below 0.02
 
 The latch nMOS contribute as much as the pair. Their share falls when the pair has more gain
 before they conduct, so we tried these on the same bench (SE to Q for a read of 1 and of 0 at
-ss_cold, against 667 and 686 ps for the drawn sizes):
+ss_cold, against 667 and 686 ps for the 4.8/0.5 pair):
 
 =====================================  ==============  ==============  ===============
 Change                                 Latch nMOS      Latch pMOS      SE to Q (ps)
@@ -194,11 +194,39 @@ Input pair 8/0.5, latch pMOS 2/0.15    0.43            0.16            710, 761
 =====================================  ==============  ==============  ===============
 
 A longer latch nMOS is slower and no better, because the latch pMOS then weigh more. The wider
-pair lowers all three contributions and costs about 50 ps, so it was drawn. Each pair device is
-now 8/0.5 in two fingers of 4 um, and the boost keeps its 2.4 um. RBL and REF each gained
-0.56 fF of wiring in the extracted column, so the reference capacitor was left as it was.
+pair lowers all three contributions and costs about 50 ps, so we drew it, with each pair device
+in two fingers of 4 um and the boost left at 2.4 um. RBL and REF each gained 0.56 fF of wiring in
+the extracted column, so the reference capacitor was left as it was.
 
-Over 20 samples at ff_hot the offset has a sigma of 3.94 mV and a mean of +36.6 mV (25.3 to
-43.2 mV), from ``signoff sim signoff/sawtail.toml margin --corner ff_hot --samples 20 -j 3`` with
-the extracted column at code 5. SE to Q at ss_cold is 0.929 ns (0.616 ns to the decision and
-0.313 ns to Q, model bench, extracted).
+Each run below is ``signoff sim signoff/sawtail.toml margin --corner ff_hot --samples 20 -j 3``
+with the extracted column at code 5. The samples use the same seeds, so the runs compare sample by
+sample. The read margin of 0 is the mean less three sigma, against the 60 mV asked for.
+
+================  ===========  ============  ==============  =================  ==============
+Input pair        Mean (mV)    Sigma (mV)    Split of 0,     Bitline slope in   Read margin
+                                             mean (mV)       the 0 (V/ns)       of 0 (mV)
+================  ===========  ============  ==============  =================  ==============
+4.8/0.5           +48.7        7.38          -216            4.76               107
+6.4/0.5           +45.1        7.47          -184            4.44               125
+8/0.5             +36.6        3.94          -165            4.26               32
+================  ===========  ============  ==============  =================  ==============
+
+Only the 8/0.5 pair brings the sigma down, and 6.4/0.5 does not help at all, which the bench of
+the amplifier alone does not explain. 18 of its 20 offsets lie between 32 and 40 mV, where those of
+the other two spread over 25 mV. The cost is on the read of 0. RBL gains 0.56 fF of wiring and
+the wider pair's gate overlap, so the bitline falls about 10% more slowly and the split at the
+sense point is 51 mV smaller on average. At ff_hot the read margin of 0 then falls to 32 mV
+(mean 201 mV, sigma 56 mV), below the 60 mV asked for.
+
+At tt the 8/0.5 pair gave a sigma of 3.74 mV (mean +27.8 mV) and a read margin of 0 of 84 mV,
+and SE to Q at ss_cold was 0.929 ns (0.616 ns to the decision and 0.313 ns to Q, model bench,
+extracted), against 0.911 ns before. At ss_cold, though, 14 of the 20 samples of the margin bench
+failed with "nothing crosses 0.162" after the second edge, against 1 of 20 with the 4.8/0.5 pair
+(same command and code). The bench's first run stops once DONE is high after 6.3 ns, and DONE was
+still high from the first read. In sample 2 seta_b stayed low for 1.3 ns after SE fell. The latch
+cannot reset outa until the minimum-size reset devices have also charged da and tail, and with
+the wider pair these carry the channel of an 8 um device in inversion.
+
+The pair went back to 4.8/0.5, so the offset at ff_hot is as before and still misses the 6.5 mV
+aimed for. A wider pair needs larger reset devices on da and tail, which add to SE's load, and
+RBL must lose elsewhere what the pair adds to it, before it can be drawn again.
