@@ -159,3 +159,74 @@ fs_hot     +21.8        6.79          +20.0            246               167
 The sample means lie within 4.6 mV of the nominal die at every corner. The sigma is above the
 6 mV aimed for at tt, ff_hot and fs_hot. The 0.3 fF of unequal coupling from RBL and REF to tail,
 da and db was left as drawn, since it moves the mean and not the sigma.
+
+Offset at ff_hot
+----------------
+
+With the new delay line at code 5, the offset's sigma at ff_hot rose to 8.84 and 8.26 mV in two
+runs (means about +41 to +46 mV), against the 8 mV budget. We looked for its sources on the
+amplifier alone, with ``sizing/sense.py``'s bench run with ngspice outside signoff at ff_hot. A
+5 mV source in series with one gate moved the decision by these amounts, and the spread of each
+device's gate voltage at a fixed current density came from 40 to 60 mismatch draws:
+
+=======================  ===================  =====================
+Device                   Offset per mV (mV)   Gate sigma (mV)
+=======================  ===================  =====================
+Input pair 4.8/0.5       0.98                 2.0 to 2.8
+Latch nMOS 4/0.3         0.56                 3.6 to 4.1
+Latch pMOS 1/0.15        0.15                 11.4
+Reset pMOS, buffers      below 0.02
+=======================  ===================  =====================
+
+The latch nMOS contribute as much as the pair. Their share falls when the pair has more gain
+before they conduct, so we tried these on the same bench (SE to Q for a read of 1 and of 0 at
+ss_cold, against 667 and 686 ps for the 4.8/0.5 pair):
+
+=====================================  ==============  ==============  ===============
+Change                                 Latch nMOS      Latch pMOS      SE to Q (ps)
+                                       per mV (mV)     per mV (mV)
+=====================================  ==============  ==============  ===============
+Latch nMOS 4/0.5                       0.67            0.38            817, 814
+Latch nMOS 8/0.3                       0.66            0.21            791, 806
+Latch pMOS 2/0.15                      0.51            0.21            682, 705
+Input pair 8/0.5                       0.45            0.11            693, 738
+Input pair 8/0.5, latch pMOS 2/0.15    0.43            0.16            710, 761
+=====================================  ==============  ==============  ===============
+
+A longer latch nMOS is slower and no better, because the latch pMOS then weigh more. The wider
+pair lowers all three contributions and costs about 50 ps, so we drew it, with each pair device
+in two fingers of 4 um and the boost left at 2.4 um. RBL and REF each gained 0.56 fF of wiring in
+the extracted column, so the reference capacitor was left as it was.
+
+Each run below is ``signoff sim signoff/sawtail.toml margin --corner ff_hot --samples 20 -j 3``
+with the extracted column at code 5. The samples use the same seeds, so the runs compare sample by
+sample. The read margin of 0 is the mean less three sigma, against the 60 mV asked for.
+
+================  ===========  ============  ==============  =================  ==============
+Input pair        Mean (mV)    Sigma (mV)    Split of 0,     Bitline slope in   Read margin
+                                             mean (mV)       the 0 (V/ns)       of 0 (mV)
+================  ===========  ============  ==============  =================  ==============
+4.8/0.5           +48.7        7.38          -216            4.76               107
+6.4/0.5           +45.1        7.47          -184            4.44               125
+8/0.5             +36.6        3.94          -165            4.26               32
+================  ===========  ============  ==============  =================  ==============
+
+Only the 8/0.5 pair brings the sigma down, and 6.4/0.5 does not help at all, which the bench of
+the amplifier alone does not explain. 18 of its 20 offsets lie between 32 and 40 mV, where those of
+the other two spread over 25 mV. The cost is on the read of 0. RBL gains 0.56 fF of wiring and
+the wider pair's gate overlap, so the bitline falls about 10% more slowly and the split at the
+sense point is 51 mV smaller on average. At ff_hot the read margin of 0 then falls to 32 mV
+(mean 201 mV, sigma 56 mV), below the 60 mV asked for.
+
+At tt the 8/0.5 pair gave a sigma of 3.74 mV (mean +27.8 mV) and a read margin of 0 of 84 mV,
+and SE to Q at ss_cold was 0.929 ns (0.616 ns to the decision and 0.313 ns to Q, model bench,
+extracted), against 0.911 ns before. At ss_cold, though, 14 of the 20 samples of the margin bench
+failed with "nothing crosses 0.162" after the second edge, against 1 of 20 with the 4.8/0.5 pair
+(same command and code). The bench's first run stops once DONE is high after 6.3 ns, and DONE was
+still high from the first read. In sample 2 seta_b stayed low for 1.3 ns after SE fell. The latch
+cannot reset outa until the minimum-size reset devices have also charged da and tail, and with
+the wider pair these carry the channel of an 8 um device in inversion.
+
+The pair went back to 4.8/0.5, so the offset at ff_hot is as before and still misses the 6.5 mV
+aimed for. A wider pair needs larger reset devices on da and tail, which add to SE's load, and
+RBL must lose elsewhere what the pair adds to it, before it can be drawn again.
