@@ -79,8 +79,9 @@ def control(vdd, kind, code):
     step = f"0.1n {{stop:.3f}}n 0 {MAX_STEP_NS}n uic"
     done = f"v(done0) > {0.9 * vdd:.4f}"
     lines = [".control", "set num_threads=1",
-             # both reads, until the column reports the decision of the second
-             f"stop when time > {(edge(1) + 0.3) * 1e-9:.4e} when {done}",
+             # both reads, until the column reports the decision of the second. At ss_cold the first read's DONE
+             # stays high until about 0.35 ns after the second edge, so the stop waits 1.2 ns past it.
+             f"stop when time > {(edge(1) + 1.2) * 1e-9:.4e} when {done}",
              f"tran {step.format(stop=edge(1) + READ_NS)}", "write reads.raw", "delete all",
              # the read of the 1 at code 2, up to the sense point
              *alter_code(HOLD_CODE, vdd),

@@ -161,8 +161,11 @@ default step.
 The read column is drawn by layout/column.py (gdstk): 16 8T cells in mirrored rows of 6.6 by
 1.2 um, Ntail and the precharge above the array, and the sense amplifier below it. One VVSS rail
 joins the read ports to Ntail, and RBL runs on met2 between two VSS tracks, away from WBL and
-WBLB. The amplifier's input pair, latch pair and kickback dummies are ABBA pairs with dummy poly
-at their ends. `make layout` writes build/gds/sawtail_column.gds, and layout/plot.py makes
+WBLB. The amplifier compares RBL with REF, its own copy of VREF, which a copy of the precharge
+device samples while PRE_B holds the precharge. REF carries an nMOS capacitor that matches its
+extracted capacitance to RBL's, and REF rises in met3 at the mirror position of RBL's line, so the
+amplifier's kickback moves both alike. The input pair and the latch pair are ABBA pairs with dummy
+poly at their ends. `make layout` writes build/gds/sawtail_column.gds, and layout/plot.py makes
 doc/column_layout.png.
 
 ![column](doc/column_layout.png)

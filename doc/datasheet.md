@@ -89,13 +89,19 @@ schematic).
 
 | Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Fastest passing code (model / transistors) | 7 / 7 | 7 / 7 | 7 / 7 | 7 / 7 | 7 / 7 |
-| Chosen code | 6 | 6 | 6 | 6 | 6 |
-| Smallest SE step between codes (ps) | 26.7 | 51.1 | 17.0 | 29.3 | 38.8 |
+| Fastest passing code (model / transistors) | 6 / 7 | 6 / 7 | 6 / 7 | 6 / 7 | 6 / 7 |
+| Chosen code | 5 | 5 | 5 | 5 | 5 |
+| Smallest SE step between codes (ps) | 62.9 | 121.9 | 39.2 | 68.0 | 94.7 |
+| The same step in read-0 bitline fall (mV) | 244 | 308 | 210 | 237 | 213 |
+| Model's read-0 margin at codes 7 / 6 / 5 (mV) | -132 / 114 / 361 | -161 / 167 / 478 | -126 / 84 / 303 | -171 / 69 / 315 | -166 / 52 / 268 |
 
-Code 7 passes at every corner, so the passing edge lies beyond the range and the trim chooses code
-6 everywhere. The read-0 margin at code 6 is then several hundred millivolts, and we keep the
-range, because a faster range would leave a single step of margin at ff_hot.
+The edge lies between codes 6 and 7 at every corner. Code 7 fires SE before the bitline has fallen
+to VREF, so the model fails it, and code 6 passes with 52 to 167 mV on the nominal die, so the trim
+chooses code 5 everywhere. Each step is sized to cover 60 mV plus three sigma of the read-0
+margin's spread near the edge (about 50 mV, most of it the selected cell's turn-on) and the shift
+of the mismatch mean, so code 5 keeps the margin rows at every corner. The transistor read path
+still passes code 7, because the latch goes on integrating the falling bitline after the sense
+point, so the model chooses conservatively.
 
 ## Self-test
 
