@@ -86,7 +86,7 @@ BENCHES = [
           ("margin0_mv", "margin1_mv", "offset_mv"), 20, ("ss_cold_rc_low", "ff_hot_rc_high")),
     Bench("column", "signoff/sawtail_column.toml", "drawn column alone", ("errors", "split_0_mv", "split_1_mv")),
     Bench("trim", "signoff/sawtail.toml", "delay line over its codes",
-          ("fastest_code", "chosen_code", "committed_code", "step_min_mv", "column_extracted")),
+          ("fastest_code", "chosen_code", "committed_code", "column_extracted")),
 ]
 
 

@@ -77,7 +77,8 @@ sense amplifier's offset, decision time and standby currents. It runs the model 
 the model's fastest passing code with the March C- self-test, and simulates the transistor read
 path itself (one column with its periphery) to compare access at the chosen code and the fastest
 passing code. The trim bench makes the same block runs and runs the self-test on the model at
-every code. The model's equations and its two conservative cases are in the datasheet.
+every code. Both the model and the margin bench take the bitline at one sense point, where SE rises
+through 10% of the supply. The model's equations and its two conservative cases are in the datasheet.
 
 ```
             start  done  pass  fail_addr[3:0]
@@ -133,20 +134,26 @@ gives the same table with each row's source, and the timing at every corner.
 | flow_setup_slack, flow_hold_slack (ns), flow_violations | at least 0, 0 | 0.281, 0.110, 0 | | | | |
 
 The four planted faults were caught in that run: Ntail's enable inverted in the control
-(standby_leakage_ratio), the TRIM2 leg of the delay line drawn as three units (sense_enable_step,
-0.02 to 0.05 ps), the self-test reporting the address of the next read (selftest_bench, 11
-failures) and the broken VVSS rail of the drawn column (column_read). The offset sigma of 12.4 to 17.0 mV is against
-the 8 mV budget of the sense amplifier, which stays open in signoff/pending; the read margins at
-code 6 are far from their limit, because the passing edge lies beyond code 7. Each margin sample
-is two reads at the nominal reference and a bisection of the reference in five steps; the 15
-amplifiers of the other columns, which only load RBL, VREF and SE, are simulated as one whose
-currents are scaled by 15 (sawtail/rig.py). A sample took 26 CPU-seconds at tt and 28.5 at
-ss_cold (two-sample `signoff sim` runs), against 46 and 66 before.
+(standby_leakage_ratio), the four-unit TRIM2 group of the delay line drawn with three MIM units
+(sense_enable_step: codes 3 and 4 then give the same delay), the self-test reporting the address of
+the next read (selftest_bench) and the broken VVSS rail of the drawn column (column_read). Each
+margin sample is three reads at the nominal reference (a 1, a 0, and a 1 at code 2 for the
+reference's hold) and a bisection of the reference in five steps; the 15 amplifiers of the other
+columns, which only load RBL, VREF, PRE_B and SE, are simulated as one whose currents are scaled by
+15 (sawtail/rig.py).
 
-The stretch rows gate nothing. access_stretch (2.5 ns) is missed at ss_cold (2.81 ns) and met
-elsewhere. leakage_ratio_stretch (10) has no figure at ss_cold, where the read-port currents lie
-below what ngspice resolves (doc/failures/leakage_ss_cold.rst). The leakage bench runs with
-abstol and gmin of 1e-15, because the defaults drained VVSS and gave 122 at tt.
+The sense amplifier compares RBL with a sampled copy of VREF, so its kickback is common mode, and
+its offset sigma fell from 12.4 to 17.0 mV (first design, clean-clone CI run of 0a1c310) to the
+figures in the table. Its time from SE to Q at ss_cold is 0.911 ns (model bench, decide_ns plus
+output_ns at 200 mV of overdrive), against the 0.9 ns aimed for and 1.27 ns before. Two attempts
+at a faster output path, buf_2 on the latch outputs and split inverters into an o21ai, either slowed
+it or raised the offset sigma at ff_hot to 8.69 mV, and are recorded with the input pairs tried for
+the offset in doc/failures/sense_sampled_reference.rst. Access at ss_cold meets the 2.5 ns goal
+without them.
+
+The stretch rows gate nothing. leakage_ratio_stretch (10) has no figure at ss_cold, where the
+read-port currents lie below what ngspice resolves (doc/failures/leakage_ss_cold.rst). The leakage
+bench runs with abstol and gmin of 1e-15, because the defaults drained VVSS and gave 122 at tt.
 
 The pattern bench takes ngspice's default time step (up to 0.1 ns). At tt with a 20 ps largest
 step (`python3 -m sawtail.deck pattern --max-step-ps 20` in a scratch copy of the configuration,
