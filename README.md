@@ -199,24 +199,27 @@ locked corners leave out, each on the nominal die at the code of the locked corn
 process, and writes build/crossings/results.md. A crossing that only moves the supply or the
 temperature of a locked corner runs on the project's configuration with `--at`; the two that
 change the passives run on a scratch configuration that holds every row at the crossing. Each
-row's verdict is the one that `signoff sim` printed. Its run on commit 912d882 (extracted column,
-`--jobs 4`) took 16.7 minutes and 66.1 CPU-minutes; 24 of its 25 bench runs met every row.
+row's verdict is the one that `signoff sim` printed. The margin bench also runs its 20 mismatch samples
+at the two crossings of the passives, where signoff judges the margin rows. The figures below come
+from its run on commit e67766b (extracted column, `--jobs 3`, 38.2 minutes and 103.6 CPU-minutes),
+whose circuits are those of the CI run named under Results; its trim runs and the samples at ss with
+low passives were repeated on commit c51ee5a, because the first run asked the trim bench for a figure
+that it no longer prints and stopped one sample on a stale DONE (doc/failures/read_done_next_edge.rst).
 
-| Crossing | pattern (errors, access ns) | leakage ratio | margin0 / margin1 / offset, nominal (mV) | trim (chosen, code 6 passes) | column errors |
-|---|---|---|---|---|---|
-| ss, 1.62 V, 85 C | 0, 2.83 | 70.3 | 689 / 233 / -0.4 | 6, yes | 0 |
-| ff, 1.98 V, -40 C | 0, 1.19 | 55.9 | 333 / 277 / -31.4 | 6, yes | 0 |
-| ff, 1.62 V, 85 C | 0, 1.76 | 43.4 | 288 / 233 / 3.8 | 6, yes | 0 |
-| ss, 1.62 V, -40 C, low R and C | 0, 2.69 | run failed | 529 / 240 / -4.6 | 6, yes | 0 |
-| ff, 1.98 V, 85 C, high R and C | 0, 1.40 | 56.0 | 673 / 252 / -7.9 | 6, yes | 0 |
+| Crossing | pattern (errors, access ns) | leakage ratio | margin0 / margin1 / offset, nominal (mV) | margin rows over 20 samples (mV) | trim (chosen, code 5 passes) | column errors |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, 85 C | 0, 2.46 | 70.3 | 441 / 183 / 27.6 | | 5, yes | 0 |
+| ff, 1.98 V, -40 C | 0, 1.01 | 55.9 | 297 / 172 / 49.5 | | 5, yes | 0 |
+| ff, 1.62 V, 85 C | 0, 1.62 | 43.4 | 216 / 184 / 32.8 | | 5, yes | 0 |
+| ss, 1.62 V, -40 C, low R and C | 0, 2.39 | run failed | 340 / 186 / 27.8 | SSLOW | 5, yes | 0 |
+| ff, 1.98 V, 85 C, high R and C | 0, 1.22 | 56.0 | 411 / 164 / 52.5 | 292 / 142, offset sigma 7.07 | 5, yes | 0 |
 
-The one failed run is the leakage bench at ss with low passives, which stops on its settling check
-as it does at ss_cold (standby current about 3e-21 A, below what ngspice resolves; see
-doc/failures/leakage_ss_cold.rst and signoff/pending). The margin rows hold over 20 mismatch
-samples, so on the nominal die they get no verdict and only their figures are shown. No block
-stopped working at a crossing, and every other row was met. ss at 85 C gives the slowest access
-(2.83 ns against 2.81 at ss_cold), which the 3.5 ns row covers; access_stretch (2.5 ns) is
-missed there as at ss_cold.
+The margin rows over samples give read_margin_0 / read_margin_1 as mean less three sigma. The one failed
+run is the leakage bench at ss with low passives, which stops on its settling check as it does at
+ss_cold (standby current about 4e-21 A, below what ngspice resolves; see
+doc/failures/leakage_ss_cold.rst and signoff/pending). No block stopped working at a crossing, and
+every other row was met. ss at 85 C gives the slowest access, 2.46 ns against 2.44 ns at ss_cold,
+which meets the 2.5 ns goal too.
 
 ## Sign-off
 
