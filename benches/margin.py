@@ -43,9 +43,9 @@ SPAN = 0.1
 CENTER = 0.03
 
 # REF's hold is taken over a long read, the read of the 1 at code 2, three codes slower than the chosen code of every
-# corner. Code 0 fires after the falling clock has ended the read in some samples at ss_cold. PRE_B's edge still lifts REF
-# through the switch while it rises, so the window opens once PRE_B is within 2% of the supply. It closes as SE
-# leaves ground, because SE's edge lifts REF and RBL alike (by about 5 mV each before the sense point at ff_hot),
+# corner. Code 0 fires after the falling clock has ended the read in some samples at ss_cold. PRE_B's edge still
+# lifts REF through the switch while it rises, so the window opens once PRE_B is within 2% of the supply. It closes
+# as SE leaves ground, because SE's edge lifts REF and RBL alike (by about 5 mV each before the sense point at ff_hot),
 # which is part of the sampling step and not of the hold.
 HOLD_CODE = 2
 SETTLED_SHARE = 0.98
