@@ -15,3 +15,9 @@ between ss_cold and ff_hot of the sizes tried. With 8.45 um units the steps are 
 ss_cold, 209 to 232 mV at tt and sf_cold, and 176 to 191 mV at ff_hot and fs_hot (model bench,
 extracted column). The ss_cold steps are still above the 260 mV aimed for. The unit is as small as
 ff_hot's step from code 7 to 6 allows, and a larger unit makes the ss_cold steps larger still.
+
+With 8.45 um units the margin bench missed read_margin_0 at sf_cold (51 mV) and fs_hot (43 mV) at the
+chosen code 5 (mean less three sigma of 20 samples, full signoff run before the fix of
+doc/failures/read_done_next_edge.rst, extracted column). The unit is now 8.95 um, which adds about 45 mV
+to the nominal margin at code 5 there (model bench at sf_cold, fs_hot and ff_hot) at the cost of about
+15 ps of access at ss_cold.
