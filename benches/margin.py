@@ -46,8 +46,10 @@ CENTER = 0.03
 # corner. Code 0 fires after the falling clock has ended the read in some samples at ss_cold. PRE_B's edge still
 # lifts REF through the switch while it rises, so the window opens once PRE_B is within 2% of the supply. It closes
 # as SE leaves ground, because SE's edge lifts REF and RBL alike (by about 5 mV each before the sense point at ff_hot),
-# which is part of the sampling step and not of the hold.
+# which is part of the sampling step and not of the hold. The hold must be met at ff_hot, where the switch leaks
+# most, so only that corner spends the extra read on it.
 HOLD_CODE = 2
+HOLD_CORNERS = ("ff_hot",)
 SETTLED_SHARE = 0.98
 SE_START_SHARE = 0.02
 
@@ -69,7 +71,7 @@ def saved(kind):
             + " ".join(latch(kind))]
 
 
-def control(vdd, kind, code):
+def control(vdd, kind, code, hold):
     """Both reads at the nominal reference, then a bisection of the reference in the read of the 1.
 
     Every run is a new transient in this one ngspice process, so the mismatch sample stays the same. A step
@@ -77,20 +79,21 @@ def control(vdd, kind, code):
     level. The bounds live in the const plot, since every run makes a new current plot.
     """
     step = f"0.1n {{stop:.3f}}n 0 {MAX_STEP_NS}n uic"
-    done = f"v(done0) > {0.9 * vdd:.4f}"
     lines = [".control", "set num_threads=1",
-             # both reads, until the column reports the decision of the second. At ss_cold the first read's DONE
-             # stays high until about 0.35 ns after the second edge, so the stop waits 1.2 ns past it.
-             f"stop when time > {(edge(1) + 1.2) * 1e-9:.4e} when {done}",
-             f"tran {step.format(stop=edge(1) + READ_NS)}", "write reads.raw", "delete all",
-             # the read of the 1 at code 2, up to the sense point
-             *alter_code(HOLD_CODE, vdd),
-             f"stop when time > {(edge(0) + 0.2) * 1e-9:.4e} when v(se) > {0.5 * vdd:.4f}",
-             f"tran {step.format(stop=edge(0) + READ_NS)}", "write hold.raw", "delete all", *alter_code(code, vdd),
-             # from here on a run ends as soon as one side of the column's latch has fallen in the first read;
-             # the latch outputs may move while the logic settles from the initial conditions
-             *[f"stop when time > {(edge(0) + 0.2) * 1e-9:.4e} when {side} < {0.25 * vdd:.4f}" for side in latch(kind)],
-             "setplot const", f"let one = {vdd + CENTER - SPAN:.4f}", f"let zero = {vdd + CENTER + SPAN:.4f}"]
+             # both reads, until Q falls for the 0 of the second. The first read's DONE can still be high at the
+             # second edge at ss_cold, so DONE cannot mark the second decision.
+             f"stop when time > {(edge(1) + 0.2) * 1e-9:.4e} when v(q0) < {0.25 * vdd:.4f}",
+             f"tran {step.format(stop=edge(1) + READ_NS)}", "write reads.raw", "delete all"]
+    if hold:
+        # the read of the 1 at code 2, up to the sense point
+        lines += [*alter_code(HOLD_CODE, vdd),
+                  f"stop when time > {(edge(0) + 0.2) * 1e-9:.4e} when v(se) > {0.5 * vdd:.4f}",
+                  f"tran {step.format(stop=edge(0) + READ_NS)}", "write hold.raw", "delete all",
+                  *alter_code(code, vdd)]
+    # from here on a run ends as soon as one side of the column's latch has fallen in the first read; the latch
+    # outputs may move while the logic settles from the initial conditions
+    lines += [*[f"stop when time > {(edge(0) + 0.2) * 1e-9:.4e} when {side} < {0.25 * vdd:.4f}" for side in latch(kind)],
+              "setplot const", f"let one = {vdd + CENTER - SPAN:.4f}", f"let zero = {vdd + CENTER + SPAN:.4f}"]
     for trial in range(TRIALS):
         lines += ["let middle = (const.one + const.zero) / 2",
                   "alter vref_source dc = $&middle",
@@ -108,12 +111,13 @@ def alter_code(code, vdd):
     return [f"alter vsrc_trim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(3)]
 
 
-def simulate(vdd, process):
+def simulate(vdd, process, hold):
     header, included, folder = (os.environ[f"SIGNOFF_{key}"] for key in ("HEADER", "NETLIST", "DIR"))
     kind = netlist.column_kind(included)
     code = deck.corner_code(process)
     lines = ["* margin bench", f".include {header}", f".include {included}", f".include {ROOT}/benches/supplies.spice",
-            *rig.lines(CYCLES, STORED, code, kind, first=FIRST_EDGE_NS), *saved(kind), *control(vdd, kind, code), ".end"]
+            *rig.lines(CYCLES, STORED, code, kind, first=FIRST_EDGE_NS), *saved(kind), *control(vdd, kind, code, hold),
+             ".end"]
     Path(folder, "margin.sp").write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", "margin.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
     log = done.stdout + done.stderr
@@ -129,10 +133,26 @@ def reference_step(table, kind, moment):
             - measure.value_at(table.time, table["v(vref)"], moment))
 
 
+def reference_hold(path, kind, vdd, first):
+    """REF's own movement from PRE_B's settling to SE leaving ground, and how long that takes, in the read at code 2.
+
+    The VREF pin floats on its decoupling in this bench and sags during the read, so REF is not compared with it.
+    """
+    hold = waveform.read(path)
+    settled = measure.first_crossing(hold.time, hold["v(pre_b)"], SETTLED_SHARE * vdd, 1, first)
+    enabled = measure.sense_time(hold, "v(se)", vdd, first, SE_START_SHARE)
+    if enabled <= settled:
+        raise ValueError(f"SE rose before PRE_B settled in the read at code {HOLD_CODE}")
+    drift = (measure.value_at(hold.time, hold[sampled(kind)], enabled)
+             - measure.value_at(hold.time, hold[sampled(kind)], settled))
+    return enabled - settled, drift
+
+
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     first, second = edge(0) * 1e-9, edge(1) * 1e-9
-    folder, kind = simulate(vdd, os.environ["SIGNOFF_PROCESS"])
+    hold = os.environ["SIGNOFF_CORNER"] in HOLD_CORNERS
+    folder, kind = simulate(vdd, os.environ["SIGNOFF_PROCESS"], hold)
     high, low = latch(kind)
 
     # Both reads at the nominal reference. The split is taken against the VREF pin, as the model takes it, not
@@ -141,14 +161,7 @@ def main():
     # not depend on the choice and the offset includes the step.
     table = waveform.read(folder / "reads.raw")
     step = reference_step(table, kind, measure.sense_time(table, "v(se)", vdd, first, rig.SENSE_SHARE))
-    hold = waveform.read(folder / "hold.raw")
-    settled = measure.first_crossing(hold.time, hold["v(pre_b)"], SETTLED_SHARE * vdd, 1, first)
-    enabled = measure.sense_time(hold, "v(se)", vdd, first, SE_START_SHARE)
-    if enabled <= settled:
-        raise ValueError(f"SE rose before PRE_B settled in the read at code {HOLD_CODE}")
-    # REF's own movement: the VREF pin floats on its decoupling in this bench and sags during the read
-    drift = (measure.value_at(hold.time, hold[sampled(kind)], enabled)
-             - measure.value_at(hold.time, hold[sampled(kind)], settled))
+    window = reference_hold(folder / "hold.raw", kind, vdd, first) if hold else None
     split_one = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, first, rig.SENSE_SHARE)
     split_zero = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, second, rig.SENSE_SHARE)
 
@@ -176,8 +189,9 @@ def main():
     print(f"zero_slope_v_per_ns = {slope * 1e-9:.4f}")
     print(f"split1_mv = {split_one * 1e3:.3f}")
     print(f"reference_step_mv = {step * 1e3:.3f}")
-    print(f"reference_hold_ns = {(enabled - settled) * 1e9:.3f}")
-    print(f"reference_hold_mv = {drift * 1e3:.3f}")
+    if window:
+        print(f"reference_hold_ns = {window[0] * 1e9:.3f}")
+        print(f"reference_hold_mv = {window[1] * 1e3:.3f}")
     print(f"offset_mv = {offset * 1e3:.3f}")
     print(f"margin0_mv = {margin0 * 1e3:.3f}")
     print(f"margin1_mv = {margin1 * 1e3:.3f}")

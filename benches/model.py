@@ -106,11 +106,14 @@ def transistor_read(corner, code):
 
 
 def transistor_runs(corner, committed):
-    """Codes from 7 down to the first that passes, and the committed code."""
+    """Code 7 and the committed code, then the codes between them while code 7 fails, then the codes below the
+    committed one while none has passed. So the fastest passing code is found, and the committed code always runs."""
     results = {}
-    for batch in (list(range(7, committed - 1, -1)), list(range(committed - 1, -1, -1))):
-        if not batch or any(passed for passed, _ in results.values()):
-            break
+    batches = (sorted({7, committed}, reverse=True), list(range(6, committed, -1)), list(range(committed - 1, -1, -1)))
+    for index, batch in enumerate(batches):
+        passed = [code for code, (ok, _) in results.items() if ok]
+        if not batch or 7 in passed or (index == 2 and passed):
+            continue
         name = f"transistors{batch[0]}"
         blocks.simulate(corner, name, transistor_deck(corner, batch), timeout=1800)
         results |= {code: transistor_read(corner, code) for code in batch}
