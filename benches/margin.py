@@ -37,7 +37,8 @@ MAX_STEP_NS = 0.05
 # offset. A reference at the precharge level gives a split of about +37 mV (tt, ss_cold and sf_cold), so the middle
 # of the range lies 30 mV above it and the splits tried run from about -93 to +107 mV. The offsets over the
 # corners (means +21.8 to +45.6 mV, sigmas 5.7 to 7.6 mV, 20 samples each, extracted) keep four sigma inside. An
-# offset outside fails the sample, since every trial then decides alike. Each step costs about 4 CPU-seconds, most of a sample.
+# offset outside fails the sample, since every trial then decides alike. Each step costs about 4.4 CPU-seconds, most
+# of a sample.
 TRIALS = 5
 SPAN = 0.1
 CENTER = 0.03
@@ -67,8 +68,8 @@ def sampled(kind):
 
 
 def saved(kind):
-    return [f".save v(se) v(rbl) v(vref) v(pre_b) v(q0) v(done0) v(rwl{READ_ZERO}) {sampled(kind)} "
-            + " ".join(latch(kind))]
+    """The vectors that the measurements read, for .save and for the save command after each delete all."""
+    return f"v(se) v(rbl) v(vref) v(pre_b) v(q0) v(done0) v(rwl{READ_ZERO}) {sampled(kind)} " + " ".join(latch(kind))
 
 
 def control(vdd, kind, code, hold):
@@ -79,16 +80,19 @@ def control(vdd, kind, code, hold):
     level. The bounds live in the const plot, since every run makes a new current plot.
     """
     step = f"0.1n {{stop:.3f}}n 0 {MAX_STEP_NS}n uic"
+    # delete all also drops the saved vectors, after which ngspice saves every node: a trial then wrote 6 MB and
+    # took 6.5 s against 4.4 s (tt, sample 2, run with ngspice outside signoff), so the list follows each one
+    cleared = ["delete all", f"save {saved(kind)}"]
     lines = [".control", "set num_threads=1",
              # both reads, until Q falls for the 0 of the second. The first read's DONE can still be high at the
              # second edge at ss_cold, so DONE cannot mark the second decision.
              f"stop when time > {(edge(1) + 0.2) * 1e-9:.4e} when v(q0) < {0.25 * vdd:.4f}",
-             f"tran {step.format(stop=edge(1) + READ_NS)}", "write reads.raw", "delete all"]
+             f"tran {step.format(stop=edge(1) + READ_NS)}", "write reads.raw", *cleared]
     if hold:
         # the read of the 1 at code 2, up to the sense point
         lines += [*alter_code(HOLD_CODE, vdd),
                   f"stop when time > {(edge(0) + 0.2) * 1e-9:.4e} when v(se) > {0.5 * vdd:.4f}",
-                  f"tran {step.format(stop=edge(0) + READ_NS)}", "write hold.raw", "delete all",
+                  f"tran {step.format(stop=edge(0) + READ_NS)}", "write hold.raw", *cleared,
                   *alter_code(code, vdd)]
     # from here on a run ends as soon as one side of the column's latch has fallen in the first read; the latch
     # outputs may move while the logic settles from the initial conditions
@@ -116,8 +120,8 @@ def simulate(vdd, process, hold):
     kind = netlist.column_kind(included)
     code = deck.corner_code(process)
     lines = ["* margin bench", f".include {header}", f".include {included}", f".include {ROOT}/benches/supplies.spice",
-            *rig.lines(CYCLES, STORED, code, kind, first=FIRST_EDGE_NS), *saved(kind), *control(vdd, kind, code, hold),
-             ".end"]
+            *rig.lines(CYCLES, STORED, code, kind, first=FIRST_EDGE_NS), f".save {saved(kind)}",
+             *control(vdd, kind, code, hold), ".end"]
     Path(folder, "margin.sp").write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", "margin.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
     log = done.stdout + done.stderr

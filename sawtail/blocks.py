@@ -295,7 +295,8 @@ def delay_deck(corner):
               *loads({"se": ["se"], "vref": ["vref"]})]
     control = [".save v(in) v(se)", ".control", "set num_threads=1"]
     for code in trim.CODES:
-        control += ["delete all", *alter_code(code, corner.vdd),
+        # delete all drops the saved vectors too
+        control += ["delete all", "save v(in) v(se)", *alter_code(code, corner.vdd),
                     f"stop when time > {(DELAY_START_NS + 0.1) * 1e-9:.4e} when v(se) > {0.9 * corner.vdd:.4f}",
                     f"tran 0.1n 5n 0 {MAX_STEP_NS}n uic", f"write delay{code}.raw", "destroy all"]
     return lines + control + [".endc", ".end"]
@@ -354,10 +355,16 @@ def sense_deck(corner, name, output):
     lines += [f".ic v({corner.column('xsa.hold')})={held} v({corner.column('xsa.holdb')})={released}",
               ".ic v(rbl)={vdd} v(xdelay.ramp)={vdd}", f".ic v({corner.column('xsa.ref')})={{vdd-vref_drop}}",
               rig.amplifier_at_rest(lambda net: corner.column(f"xsa.{net}"))]
+    lines.append(f".save {sense_saved(corner)}")
+    return lines
+
+
+def sense_saved(corner):
+    """The vectors that the sense decks' measurements read, for .save and for the save command after delete all,
+    which drops them; ngspice then saves every node, which made each run write megabytes and run slower."""
     saved = ["se", "rbl", "vref", "q", f"rwl{SENSE_ROWS['one']}", f"rwl{SENSE_ROWS['zero']}",
              corner.column("xsa.seta_b"), corner.column("xsa.setb_b")]
-    lines.append(".save " + " ".join(f"v({net})" for net in saved))
-    return lines
+    return " ".join(f"v({net})" for net in saved)
 
 
 def pulse_edge(start_ns, level="{vdd}"):
@@ -387,7 +394,7 @@ def read_run(corner, name, row, code, stop_on_output, step=MAX_STEP_NS):
         stops = [f"stop when time > {after} when {side} < {0.25 * vdd:.4f}" for side in latch(corner)]
     # ngspice warns that each new stop lies in the past of the interrupted run before, and still applies it to
     # the next run
-    return ["delete all", *alter_code(code, vdd), *alter_row(row, vdd), *stops,
+    return ["delete all", f"save {sense_saved(corner)}", *alter_code(code, vdd), *alter_row(row, vdd), *stops,
             f"tran 0.1n {SENSE_STOP_NS}n 0 {step}n uic", f"write {name}.raw"]
 
 
