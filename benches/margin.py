@@ -33,15 +33,16 @@ READ_NS = 3.5
 # those of the trials.
 MAX_STEP_NS = 0.05
 
-# Bisection of the reference over 0.2 V of the read of the 1, in 5 steps, leaves a gap of 6.25 mV around the
-# offset. A reference at the precharge level gives a split of about +37 mV (tt, ss_cold and sf_cold), so the middle
-# of the range lies 30 mV above it and the splits tried run from about -93 to +107 mV. The offsets over the
-# corners (means +21.8 to +45.6 mV, sigmas 5.7 to 7.6 mV, 20 samples each, extracted) keep four sigma inside. An
-# offset outside fails the sample, since every trial then decides alike. Each step costs about 4.4 CPU-seconds, most
-# of a sample.
-TRIALS = 5
-SPAN = 0.1
-CENTER = 0.03
+# Bisection of the reference over 0.1 V of the read of the 1, in 4 steps, leaves a gap of 6.25 mV around the
+# offset. A reference 30 mV above the precharge level gives a split of -22 to -10 mV (first trial of the earlier
+# 0.2 V bisection, 20 samples at each corner, clean-clone CI run of 8726dce), so a reference 30 mV below it puts the
+# middle of the range at a split of about +38 to +50 mV, and the splits tried run from about -12 to +100 mV. The
+# offsets over the corners (means +25.6 to +49.6 mV, sigmas 4.6 to 7.5 mV, 20 samples each, same run) keep four
+# sigma inside. An offset outside fails the sample, since every trial then decides alike. Each step costs about
+# 4.4 CPU-seconds, most of a sample.
+TRIALS = 4
+SPAN = 0.05
+CENTER = -0.03
 
 # REF's hold is taken over a long read, the read of the 1 at code 2, three codes slower than the chosen code of every
 # corner. Code 0 fires after the falling clock has ended the read in some samples at ss_cold. PRE_B's edge still

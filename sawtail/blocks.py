@@ -302,6 +302,11 @@ def delay_deck(corner):
     return lines + control + [".endc", ".end"]
 
 
+def smallest_step(delays):
+    """The smallest SE step between adjacent codes, in seconds, from each code's delay."""
+    return min(delays[index] - delays[index + 1] for index in trim.CODES[:-1])
+
+
 def delay_figures(corner):
     delays = {}
     for code in trim.CODES:
@@ -673,8 +678,7 @@ def parameters(corner, pool, code, edge=True):
         if current is None:
             comments[name] = f"not resolved: {unresolved}"
     values["standby_supply_a"] = supply
-    steps = [delays[index] - delays[index + 1] for index in trim.CODES[:-1]]
-    return values, comments, min(steps), (off, on)
+    return values, comments, smallest_step(delays), (off, on)
 
 
 def sense_runs(corner, code, edge=True):

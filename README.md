@@ -16,22 +16,23 @@ come with it, and doc/datasheet.md gives the pins, timing, trim procedure and re
 ## Block diagram
 
 ```
- WE WADDR[3:0] D[15:0]      CLK      RE RADDR[3:0]     TRIM[2:0]
-      |          |           |            |                |
- +----v----------v-----------v------------v----+     +-----v------+
- | sawtail_ctrl: input latches (open while CLK |---->| sawtail_   |--> SE
- | low and both replica wordlines low), enables|<----| delay      |
- | from the rising edge, HOLD after all DONE   |     +------------+
- +----+--------------+--------------+----------+
-      | WWLEN        | DL, WEN      | REN, PRE_B, NTAIL_EN
- +----v-----+   +----v-----+   +----v-----+
- | sawtail_ |   | sawtail_ |   | sawtail_ |
- | rowdec   |   | wdrv x16 |   | rowdec   |
- +----+-----+   +----+-----+   +----+-----+
+ WE WADDR[3:0] D[15:0]      CLK      RE RADDR[3:0]
+      |          |           |            |
+ +----v----------v-----------v------------v----+
+ | sawtail_ctrl: input latches (open while CLK |
+ | low and both replica wordlines low), enables|
+ | from the rising edge, HOLD after all DONE   |
+ +----+--------------+--------------+----------+               TRIM[2:0]
+      | WWLEN        | DL, WEN      | REN, PRE_B, NTAIL_EN         |
+ +----v-----+   +----v-----+   +----v-----+  RWLR (replica) +------v-----+
+ | sawtail_ |   | sawtail_ |   | sawtail_ |---------------->| sawtail_   |--> SE
+ | rowdec   |   | wdrv x16 |   | rowdec   |                 | delay      |
+ +----+-----+   +----+-----+   +----+-----+                 +------------+
       | WWL[15:0]    | WBL, WBLB    | RWL[15:0]
  +----v--------------v--------------v--------------------------+
  | 16 x sawtail_column: 16 sawtail_cell, Ntail on VVSS, RBL    |
- | precharge, sawtail_sense (StrongARM against VREF, SR latch) |--> Q[15:0]
+ | precharge, sawtail_sense (StrongARM against a sampled VREF, |--> Q[15:0]
+ | SR latch)                                                   |
  +-------------------------------------------------------------+
    VREF: from the bench through its source resistance, 1 pF MIM capacitor in the macro
 ```
@@ -62,8 +63,10 @@ datasheet gives the procedure step by step.
 The delay line starts its ramp when the read decoder's replica wordline rises. The replica row has
 no address stack and a strong driver, so it leads every read wordline, and 32 copies of the read
 stack discharge the ramp. TRIM switches binary-weighted MIM units onto the ramp (code 0 all of them,
-code 7 none), so the steps are nearly equal, about 180 to 270 mV of bitline fall depending on the
-corner (sizing/tables/delay.csv). Code 7 fires SE before the bitline has fallen to VREF at every
+code 7 none), so the steps are nearly equal. The smallest step between two codes is 39 to 122 ps
+(delay bench's se_step_min_ps), which is 210 to 308 mV of read-0 bitline fall at the model
+bench's bitline slope, depending on the corner (run named under Results; the schematic's delays by code are in
+sizing/tables/delay.csv). Code 7 fires SE before the bitline has fallen to VREF at every
 corner, so the model's fastest passing code is 6 and the chosen code 5 at every corner. The step is
 sized for the spread of the read-0 margin near the edge, which is mostly the selected cell's
 turn-on and does not shrink with the fall (doc/read_margin_spread.rst).
@@ -110,26 +113,29 @@ Every transistor figure below comes from the extracted column (the drawn read co
 capacitance only) in the macro, at the chosen codes; the periphery is simulated from its SPICE
 netlists. The model rows compare the real-number model with the transistor read path, and the
 logic rows come from Icarus and the stock flow. All come from the clean-clone CI run of commit
-0a1c310, whose `signoff run -j 5` of both configurations ended SIGNOFF PASS for both. The datasheet (doc/datasheet.md)
-gives the same table with each row's source, and the timing at every corner.
+8726dce, whose `signoff run -j 5` of both configurations ended SIGNOFF PASS for both. The
+datasheet (doc/datasheet.md) gives the same table with each row's source, and the timing at every
+corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | function_tt, checkerboard (pattern.errors) | 0 bits | 0 | 0 | 0 | 0 | 0 |
-| access (pattern.access_ns) | at most 3.5 ns | 1.80 | 2.81 | 1.35 | 2.19 | 2.36 |
-| access_stretch (stretch, same figure) | at most 2.5 ns | met | 2.81, missed | met | met | met |
-| read_margin_0 (mean - 3 sigma, 20 samples) | at least 60 mV | 354 | 558 | 205 | 336 | 253 |
-| read_margin_1 (mean - 3 sigma, 20 samples) | at least 60 mV | 187 | 178 | 204 | 170 | 188 |
-| offset mean / sigma, 20 samples (mV) | | 3.1 / 16.6 | 13.0 / 15.8 | -6.7 / 16.0 | 23.5 / 17.0 | 8.8 / 12.4 |
+| access (pattern.access_ns) | at most 3.5 ns | 1.55 | 2.44 | 1.18 | 1.96 | 2.10 |
+| access_stretch (stretch, same figure) | at most 2.5 ns | met | 2.44, met | met | met | met |
+| read_margin_0 (mean - 3 sigma, 20 samples) | at least 60 mV | 217 | 292 | 146 | 160 | 129 |
+| read_margin_1 (mean - 3 sigma, 20 samples) | at least 60 mV | 152 | 169 | 143 | 161 | 171 |
+| sense_offset_sigma, project row (sigma of margin.offset_mv, 20 samples) | at most 8 mV | 6.68 | 4.58 | 7.49 | 5.77 | 4.93 |
+| offset mean, 20 samples (mV) | | 41.5 | 29.1 | 49.6 | 39.1 | 25.6 |
 | leakage.ratio (standby_leakage_ratio at ff_hot, at least 3; stretch at least 10) | | 29.7 | no figure | 56.0 | 134 | 59.1 |
-| supply_power (power.average_mw) | at most 2.5 mW | 1.51 | | | | |
+| supply_power (power.average_mw) | at most 2.5 mW | 1.77 | | | | |
 | column_read (column.errors, sawtail_column) | 0 bits | 0 | 0 | 0 | | |
 | read_hold_55, project row (pattern55.errors) | 0 bits | | | 0 | | |
 | trim_table, project row | 0 mismatches | 0 | 0 | 0 | 0 | 0 |
-| stray_wordline, project row (V) | at most 0.3 | 0.120 | 0.077 | 0.156 | 0.066 | 0.122 |
-| column_wiring and column_wiring_margin, project rows (fF) | at least 100 | 172.8 | 172.8 | 172.8 | 172.8 | 172.8 |
-| model_access_agreement (model.access_error_pct) | at most 10% | 1.76 | 0.90 | 2.49 | 2.19 | 2.10 |
-| sense_enable_step, project row (model.se_step_min_ps) | at least 10 ps | 26.7 | 51.1 | 17.0 | 29.3 | 38.8 |
+| trim_edge, project row (model's fastest passing code) | 2 to 6 | 6 | 6 | 6 | 6 | 6 |
+| stray_wordline, project row (V) | at most 0.3 | 0.111 | 0.071 | 0.149 | 0.064 | 0.116 |
+| column_wiring and column_wiring_margin, project rows (fF) | at least 100 | 188.0 | 188.0 | 188.0 | 188.0 | 188.0 |
+| model_access_agreement (model.access_error_pct) | at most 10% | 4.37 | 4.65 | 3.03 | 4.35 | 6.70 |
+| sense_enable_step, project row (delay.se_step_min_ps) | at least 10 ps | 62.9 | 121.9 | 39.2 | 68.0 | 94.7 |
 | selftest_bench (selftest.failures) | 0 | 0 | | | | |
 | flow_setup_slack, flow_hold_slack (ns), flow_violations | at least 0, 0 | 0.281, 0.110, 0 | | | | |
 
@@ -137,19 +143,23 @@ The four planted faults were caught in that run: Ntail's enable inverted in the 
 (standby_leakage_ratio), the four-unit TRIM2 group of the delay line drawn with three MIM units
 (sense_enable_step: codes 3 and 4 then give the same delay), the self-test reporting the address of
 the next read (selftest_bench) and the broken VVSS rail of the drawn column (column_read). Each
-margin sample is three reads at the nominal reference (a 1, a 0, and a 1 at code 2 for the
-reference's hold) and a bisection of the reference in five steps; the 15 amplifiers of the other
-columns, which only load RBL, VREF, PRE_B and SE, are simulated as one whose currents are scaled by
-15 (sawtail/rig.py).
+margin sample is two reads at the nominal reference (a 1 and a 0) and a bisection of the reference
+in the read of the 1 in four steps; at ff_hot, where REF's switch leaks most, a third read of a 1
+at code 2 measures how far REF drifts while it floats. Over the 20 samples at ff_hot REF moved by
+at most 0.69 mV in 0.20 ns, against the 5 mV allowed. The 15 amplifiers of the other columns,
+which only load RBL, VREF, PRE_B and SE, are simulated as one whose currents are scaled by 15
+(sawtail/rig.py).
 
 The sense amplifier compares RBL with a sampled copy of VREF, so its kickback is common mode, and
-its offset sigma fell from 12.4 to 17.0 mV (first design, clean-clone CI run of 0a1c310) to the
-figures in the table. Its time from SE to Q at ss_cold is 0.911 ns (model bench, decide_ns plus
-output_ns at 200 mV of overdrive), against the 0.9 ns aimed for and 1.27 ns before. Two attempts
-at a faster output path, buf_2 on the latch outputs and split inverters into an o21ai, either slowed
-it or raised the offset sigma at ff_hot to 8.69 mV, and are recorded with the input pairs tried for
-the offset in doc/failures/sense_sampled_reference.rst. Access at ss_cold meets the 2.5 ns goal
-without them.
+its offset sigma fell from 12.4 to 17.0 mV (first design, clean-clone CI run of 0a1c310) to 4.6 to
+7.5 mV. The offset's mean of 26 to 50 mV includes the sampling step, PRE_B's rise lifting REF
+through its switch by 13 to 19 mV before the read (margin bench's reference_step_mv over all 100
+samples), and the margin rows include the whole offset. Its time from SE to Q at ss_cold is 0.910 ns
+(model bench, decide_ns plus output_ns at 200 mV of overdrive), against the 0.9 ns aimed for and
+1.27 ns before. Two attempts at a faster output path, buf_2 on the latch outputs and split inverters
+into an o21ai, either slowed it or raised the offset sigma at ff_hot to 8.69 mV, and are recorded
+with the input pairs tried for the offset in doc/failures/sense_sampled_reference.rst. Access at
+ss_cold meets the 2.5 ns goal without them.
 
 The stretch rows gate nothing. leakage_ratio_stretch (10) has no figure at ss_cold, where the
 read-port currents lie below what ngspice resolves (doc/failures/leakage_ss_cold.rst). The leakage
@@ -157,11 +167,10 @@ bench runs with abstol and gmin of 1e-15, because the defaults drained VVSS and 
 
 The pattern bench takes ngspice's default time step (up to 0.1 ns). At tt with a 20 ps largest
 step (`python3 -m sawtail.deck pattern --max-step-ps 20` in a scratch copy of the configuration,
-`signoff sim --corner tt`, extracted column, on the same macro netlists as the run named above)
-it read 1.708 ns of access and 0 errors, against 1.799
-ns and 0 errors with the default step in the run named above, so the default step reads access
-91 ps slow. The 20 ps run took 984 CPU-seconds against 441, 2.2 times as long, so CI keeps the
-default step.
+`signoff sim --corner tt`, extracted column, on the macro netlists of the first design's CI run of
+0a1c310) it read 1.708 ns of access and 0 errors, against 1.799 ns and 0 errors with the default
+step, so the default step read access 91 ps slow. The 20 ps run took 984 CPU-seconds against 441,
+2.2 times as long, so CI keeps the default step.
 
 ## Drawn column
 
@@ -171,22 +180,24 @@ joins the read ports to Ntail, and RBL runs on met2 between two VSS tracks, away
 WBLB. The amplifier compares RBL with REF, its own copy of VREF, which a copy of the precharge
 device samples while PRE_B holds the precharge. REF carries an nMOS capacitor that matches its
 extracted capacitance to RBL's, and REF rises in met3 at the mirror position of RBL's line, so the
-amplifier's kickback moves both alike. The input pair and the latch pair are ABBA pairs with dummy
-poly at their ends. `make layout` writes build/gds/sawtail_column.gds, and layout/plot.py makes
+amplifier's kickback moves both alike. The input pair is an ABBA pair on two mirrored diffusions,
+so that its two drains carry equal junctions, and its drain and input tracks are drawn to equal
+lengths; since both inputs float while the latch decides, the pair has no dummies. `make layout` writes build/gds/sawtail_column.gds, and layout/plot.py makes
 doc/column_layout.png.
 
 ![column](doc/column_layout.png)
 
 | Figure | Value |
 |---|---|
-| Column area (sawtail_column.area_um2, signoff) | 651 um2, 14.06 by 46.32 um |
+| Column area (sawtail_column.area_um2, signoff) | 699 um2, 14.06 by 49.70 um |
 | Column wiring (sawtail_column.wiring_fF, signoff) | 170 to 173 fF |
-| Macro area, estimate | about 17,000 um2 |
+| Macro area, estimate | about 18,000 um2 |
 
-The macro estimate is 16 columns (10,420 um2), two row decoders and 16 write drivers at about
-4 um2 a transistor (the drawn amplifier's density, 2,250 um2), the control's 59 kit cells by
-their LEF size (682 um2), the delay line (340 um2) and the 1 pF VREF capacitor (500 um2), with
-20% for routing. It is reported only.
+The macro estimate is 16 columns (11,179 um2), two row decoders and 16 write drivers (520
+transistors) at about 4 um2 a transistor, the drawn amplifier's density (2,080 um2), the
+control's and decoders' kit cells by their LEF size (878 um2), the delay line (about 600 um2:
+seven MIM units of 8.95 um and a half unit of 6.0 um, over its 129 transistors) and the 1 pF
+VREF capacitor (500 um2), with 20% for routing. It is reported only.
 
 The planted layout fault (tests/faults/vvss_break.patch) cuts the VVSS rail above row 0 and is
 caught by column_read. The planted circuit fault with Ntail's enable inverted in sawtail_ctrl
@@ -225,9 +236,11 @@ which meets the 2.5 ns goal too.
 
 The project needs the `signoff` command, which is installed on the build machine and judges the
 benches against the locked limits in signoff/sawtail.limits.toml. Only a run whose last line is
-SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN: every row that is not met yet,
-and every part of the specification not built yet, is listed with its reason in signoff/pending,
-which CI prints.
+SIGNOFF PASS is signed off. Both configurations ended SIGNOFF PASS in the CI run named under
+Results. Every figure that is not met yet, and every part of the specification not built yet, is
+listed with its reason in signoff/pending, which CI prints: today the stretch leakage ratio at
+ss_cold, which has no figure, the sense amplifier's SE to Q at ss_cold (0.910 ns against the
+0.9 ns aimed for), and one item of the signoff command itself (reason starting 'tool:').
 
 ## Running it
 
@@ -266,7 +279,7 @@ the CI run of 10e6b96 took 67 minutes and 275 CPU-minutes.
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, and the top level sawtail |
-| benches/ | bench decks, the margin, trim, model, self-test and flow benches, and the SystemVerilog testbenches |
+| benches/ | bench decks, the margin, delay, trim, model, self-test and flow benches, and the SystemVerilog testbenches |
 | sawtail/ | deck runner, rig, stimulus, block runs of the model, trim selection and production trim, crossings and waveform measurements |
 | model/ | the real-number SystemVerilog model and its typical parameters |
 | rtl/ | the March C- self-test controller |

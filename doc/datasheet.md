@@ -51,20 +51,22 @@ the macro is in standby: every wordline is low, Ntail is off and RBL is held at 
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|
-| Setup at the pins (ns) | 0.16 | 0.79 | 0.11 | 0.74 | 0.22 | control block run of the model bench, schematic periphery |
+| Setup at the pins (ns) | 0.21 | 0.90 | 0.07 | 0.84 | 0.33 | control block run of the model bench, schematic periphery |
 | Hold at the pins (ns) | 0.15 | 0.23 | 0.13 | 0.21 | 0.18 | control block run of the model bench, schematic periphery |
-| Clock to Q, whole macro (ns) | 1.80 | 2.81 | 1.35 | 2.19 | 2.36 | pattern bench, extracted column |
-| Clock to Q, model (ns) | 1.68 | 2.74 | 1.26 | 2.10 | 2.23 | model bench, model |
+| Clock to Q, whole macro (ns) | 1.55 | 2.44 | 1.18 | 1.96 | 2.10 | pattern bench, extracted column |
+| Clock to Q, model (ns) | 1.44 | 2.27 | 1.10 | 1.82 | 1.91 | model bench, model |
+| SE to Q at 200 mV of overdrive (ns) | 0.60 | 0.91 | 0.47 | 0.76 | 0.80 | sense decks of the model bench, extracted column |
 
-All figures are at the chosen code (6 at every corner) and come from the `signoff run` named under
+All figures are at the chosen code (5 at every corner) and come from the `signoff run` named under
 Results. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ff_hot (1.98 V,
 85 C, low R and C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C). Clock to Q is the rising
 clock's 50% point to Q's 50% point, worst over every bit and read of the pattern, into a
 sky130_fd_sc_hd__inv_2 and 10 fF. Setup and hold are estimates: setup is the larger of the pin to
 latch output less CLK to latch enable and the pin to predecode less CLK to REN, and hold is CLK to
 latch enable less the pin to latch input, all between 50% points. The latch's own setup and hold
-(tens of picoseconds in the kit's Liberty) are not included. The 3.5 ns access limit holds at every
-corner, and the 2.5 ns goal is missed at ss_cold.
+(tens of picoseconds in the kit's Liberty) are not included. The 3.5 ns access limit and the
+2.5 ns goal hold at every corner. SE to Q is the amplifier's decision time plus its output delay
+(decide_ns plus output_ns).
 
 ## Trim
 
@@ -93,7 +95,7 @@ schematic).
 | Chosen code | 5 | 5 | 5 | 5 | 5 |
 | Smallest SE step between codes (ps) | 62.9 | 121.9 | 39.2 | 68.0 | 94.7 |
 | The same step in read-0 bitline fall (mV) | 244 | 308 | 210 | 237 | 213 |
-| Model's read-0 margin at codes 7 / 6 / 5 (mV) | -132 / 114 / 361 | -161 / 167 / 478 | -126 / 84 / 303 | -171 / 69 / 315 | -166 / 52 / 268 |
+| Model's read-0 margin at codes 7 / 6 / 5 (mV) | -131 / 114 / 361 | -155 / 167 / 478 | -126 / 84 / 303 | -171 / 69 / 315 | -166 / 52 / 268 |
 
 The edge lies between codes 6 and 7 at every corner. Code 7 fires SE before the bitline has fallen
 to VREF, so the model fails it, and code 6 passes with 52 to 167 mV on the nominal die, so the trim
@@ -129,58 +131,64 @@ of 7,687 um2, at 39% utilisation.
 
 ## Results
 
-Every row at every corner comes from the clean-clone CI run of commit 0a1c310, which runs
-`signoff run -j 5` on both configurations (36.5 minutes and 140.2 CPU-minutes for all of CI on 8
-cores).
-The column is drawn and extracted (capacitance only) in every bench of the macro, which the rows
-column_wiring and column_wiring_margin show, and the rest of the macro is simulated from its
-SPICE netlists. Rows marked model come from the real-number model with parameters from the same
-corner's block runs. Both runs ended with SIGNOFF PASS, and the four planted faults were caught.
+Every row at every corner comes from the clean-clone CI run of commit 8726dce, which runs
+`signoff run -j 5` on both configurations (the README gives its time). The column is drawn and
+extracted (capacitance only) in every bench of the macro, which the rows column_wiring and
+column_wiring_margin show, and the rest of the macro is simulated from its SPICE netlists. Rows
+marked model come from the real-number model with parameters from the same corner's block runs.
+Both configurations ended with SIGNOFF PASS, and the four planted faults were caught.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|---|
 | function_tt, checkerboard (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column |
-| access (ns) | at most 3.5 | 1.80 | 2.81 | 1.35 | 2.19 | 2.36 | extracted column |
-| access_stretch (ns, goal) | at most 2.5 | 1.80 | 2.81, missed | 1.35 | 2.19 | 2.36 | extracted column |
-| read_margin_0 (mV, mean - 3 sigma of 20 samples) | at least 60 | 354 | 558 | 205 | 336 | 253 | extracted column |
-| read_margin_1 (mV, mean - 3 sigma of 20 samples) | at least 60 | 187 | 178 | 204 | 170 | 188 | extracted column |
+| access (ns) | at most 3.5 | 1.55 | 2.44 | 1.18 | 1.96 | 2.10 | extracted column |
+| access_stretch (ns, goal) | at most 2.5 | 1.55 | 2.44 | 1.18 | 1.96 | 2.10 | extracted column |
+| read_margin_0 (mV, mean - 3 sigma of 20 samples) | at least 60 | 217 | 292 | 146 | 160 | 129 | extracted column |
+| read_margin_1 (mV, mean - 3 sigma of 20 samples) | at least 60 | 152 | 169 | 143 | 161 | 171 | extracted column |
+| sense_offset_sigma (mV, 20 samples) | at most 8 | 6.68 | 4.58 | 7.49 | 5.77 | 4.93 | extracted column |
 | standby_leakage_ratio | at least 3 | | | 56.0 | | | extracted column |
 | leakage_ratio_stretch (goal) | at least 10 | 29.7 | no figure | 56.0 | 134 | 59.1 | extracted column |
-| supply_power (mW) | at most 2.5 | 1.51 | | | | | extracted column |
-| model_access_agreement (%) | at most 10 | 1.76 | 0.90 | 2.49 | 2.19 | 2.10 | model against extracted column |
+| supply_power (mW) | at most 2.5 | 1.77 | | | | | extracted column |
+| model_access_agreement (%) | at most 10 | 4.37 | 4.65 | 3.03 | 4.35 | 6.70 | model against extracted column |
 | selftest_bench (failures) | 0 | 0 | | | | | model (17 cases) |
 | flow_setup_slack (ns) | at least 0 | 0.281 | | | | | stock flow, slow and fast Liberty |
 | flow_hold_slack (ns) | at least 0 | 0.110 | | | | | stock flow, slow and fast Liberty |
 | flow_violations | 0 | 0 | | | | | stock flow |
 | column_read (bit errors, column alone) | 0 | 0 | 0 | 0 | | | extracted column |
-| sense_enable_step (ps) | at least 10 | 26.7 | 51.1 | 17.0 | 29.3 | 38.8 | delay line, schematic |
+| sense_enable_step (ps) | at least 10 | 62.9 | 121.9 | 39.2 | 68.0 | 94.7 | delay line, schematic |
+| trim_edge (model's fastest passing code) | 2 to 6 | 6 | 6 | 6 | 6 | 6 | model |
 | trim_table (mismatches) | 0 | 0 | 0 | 0 | 0 | 0 | model |
-| stray_wordline (V) | at most 0.3 | 0.120 | 0.077 | 0.156 | 0.066 | 0.122 | extracted column |
+| stray_wordline (V) | at most 0.3 | 0.111 | 0.071 | 0.149 | 0.064 | 0.116 | extracted column |
 | read_hold_55 (bit errors) | 0 | | | 0 | | | extracted column |
-| column_wiring (fF) | at least 100 | 172.8 | 172.8 | 172.8 | 172.8 | 172.8 | extracted column |
+| column_wiring (fF) | at least 100 | 188.0 | 188.0 | 188.0 | 188.0 | 188.0 | extracted column |
 
 The flow's slacks are the worst of both Liberty corners: setup 0.281 ns at slow and 1.272 ns at
-fast, hold 0.206 ns at slow and 0.110 ns at fast. leakage_ratio_stretch has no figure at ss_cold,
-where the read-port currents lie below what ngspice resolves. The model bench's figures at each
-corner, with the model's access at the chosen code against the transistor read path's:
+fast, hold 0.206 ns at slow and 0.110 ns at fast. leakage_ratio_stretch has no figure at
+ss_cold, where the read-port currents lie below what ngspice resolves. The model bench's figures at
+each corner, with the model's access at the chosen code against the transistor read path's:
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Model access at code 6 (ns) | 1.682 | 2.737 | 1.257 | 2.096 | 2.227 |
-| Transistor read path at code 6 (ns) | 1.712 | 2.762 | 1.289 | 2.143 | 2.275 |
-| Sense amplifier offset, nominal die (mV) | -13.0 | -0.4 | -20.5 | 11.9 | -0.3 |
-| End of a read after CLK falls (ns) | 0.35 | 0.56 | 0.28 | 0.50 | 0.40 |
-| Standby supply current of the macro (nA) | 26.9 | 0.33 | 7,970 | 0.29 | 2,600 |
+| Model access at code 5 (ns) | 1.439 | 2.268 | 1.101 | 1.816 | 1.905 |
+| Transistor read path at code 5 (ns) | 1.505 | 2.379 | 1.135 | 1.899 | 2.042 |
+| Sense amplifier offset, nominal die (mV) | 35.2 | 23.7 | 46.8 | 28.8 | 20.7 |
+| End of a read after CLK falls (ns) | 0.68 | 1.05 | 0.56 | 0.95 | 0.79 |
+| Standby supply current of the macro (nA) | 32.1 | 0.33 | 10,300 | 0.28 | 2,900 |
 
 The transistor read path is one column with its control, delay line, decoders and the loads of
-the other 15 columns, so its access is about 0.1 ns shorter than the whole macro's pattern.
+the other 15 columns, so its access is 0.05 to 0.06 ns shorter than the whole macro's pattern.
+The nominal offset includes the sampling step of the reference (13 to 19 mV). The standby current
+at ff_hot rose from 7,970 nA in the first design to 10,300 nA: the standby deck's supply of each
+block gives 3,681 nA to each row decoder against about 2,500 nA before, the rise being the replica
+row's 32 um minimum-length pull-up in each decoder, which sits off in standby. The delay line takes
+1,657 nA, the 16 columns 965 nA, the 16 write drivers 306 nA and the control 12 nA.
 
 ## Area
 
 | Figure | Value | Source |
 |---|---|---|
-| Read column, drawn | 651 um2 (14.06 by 46.32 um) | sawtail_column.area_um2, signoff |
-| Macro, estimate | about 17,000 um2 | 16 columns and the periphery's device and cell areas (README) |
+| Read column, drawn | 699 um2 (14.06 by 49.70 um) | sawtail_column.area_um2, signoff |
+| Macro, estimate | about 18,000 um2 | 16 columns and the periphery's device and cell areas (README) |
 | Self-test controller | 8,246 um2 die, 3,030 um2 of cells | stock OpenROAD flow (flow bench) |
 
 The macro is not drawn, so its area is an estimate and is reported only.
@@ -188,9 +196,9 @@ The macro is not drawn, so its area is an estimate and is reported only.
 ## Curves
 
 The curves are made by doc/plots.py (`make plots`) from signoff's spec/values.csv, here that of
-the run named under Results. The model misreads code 0 at ss_cold, so that point is missing, and
-the standby currents at -40 C lie below what the standby deck resolves, apart from sf_cold with
-Ntail held on.
+the run named under Results. The model misreads code 7 at every corner, since SE fires before the
+bitline has fallen to VREF, so the access curve ends at code 6, and the standby currents at -40 C
+lie below what the standby deck resolves, apart from sf_cold with Ntail held on.
 
 ![access against code](access_by_code.png)
 
@@ -208,8 +216,10 @@ edge and the standby currents. A read returns the stored bit only when the bitli
 VREF by the offset and the latch decides before the read ends, and gives X otherwise. A setup or
 hold violation, or a read and write of one row, also gives X.
 
-The model is conservative in two places. It takes the bitline at SE's 50% point, while the
-transistors go on integrating the falling bitline, so on a read of 0 it gives up 144 to 294 ps of
-wordline lateness before the transistors do (model bench of the run named under Results, against
-the extracted column). At ss_cold it fails code 0, where the transistors
-still decide while SE falls.
+The model takes the bitline at the sense point, where SE rises through 10% of the supply, and
+the margin bench takes it at the same point. The transistors go on integrating the falling bitline
+after it, so on a read of 0 the model gives up 127 to 237 ps of wordline lateness before the
+transistors do (zero_edge_margin_ps: 155 at tt, 237 at ss_cold, 127 at ff_hot, 190 at sf_cold and
+237 at fs_hot, model bench of the run named under Results, against the extracted column). This is
+why the model fails code 7 at every corner while the transistor read path still passes it, and
+the trim, which runs on the model, chooses one code slower than the transistors would.
