@@ -88,12 +88,13 @@ def control(vdd, kind, code, hold):
              # both reads, until Q falls for the 0 of the second. The first read's DONE can still be high at the
              # second edge at ss_cold, so DONE cannot mark the second decision.
              f"stop when time > {(edge(1) + 0.2) * 1e-9:.4e} when v(q0) < {0.25 * vdd:.4f}",
-             f"tran {step.format(stop=edge(1) + READ_NS)}", "write reads.raw", *cleared]
+             f"tran {step.format(stop=edge(1) + READ_NS)}", "write reads.raw", *taken(edge(1) + READ_NS), *cleared]
     if hold:
         # the read of the 1 at code 2, up to the sense point
         lines += [*alter_code(HOLD_CODE, vdd),
                   f"stop when time > {(edge(0) + 0.2) * 1e-9:.4e} when v(se) > {0.5 * vdd:.4f}",
-                  f"tran {step.format(stop=edge(0) + READ_NS)}", "write hold.raw", *cleared,
+                  f"tran {step.format(stop=edge(0) + READ_NS)}", "write hold.raw", *taken(edge(0) + READ_NS),
+                  *cleared,
                   *alter_code(code, vdd)]
     # from here on a run ends as soon as one side of the column's latch has fallen in the first read; the latch
     # outputs may move while the logic settles from the initial conditions
@@ -108,8 +109,22 @@ def control(vdd, kind, code, hold):
                   # an amplifier still undecided when its read ended counts as a zero here
                   "let decided = {}[last] - {}[last]".format(*latch(kind)),
                   "let middle = (const.one + const.zero) / 2",
-                  "if decided > 0", "let const.one = middle", "else", "let const.zero = middle", "end"]
+                  "if decided > 0", "let const.one = middle", "else", "let const.zero = middle", "end",
+                  *taken(edge(0) + READ_NS)]
     return lines + [".endc"]
+
+
+def taken(stop_ns):
+    """A short run after a run that reached its end, which takes a pause request left pending.
+
+    A stop condition met on a run's last time point leaves ngspice's pause request pending, and the next tran is
+    then interrupted before its first point and leaves no vectors (sf_cold, sample 13, clean-clone CI run of
+    e067f53, where a trial's latch fell at the end of its window). The short run starts as the measured runs do,
+    since a 1 ps step from the initial conditions stopped on too small a time step (sf_cold, sample 10). Runs that
+    a stop condition ended early need none.
+    """
+    return ["let last = length(time) - 1", f"if time[last] > {(stop_ns - 0.001) * 1e-9:.4e}",
+            f"tran 0.1n 0.1n 0 {MAX_STEP_NS}n uic", "end"]
 
 
 def alter_code(code, vdd):

@@ -185,10 +185,13 @@ and whether they are schematic or extracted, are in the README.
    * - R20
      - serious
      - The planted delay-leg fault moved no row, since the model is rebuilt from the same netlist.
-     - The model bench holds the smallest code step positive and at least 10 ps.
-     - project row sense_enable_step (16.95 ps at ff_hot, the smallest, delay-line schematic,
-       clean-clone CI run of 0a1c310); the planted TRIM2-leg
-       fault gives 0.02 to 0.05 ps and fails it
+     - The delay bench (the delay line at every code, on its own so that the fault reruns one
+       short deck) holds the smallest code step positive and at least 10 ps.
+     - project row sense_enable_step (first design: 16.95 ps at ff_hot, the smallest, clean-clone
+       CI run of 0a1c310; second design: 39.2 ps at ff_hot, the smallest, delay-line schematic,
+       clean-clone CI run of 8726dce); the planted fault, the four-unit TRIM2 group drawn with
+       three units, gave 2.3 to 2.8 ps (fault run of the clean-clone CI run of e067f53) and
+       fails it
    * - R21
      - serious
      - Once the column is drawn, a bench that includes the schematic or probes its hierarchical

@@ -113,7 +113,12 @@ Every transistor figure below comes from the extracted column (the drawn read co
 capacitance only) in the macro, at the chosen codes; the periphery is simulated from its SPICE
 netlists. The model rows compare the real-number model with the transistor read path, and the
 logic rows come from Icarus and the stock flow. All come from the clean-clone CI run of commit
-8726dce, whose `signoff run -j 5` of both configurations ended SIGNOFF PASS for both. The
+e067f53. Its `signoff run -j 5` ended SIGNOFF PASS for the drawn column, and for the macro 18 of
+20 rows passed and the faults were caught, but read_margin_0 and read_margin_1 had no figure at
+sf_cold, since one margin sample there stopped on a pause request that ngspice left pending
+(doc/failures/margin_pending_pause.rst), so the macro's verdict was SIGNOFF FAIL. The margin rows at
+sf_cold below come from the repaired bench: samples 1 to 13 from `signoff sim` of the margin bench
+at sf_cold outside CI (samples 1 to 12 gave the CI run's figures) and 14 to 20 from the CI run. The
 datasheet (doc/datasheet.md) gives the same table with each row's source, and the timing at every
 corner.
 
@@ -122,10 +127,10 @@ corner.
 | function_tt, checkerboard (pattern.errors) | 0 bits | 0 | 0 | 0 | 0 | 0 |
 | access (pattern.access_ns) | at most 3.5 ns | 1.55 | 2.44 | 1.18 | 1.96 | 2.10 |
 | access_stretch (stretch, same figure) | at most 2.5 ns | met | 2.44, met | met | met | met |
-| read_margin_0 (mean - 3 sigma, 20 samples) | at least 60 mV | 217 | 292 | 146 | 160 | 129 |
-| read_margin_1 (mean - 3 sigma, 20 samples) | at least 60 mV | 152 | 169 | 143 | 161 | 171 |
-| sense_offset_sigma, project row (sigma of margin.offset_mv, 20 samples) | at most 8 mV | 6.68 | 4.58 | 7.49 | 5.77 | 4.93 |
-| offset mean, 20 samples (mV) | | 41.5 | 29.1 | 49.6 | 39.1 | 25.6 |
+| read_margin_0 (mean - 3 sigma, 20 samples) | at least 60 mV | 217 | 289 | 146 | 164 | 129 |
+| read_margin_1 (mean - 3 sigma, 20 samples) | at least 60 mV | 156 | 165 | 147 | 160 | 169 |
+| sense_offset_sigma, project row (sigma of margin.offset_mv, 20 samples) | at most 8 mV | 5.65 | 6.17 | 6.29 | 5.87 | 5.25 |
+| offset mean, 20 samples (mV) | | 40.9 | 28.7 | 49.6 | 39.1 | 25.6 |
 | leakage.ratio (standby_leakage_ratio at ff_hot, at least 3; stretch at least 10) | | 29.7 | no figure | 56.0 | 134 | 59.1 |
 | supply_power (power.average_mw) | at most 2.5 mW | 1.77 | | | | |
 | column_read (column.errors, sawtail_column) | 0 bits | 0 | 0 | 0 | | |
@@ -151,8 +156,11 @@ which only load RBL, VREF, PRE_B and SE, are simulated as one whose currents are
 (sawtail/rig.py).
 
 The sense amplifier compares RBL with a sampled copy of VREF, so its kickback is common mode, and
-its offset sigma fell from 12.4 to 17.0 mV (first design, clean-clone CI run of 0a1c310) to 4.6 to
-7.5 mV. The offset's mean of 26 to 50 mV includes the sampling step, PRE_B's rise lifting REF
+its offset sigma fell from 12.4 to 17.0 mV (first design, clean-clone CI run of 0a1c310) to 5.3 to
+6.3 mV. The margin bench finds each sample's offset by bisection to within 6.25 mV, so the sigma of
+20 samples depends on where the gaps fall: the earlier bisection over 0.2 V in five steps gave 4.6
+to 7.5 mV on the same circuits (clean-clone CI run of 8726dce), 7.49 mV of it at ff_hot against 6.29
+mV now. The offset's mean of 26 to 50 mV includes the sampling step, PRE_B's rise lifting REF
 through its switch by 13 to 19 mV before the read (margin bench's reference_step_mv over all 100
 samples), and the margin rows include the whole offset. Its time from SE to Q at ss_cold is 0.910 ns
 (model bench, decide_ns plus output_ns at 200 mV of overdrive), against the 0.9 ns aimed for and
@@ -236,8 +244,7 @@ which meets the 2.5 ns goal too.
 
 The project needs the `signoff` command, which is installed on the build machine and judges the
 benches against the locked limits in signoff/sawtail.limits.toml. Only a run whose last line is
-SIGNOFF PASS is signed off. Both configurations ended SIGNOFF PASS in the CI run named under
-Results. Every figure that is not met yet, and every part of the specification not built yet, is
+SIGNOFF PASS is signed off. Every figure that is not met yet, and every part of the specification not built yet, is
 listed with its reason in signoff/pending, which CI prints: today the stretch leakage ratio at
 ss_cold, which has no figure, the sense amplifier's SE to Q at ss_cold (0.910 ns against the
 0.9 ns aimed for), and one item of the signoff command itself (reason starting 'tool:').
@@ -265,14 +272,19 @@ configuration in signoff/ (the macro and the drawn column).
 ## CI time
 
 CI runs the tests, draws the column and runs `signoff run -j 5` on both configurations. The
-clean-clone run of `.ci/run` on commit 0a1c310 (empty HOME, 8 cores) took 36.5 minutes of wall
-time and 140.2 CPU-minutes (8,201 s user and 213 s sys, all of `.ci/run` and its children), inside
-the 180 CPU-minutes within which a 2-core machine would finish in CI's 120 minutes. From single
-runs, the 100 margin samples come to about 47 CPU-minutes (26 to 28.5 s each at tt and ss_cold),
-a whole-macro run to about 7.4 (pattern at tt), the model bench to 58 to 85 CPU-seconds a corner
-(its planted fault runs it five times more), the trim bench to under a minute a corner and the
-flow to about 2 CPU-minutes. Before the margin rig simulated one loading amplifier for fifteen,
-the CI run of 10e6b96 took 67 minutes and 275 CPU-minutes.
+clean-clone run of `.ci/run` on commit e067f53 (empty HOME, 8 cores) took 39.4 minutes of wall time
+and 152.1 CPU-minutes (8,904 s user and 223 s sys, all of `.ci/run` and its children), inside the
+180 CPU-minutes within which a 2-core machine would finish in CI's 120 minutes. That run lost one
+margin sample at sf_cold (see Results), whose last bisection run did not take place, so a full run
+takes a few CPU-seconds more. Before it, the run of 8726dce took 48.0 minutes and 183.7
+CPU-minutes. Three changes brought it under the budget: the margin bench gives its save list again
+after each `delete all`, which had made ngspice save every node in every bisection run; its
+bisection is centred on the offsets and takes four steps in place of five for the same 6.25 mV;
+and the step row and its planted fault run a delay bench of one short deck in place of the whole
+model bench at five corners (the faults took 78 s against 273 s). From the file times of that run,
+the 100 margin samples take about 59 minutes of their processes' wall time, the six whole-macro
+runs (pattern at five corners and pattern55) 9.7 to 11.7 minutes each, and the model, trim,
+leakage and power benches and the flow the rest.
 
 ## Layout of the repository
 

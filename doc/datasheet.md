@@ -131,21 +131,23 @@ of 7,687 um2, at 39% utilisation.
 
 ## Results
 
-Every row at every corner comes from the clean-clone CI run of commit 8726dce, which runs
-`signoff run -j 5` on both configurations (the README gives its time). The column is drawn and
+Every row at every corner comes from the clean-clone CI run of commit e067f53, which runs
+`signoff run -j 5` on both configurations (the README gives its time), apart from the margin rows
+at sf_cold: one sample there stopped on a pause request that ngspice left pending, and the README
+says how its 20 samples were completed with the repaired bench. The column is drawn and
 extracted (capacitance only) in every bench of the macro, which the rows column_wiring and
 column_wiring_margin show, and the rest of the macro is simulated from its SPICE netlists. Rows
 marked model come from the real-number model with parameters from the same corner's block runs.
-Both configurations ended with SIGNOFF PASS, and the four planted faults were caught.
+The four planted faults were caught.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|---|
 | function_tt, checkerboard (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column |
 | access (ns) | at most 3.5 | 1.55 | 2.44 | 1.18 | 1.96 | 2.10 | extracted column |
 | access_stretch (ns, goal) | at most 2.5 | 1.55 | 2.44 | 1.18 | 1.96 | 2.10 | extracted column |
-| read_margin_0 (mV, mean - 3 sigma of 20 samples) | at least 60 | 217 | 292 | 146 | 160 | 129 | extracted column |
-| read_margin_1 (mV, mean - 3 sigma of 20 samples) | at least 60 | 152 | 169 | 143 | 161 | 171 | extracted column |
-| sense_offset_sigma (mV, 20 samples) | at most 8 | 6.68 | 4.58 | 7.49 | 5.77 | 4.93 | extracted column |
+| read_margin_0 (mV, mean - 3 sigma of 20 samples) | at least 60 | 217 | 289 | 146 | 164 | 129 | extracted column |
+| read_margin_1 (mV, mean - 3 sigma of 20 samples) | at least 60 | 156 | 165 | 147 | 160 | 169 | extracted column |
+| sense_offset_sigma (mV, 20 samples) | at most 8 | 5.65 | 6.17 | 6.29 | 5.87 | 5.25 | extracted column |
 | standby_leakage_ratio | at least 3 | | | 56.0 | | | extracted column |
 | leakage_ratio_stretch (goal) | at least 10 | 29.7 | no figure | 56.0 | 134 | 59.1 | extracted column |
 | supply_power (mW) | at most 2.5 | 1.77 | | | | | extracted column |
