@@ -221,17 +221,23 @@ change the passives run on a scratch configuration that holds every row at the c
 row's verdict is the one that `signoff sim` printed. The margin bench also runs its 20 mismatch samples
 at the two crossings of the passives, where signoff judges the margin rows. The figures below come
 from its run on commit e67766b (extracted column, `--jobs 3`, 38.2 minutes and 103.6 CPU-minutes),
-whose circuits are those of the CI run named under Results; its trim runs and the samples at ss with
-low passives were repeated on commit c51ee5a, because the first run asked the trim bench for a figure
-that it no longer prints and stopped one sample on a stale DONE (doc/failures/read_done_next_edge.rst).
+whose circuits are those of the CI run named under Results; its trim runs were repeated on commit
+c51ee5a, because the first run asked the trim bench for a figure that it no longer prints. The
+margin runs at the two crossings of the passives, on the nominal die and over 20 samples, were
+repeated with the margin bench of the run named under Results (`python3 -m sawtail.crossings
+--bench margin --crossing ss_cold_rc_low --crossing ff_hot_rc_high --jobs 2`, 13.6 minutes and
+26.4 CPU-minutes). The bench's guard against a pause request left pending in ngspice
+(doc/failures/margin_pending_pause.rst) was added while those samples ran, so the later samples ran
+with it; it changes no figure of a sample that completes, and every sample completed. The script
+reported that the tree changed during the runs for that reason.
 
 | Crossing | pattern (errors, access ns) | leakage ratio | margin0 / margin1 / offset, nominal (mV) | margin rows over 20 samples (mV) | trim (chosen, code 5 passes) | column errors |
 |---|---|---|---|---|---|---|
 | ss, 1.62 V, 85 C | 0, 2.46 | 70.3 | 441 / 183 / 27.6 | | 5, yes | 0 |
 | ff, 1.98 V, -40 C | 0, 1.01 | 55.9 | 297 / 172 / 49.5 | | 5, yes | 0 |
 | ff, 1.62 V, 85 C | 0, 1.62 | 43.4 | 216 / 184 / 32.8 | | 5, yes | 0 |
-| ss, 1.62 V, -40 C, low R and C | 0, 2.39 | run failed | 340 / 186 / 27.8 | SSLOW | 5, yes | 0 |
-| ff, 1.98 V, 85 C, high R and C | 0, 1.22 | 56.0 | 411 / 164 / 52.5 | 292 / 142, offset sigma 7.07 | 5, yes | 0 |
+| ss, 1.62 V, -40 C, low R and C | 0, 2.39 | run failed | 348 / 185 / 28.4 | 156 / 169, offset sigma 5.10 | 5, yes | 0 |
+| ff, 1.98 V, 85 C, high R and C | 0, 1.22 | 56.0 | 441 / 166 / 50.0 | 274 / 141, offset sigma 7.49 | 5, yes | 0 |
 
 The margin rows over samples give read_margin_0 / read_margin_1 as mean less three sigma. The one failed
 run is the leakage bench at ss with low passives, which stops on its settling check as it does at
