@@ -40,6 +40,10 @@ TAIL_X = 2.7
 BUF_1 = [(["A", "a"], ["a", "VSS", "X"], ["a", "VDD", "X"], 0.52, 0.79)]
 NAND2_1 = [(["A", "B"], ["Y", None, "VSS"], ["Y", "VDD", "Y"], 0.65, 1.0)]
 NAND2_2 = [(["A", "B", "B", "A"], ["Y", "m", "VSS", "m", "Y"], ["Y", "VDD", "Y", "VDD", "Y"], 0.65, 1.0)]
+# two inverters, and Q's o21ai with doubled B1
+INVERTERS = [(["A"], ["a", "VSS"], ["a", "VDD"], 0.42, 1.0),
+             (["a"], ["VSS", "X"], ["VDD", "X"], 0.65, 1.5)]
+O21AI = [(["A2", "A1", "B1", "B1"], ["m", "VSS", "m", "Y", "m"], ["VDD", "p", "Y", "VDD", "Y"], 0.84, 1.5)]
 BUF_2 = [(["A"], ["a", "VSS"], ["a", "VDD"], 0.42, 0.64),
          (["a", "a"], ["VSS", "X", "VSS"], ["VDD", "X", "VDD"], 0.65, 1.0)]
 
@@ -204,18 +208,18 @@ def draw_sense(library):
     # logic rows: hold latch, Q and DONE below, buffers and SE delay above
     y_vss_rail = 0.0
     lower = [("xhold", NAND2_1, {"A": "seta_b", "B": "holdb", "Y": "hold"}),
-             ("xq", NAND2_2, {"A": "seta_b", "B": "holdb", "Y": "Q"}),
+             ("xq", O21AI, {"A1": "setb", "A2": "holdb", "B1": "seta_b", "Y": "Q"}),
              ("xholdb", NAND2_2, {"A": "setb_b", "B": "hold", "Y": "holdb"}),
              ("xdone", BUF_2, {"A": "ready", "X": "DONE"})]
-    upper = [("xseta", BUF_1, {"A": "outa", "X": "seta_b"}),
+    upper = [("xseta", INVERTERS, {"A": "outa", "a": "seta", "X": "seta_b"}),
              ("xdelay", BUF_1, {"A": "SE", "X": "se_delay"}),
              ("xready", NAND2_1, {"A": "seta_b", "B": "setb_b", "Y": "ready"}),
-             ("xsetb", BUF_1, {"A": "outb", "X": "setb_b"})]
+             ("xsetb", INVERTERS, {"A": "outb", "a": "setb", "X": "setb_b"})]
     islands_low, _ = place_logic(lower, -place_logic(lower, 0.0)[1] / 2)
     islands_up, _ = place_logic(upper, -place_logic(upper, 0.0)[1] / 2)
 
     # nets crossing from the upper logic row to the lower one, at these columns
-    crossing = {"seta_b": None, "setb_b": None, "ready": None}
+    crossing = {"seta_b": None, "setb_b": None, "ready": None, "setb": None}
 
     # pins of the upper row, to place the columns of the crossing nets
     scratch = gdstk.Cell("scratch")

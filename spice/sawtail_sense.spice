@@ -38,17 +38,40 @@ XMrda da SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMrdb db SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output buffers
-* The latch outputs drive equal buffers, not the NAND latch itself. A NAND input loads its
+* The latch outputs drive equal inverters, not the NAND latch itself. A NAND input loads its
 * driver differently depending on the held state, which gave 27 mV of hysteresis.
-xseta outa VSS VSS VDD VDD seta_b sky130_fd_sc_hd__buf_1
-xsetb outb VSS VSS VDD VDD setb_b sky130_fd_sc_hd__buf_1
+* Each latch output drives two inverters, equal on both sides, on high-threshold pMOS so that they
+* hardly leak while the amplifier rests. The first, 1.0/0.42, loads outa about as the kit's buf_1
+* did (1.42 against 1.31 um of gate) and trips earlier on a falling outa; the second has a 1.5 um
+* pMOS for Q's wider gate. Against buf_1 and a nand2_2 for Q, SE to Q went from 667 to 644 ps for a
+* read of 1 and from 686 to 646 ps for a read of 0 (this amplifier alone, 200 mV of input, Q on
+* 20 fF, ss_cold, run with ngspice outside signoff). A 1.5/0.65 first stage was faster (622 and
+* 603 ps) but raised the offset sigma at ff_hot from 7.31 to 8.19 mV (margin bench, 60 samples,
+* extracted column), and this one gave 5.93 mV there.
+XMpa1 seta outa VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls seta up on a falling outa; outa's load as with buf_1
+XMna1 seta outa VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, which raises the switching point
+XMpa2 seta_b seta VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives seta_b into Q's two 1.5 um fingers
+XMna2 seta_b seta VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ pulls seta_b down
+XMpb1 setb outb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as on the outa side
+XMnb1 setb outb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on the outa side
+XMpb2 setb_b setb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as on the outa side
+XMnb2 setb_b setb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as on the outa side
 
 * result hold, outa falls when IN is above REF
 xhold seta_b holdb VSS VSS VDD VDD hold sky130_fd_sc_hd__nand2_1
 xholdb setb_b hold VSS VSS VDD VDD holdb sky130_fd_sc_hd__nand2_2
 
-* Q repeats hold's gate, so a 1 reaches Q one gate after seta_b rather than three.
-xq seta_b holdb VSS VSS VDD VDD Q sky130_fd_sc_hd__nand2_2
+* Q, an o21ai of (setb or holdb) and seta_b
+* A read of 0 pulls Q down from setb, one inverter after outb, without waiting for the hold latch.
+* A read of 1 pulls it up from seta_b. At rest setb is low and seta_b high, so Q repeats hold.
+XMqp1 Q seta_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two fingers drive Q's load on a read of 1
+XMqp2 Q seta_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two fingers drive Q's load on a read of 1
+XMqph qp holdb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds a 1 only; the island's width
+XMqps Q setb qp VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds a 1 only; the island's width
+XMqn1 Q seta_b qn VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ in series with setb's device on a read of 0
+XMqn2 Q seta_b qn VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ in series with setb's device on a read of 0
+XMqns qn setb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pulls Q down on a read of 0
+XMqnh qn holdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the island's width
 
 * decision flag
 xready seta_b setb_b VSS VSS VDD VDD ready sky130_fd_sc_hd__nand2_1
