@@ -230,3 +230,63 @@ the wider pair these carry the channel of an 8 um device in inversion.
 The pair went back to 4.8/0.5, so the offset at ff_hot is as before and still misses the 6.5 mV
 aimed for. A wider pair needs larger reset devices on da and tail, which add to SE's load, and
 RBL must lose elsewhere what the pair adds to it, before it can be drawn again.
+
+High-threshold inverters
+------------------------
+
+The output path of the second attempt came back with high-threshold pMOS in the inverters, since a
+standard-threshold pMOS that sits off while the amplifier rests leaks about 37 nA per micrometre at
+ff_hot. The inverters and Q's o21ai were first sized on the amplifier alone (``sizing/sense.py``'s
+bench with 200 mV of input and Q on 20 fF, ss_cold, run with ngspice outside signoff), with the
+offset of 100 samples (5 amplifiers under each of 20 seeds) at ff_hot on the same bench:
+
+===================================================  ==========  ==========  ===============
+First inverter; second inverter; Q's o21ai           Read of 1   Read of 0   Offset sigma at
+                                                     (ps)        (ps)        ff_hot (mV)
+===================================================  ==========  ==========  ===============
+kit buf_1, kit nand2_2 (the drawn amplifier then)    667         686         4.78
+1.0/0.65 standard threshold twice, 1.0/0.65 o21ai    626         576         5.04
+1.5/0.65 high threshold twice, 1.0/0.65 o21ai        665         613         4.76
+1.5/0.65 twice, 1.5/0.84 o21ai                       622         603         4.76
+1.0/0.42, then 1.5/0.65, 1.5/0.84 o21ai              644         646         not run
+===================================================  ==========  ==========  ===============
+
+From seta_b to Q took about 200 ps on a read of 1 through the two 1.0 um high-threshold pMOS of the
+o21ai, so Q's gate grew to 1.5 um pMOS and 0.84 um nMOS. On this bench the offset's spread did not
+depend on the inverters.
+
+Third attempt: the 1.5/0.65 inverters and the 1.5/0.84 o21ai were drawn. SE to Q at ss_cold was
+0.750 ns (0.589 ns to the decision and 0.160 ns to Q, ``signoff sim signoff/sawtail.toml model
+--corner ss_cold``, extracted column), but the offset sigma at ff_hot rose to 8.41 mV over 20
+samples (``margin --corner ff_hot --samples 20 -j 3``), above the 8 mV budget.
+
+The samples are not comparable one by one across netlists. Against the drawn amplifier the 20
+offsets differed by -16.4 to +12.5 mV, with a mean difference of 0.0 mV and a sigma of 7.4 mV,
+although the amplifier alone showed no change of spread. A netlist with other devices takes other
+mismatch draws under the same seed. Each amplifier therefore ran 60 samples (``signoff sim
+signoff/sawtail.toml margin --corner ff_hot --samples 60 -j 4``, extracted column, on commit 9001604,
+on the third attempt's netlist and on commit e8b7ec4):
+
+=================================================  =============  ===========  ===========  ===========
+Amplifier                                          Sigma, all 60  Samples      Samples      Samples
+                                                   (mV)           1 to 20      21 to 40     41 to 60
+=================================================  =============  ===========  ===========  ===========
+kit buf_1, kit nand2_2                             7.31           6.29         8.64         6.82
+1.5/0.65 inverters                                 8.19           8.41         8.03         7.79
+1.0/0.42, then 1.5/0.65 inverters                  5.93           5.81         5.01         7.04
+=================================================  =============  ===========  ===========  ===========
+
+The amplifier that the CI runs had signed off lay 0.7 mV inside the budget over 60 samples, and one
+set of 20 of its samples would have missed it. The 1.5/0.65 first stage loads outa and outb with
+2.15 um of gate against buf_1's 1.31 um, and its spread was the largest. The third attempt was
+not kept.
+
+Fourth attempt: the first inverter is 1.0/0.42, 1.42 um of gate on outa, and its narrow nMOS raises
+its switching point so that it turns over earlier on a falling outa. The second inverter keeps the
+1.5 um pMOS for Q's gate. SE to Q at ss_cold is 0.796 ns (0.637 ns to the decision and 0.159 ns to
+Q, model bench, extracted column), within the 0.9 ns aimed for, and the offset sigma at ff_hot is
+5.93 mV over 60 samples with a mean of +29.5 mV, against +48.9 mV before (margin bench, ff_hot,
+extracted column, commit e8b7ec4), so the mean lies 19 mV nearer zero. At ss_cold
+and fs_hot the offset sigma over 20 samples is 4.77 and 5.17 mV. This amplifier is drawn. Its wider
+inverters and o21ai made the two logic rows 1.2 um taller in all, and the column's area grew from
+698.7 to 715.4 um2.

@@ -112,34 +112,30 @@ slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty, and times the routed design
 Every transistor figure below comes from the extracted column (the drawn read column,
 capacitance only) in the macro, at the chosen codes; the periphery is simulated from its SPICE
 netlists. The model rows compare the real-number model with the transistor read path, and the
-logic rows come from Icarus and the stock flow. All come from the clean-clone CI run of commit
-e067f53. Its `signoff run -j 5` ended SIGNOFF PASS for the drawn column, and for the macro 18 of
-20 rows passed and the faults were caught, but read_margin_0 and read_margin_1 had no figure at
-sf_cold, since one margin sample there stopped on a pause request that ngspice left pending
-(doc/failures/margin_pending_pause.rst), so the macro's verdict was SIGNOFF FAIL. The margin rows at
-sf_cold below come from the repaired bench: samples 1 to 13 from `signoff sim` of the margin bench
-at sf_cold outside CI (samples 1 to 12 gave the CI run's figures) and 14 to 20 from the CI run. The
-datasheet (doc/datasheet.md) gives the same table with each row's source, and the timing at every
-corner.
+logic rows come from Icarus and the stock flow. All come from `signoff run -j 5 signoff/sawtail.toml`
+on commit e8b7ec4, run in the working tree outside CI (37.6 minutes wall, 146 CPU-minutes), which
+ended SIGNOFF PASS with every row met and every planted fault caught; the drawn column's `signoff
+run` on the same commit ended SIGNOFF PASS too. CI runs both again on every commit. The datasheet
+(doc/datasheet.md) gives the same table with each row's source, and the timing at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | function_tt, checkerboard (pattern.errors) | 0 bits | 0 | 0 | 0 | 0 | 0 |
-| access (pattern.access_ns) | at most 3.5 ns | 1.55 | 2.44 | 1.18 | 1.96 | 2.10 |
-| access_stretch (stretch, same figure) | at most 2.5 ns | met | 2.44, met | met | met | met |
-| read_margin_0 (mean - 3 sigma, 20 samples) | at least 60 mV | 217 | 289 | 146 | 164 | 129 |
-| read_margin_1 (mean - 3 sigma, 20 samples) | at least 60 mV | 156 | 165 | 147 | 160 | 169 |
-| sense_offset_sigma, project row (sigma of margin.offset_mv, 20 samples) | at most 8 mV | 5.65 | 6.17 | 6.29 | 5.87 | 5.25 |
-| offset mean, 20 samples (mV) | | 40.9 | 28.7 | 49.6 | 39.1 | 25.6 |
+| access (pattern.access_ns) | at most 3.5 ns | 1.44 | 2.28 | 1.09 | 1.84 | 1.97 |
+| access_stretch (stretch, same figure) | at most 2.5 ns | met | 2.28, met | met | met | met |
+| read_margin_0 (mean - 3 sigma, 20 samples) | at least 60 mV | 186 | 251 | 118 | 131 | 89 |
+| read_margin_1 (mean - 3 sigma, 20 samples) | at least 60 mV | 177 | 180 | 173 | 175 | 185 |
+| sense_offset_sigma, project row (sigma of margin.offset_mv, 20 samples) | at most 8 mV | 4.39 | 4.77 | 5.81 | 5.21 | 5.17 |
+| offset mean, 20 samples (mV) | | 24.8 | 18.6 | 28.8 | 27.0 | 11.6 |
 | leakage.ratio (standby_leakage_ratio at ff_hot, at least 3; stretch at least 10) | | 29.7 | no figure | 56.0 | 134 | 59.1 |
-| supply_power (power.average_mw) | at most 2.5 mW | 1.77 | | | | |
+| supply_power (power.average_mw) | at most 2.5 mW | 1.80 | | | | |
 | column_read (column.errors, sawtail_column) | 0 bits | 0 | 0 | 0 | | |
 | read_hold_55, project row (pattern55.errors) | 0 bits | | | 0 | | |
 | trim_table, project row | 0 mismatches | 0 | 0 | 0 | 0 | 0 |
 | trim_edge, project row (model's fastest passing code) | 2 to 6 | 6 | 6 | 6 | 6 | 6 |
 | stray_wordline, project row (V) | at most 0.3 | 0.111 | 0.071 | 0.149 | 0.064 | 0.116 |
-| column_wiring and column_wiring_margin, project rows (fF) | at least 100 | 188.0 | 188.0 | 188.0 | 188.0 | 188.0 |
-| model_access_agreement (model.access_error_pct) | at most 10% | 4.37 | 4.65 | 3.03 | 4.35 | 6.70 |
+| column_wiring and column_wiring_margin, project rows (fF) | at least 100 | 191.0 | 191.0 | 191.0 | 191.0 | 191.0 |
+| model_access_agreement (model.access_error_pct) | at most 10% | 3.27 | 3.24 | 1.90 | 2.53 | 7.16 |
 | sense_enable_step, project row (delay.se_step_min_ps) | at least 10 ps | 62.9 | 121.9 | 39.2 | 68.0 | 94.7 |
 | selftest_bench (selftest.failures) | 0 | 0 | | | | |
 | flow_setup_slack, flow_hold_slack (ns), flow_violations | at least 0, 0 | 0.281, 0.110, 0 | | | | |
@@ -156,18 +152,22 @@ which only load RBL, VREF, PRE_B and SE, are simulated as one whose currents are
 (sawtail/rig.py).
 
 The sense amplifier compares RBL with a sampled copy of VREF, so its kickback is common mode, and
-its offset sigma fell from 12.4 to 17.0 mV (first design, clean-clone CI run of 0a1c310) to 5.3 to
-6.3 mV. The margin bench finds each sample's offset by bisection to within 6.25 mV, so the sigma of
+its offset sigma fell from 12.4 to 17.0 mV (first design, clean-clone CI run of 0a1c310) to 4.4 to
+5.8 mV. The margin bench finds each sample's offset by bisection to within 6.25 mV, so the sigma of
 20 samples depends on where the gaps fall: the earlier bisection over 0.2 V in five steps gave 4.6
-to 7.5 mV on the same circuits (clean-clone CI run of 8726dce), 7.49 mV of it at ff_hot against 6.29
-mV now. The offset's mean of 26 to 50 mV includes the sampling step, PRE_B's rise lifting REF
-through its switch by 13 to 19 mV before the read (margin bench's reference_step_mv over all 100
-samples), and the margin rows include the whole offset. Its time from SE to Q at ss_cold is 0.910 ns
-(model bench, decide_ns plus output_ns at 200 mV of overdrive), against the 0.9 ns aimed for and
-1.27 ns before. Two attempts at a faster output path, buf_2 on the latch outputs and split inverters
-into an o21ai, either slowed it or raised the offset sigma at ff_hot to 8.69 mV, and are recorded
-with the input pairs tried for the offset in doc/failures/sense_sampled_reference.rst. Access at
-ss_cold meets the 2.5 ns goal without them.
+to 7.5 mV on the same circuits (clean-clone CI run of 8726dce). It also depends on the draws: on
+the amplifier signed off before this one, three sets of 20 seeds at ff_hot gave 6.29, 8.64 and
+6.82 mV, and a netlist with other devices takes other draws under the same seed, so two amplifiers
+were compared over 60 samples (doc/failures/sense_sampled_reference.rst). The offset's mean of 12
+to 29 mV includes the sampling step, PRE_B's rise lifting REF through its switch by 12.7 to 19.7 mV
+before the read (margin bench's reference_step_mv over all 100 samples), and the margin rows
+include the whole offset. Its time from SE to Q at ss_cold is 0.796 ns (model bench, decide_ns plus
+output_ns at 200 mV of overdrive), within the 0.9 ns aimed for, against 1.27 ns in the first design
+and 0.910 ns with the kit's buf_1 after each latch output. Each latch output now drives two
+high-threshold inverters and Q comes from an o21ai, so that a read of 0 reaches Q one inverter
+after the latch. Four output paths were drawn or simulated: buf_2 was slower, standard-threshold
+inverters and 1.5/0.65 inverters raised the offset sigma at ff_hot above the budget, and the drawn
+1.0/0.42 first stage loads the latch about as buf_1 did (doc/failures/sense_sampled_reference.rst).
 
 The stretch rows gate nothing. leakage_ratio_stretch (10) has no figure at ss_cold, where the
 read-port currents lie below what ngspice resolves (doc/failures/leakage_ss_cold.rst). The leakage
@@ -197,11 +197,11 @@ doc/column_layout.png.
 
 | Figure | Value |
 |---|---|
-| Column area (sawtail_column.area_um2, signoff) | 699 um2, 14.06 by 49.70 um |
-| Column wiring (sawtail_column.wiring_fF, signoff) | 170 to 173 fF |
+| Column area (sawtail_column.area_um2, signoff) | 715 um2, 14.06 by 50.88 um |
+| Column wiring (column_wiring, project row of the pattern bench, at every corner) | 191.0 fF |
 | Macro area, estimate | about 18,000 um2 |
 
-The macro estimate is 16 columns (11,179 um2), two row decoders and 16 write drivers (520
+The macro estimate is 16 columns (11,447 um2), two row decoders and 16 write drivers (520
 transistors) at about 4 um2 a transistor, the drawn amplifier's density (2,080 um2), the
 control's and decoders' kit cells by their LEF size (878 um2), the delay line (about 600 um2:
 seven MIM units of 8.95 um and a half unit of 6.0 um, over its 129 transistors) and the 1 pF
@@ -220,30 +220,24 @@ temperature of a locked corner runs on the project's configuration with `--at`; 
 change the passives run on a scratch configuration that holds every row at the crossing. Each
 row's verdict is the one that `signoff sim` printed. The margin bench also runs its 20 mismatch samples
 at the two crossings of the passives, where signoff judges the margin rows. The figures below come
-from its run on commit e67766b (extracted column, `--jobs 3`, 38.2 minutes and 103.6 CPU-minutes),
-whose circuits are those of the CI run named under Results; its trim runs were repeated on commit
-c51ee5a, because the first run asked the trim bench for a figure that it no longer prints. The
-margin runs at the two crossings of the passives, on the nominal die and over 20 samples, were
-repeated with the margin bench of the run named under Results (`python3 -m sawtail.crossings
---bench margin --crossing ss_cold_rc_low --crossing ff_hot_rc_high --jobs 2`, 13.6 minutes and
-26.4 CPU-minutes). The bench's guard against a pause request left pending in ngspice
-(doc/failures/margin_pending_pause.rst) was added while those samples ran, so the later samples ran
-with it; it changes no figure of a sample that completes, and every sample completed. The script
-reported that the tree changed during the runs for that reason.
+from its run on commit e8b7ec4 (extracted column, `--jobs 3`, 33.6 minutes and 94.5 CPU-minutes),
+whose circuits are those of the run named under Results. The script reported that the tree changed
+during the runs: signoff/pending was edited, which no bench reads, so every run simulated the same
+circuits.
 
 | Crossing | pattern (errors, access ns) | leakage ratio | margin0 / margin1 / offset, nominal (mV) | margin rows over 20 samples (mV) | trim (chosen, code 5 passes) | column errors |
 |---|---|---|---|---|---|---|
-| ss, 1.62 V, 85 C | 0, 2.46 | 70.3 | 441 / 183 / 27.6 | | 5, yes | 0 |
-| ff, 1.98 V, -40 C | 0, 1.01 | 55.9 | 297 / 172 / 49.5 | | 5, yes | 0 |
-| ff, 1.62 V, 85 C | 0, 1.62 | 43.4 | 216 / 184 / 32.8 | | 5, yes | 0 |
-| ss, 1.62 V, -40 C, low R and C | 0, 2.39 | run failed | 348 / 185 / 28.4 | 156 / 169, offset sigma 5.10 | 5, yes | 0 |
-| ff, 1.98 V, 85 C, high R and C | 0, 1.22 | 56.0 | 441 / 166 / 50.0 | 274 / 141, offset sigma 7.49 | 5, yes | 0 |
+| ss, 1.62 V, 85 C | 0, 2.30 | 70.3 | 426 / 198 / 12.6 | | 5, yes | 0 |
+| ff, 1.98 V, -40 C | 0, 0.93 | 55.9 | 297 / 187 / 34.5 | | 5, yes | 0 |
+| ff, 1.62 V, 85 C | 0, 1.53 | 43.4 | 196 / 199 / 17.8 | | 5, yes | 0 |
+| ss, 1.62 V, -40 C, low R and C | 0, 2.22 | run failed | 339 / 195 / 19.0 | 109 / 180, offset sigma 4.89 | 5, yes | 0 |
+| ff, 1.98 V, 85 C, high R and C | 0, 1.13 | 56.0 | 399 / 185 / 31.1 | 245 / 171, offset sigma 6.04 | 5, yes | 0 |
 
 The margin rows over samples give read_margin_0 / read_margin_1 as mean less three sigma. The one failed
 run is the leakage bench at ss with low passives, which stops on its settling check as it does at
 ss_cold (standby current about 4e-21 A, below what ngspice resolves; see
 doc/failures/leakage_ss_cold.rst and signoff/pending). No block stopped working at a crossing, and
-every other row was met. ss at 85 C gives the slowest access, 2.46 ns against 2.44 ns at ss_cold,
+every other row was met. ss at 85 C gives the slowest access, 2.30 ns against 2.28 ns at ss_cold,
 which meets the 2.5 ns goal too.
 
 ## Sign-off
@@ -252,8 +246,7 @@ The project needs the `signoff` command, which is installed on the build machine
 benches against the locked limits in signoff/sawtail.limits.toml. Only a run whose last line is
 SIGNOFF PASS is signed off. Every figure that is not met yet, and every part of the specification not built yet, is
 listed with its reason in signoff/pending, which CI prints: today the stretch leakage ratio at
-ss_cold, which has no figure, the sense amplifier's SE to Q at ss_cold (0.910 ns against the
-0.9 ns aimed for), and one item of the signoff command itself (reason starting 'tool:').
+ss_cold, which has no figure, and one item of the signoff command itself (reason starting 'tool:').
 
 ## Running it
 
@@ -291,6 +284,10 @@ model bench at five corners (the faults took 78 s against 273 s). From the file 
 the 100 margin samples take about 59 minutes of their processes' wall time, the six whole-macro
 runs (pattern at five corners and pattern55) 9.7 to 11.7 minutes each, and the model, trim,
 leakage and power benches and the flow the rest.
+
+The macro's `signoff run -j 5` on commit e8b7ec4, whose figures stand under Results, took 37.6
+minutes of wall time and 146 CPU-minutes (8,534 s user and 225 s sys) in the working tree, outside
+CI.
 
 ## Layout of the repository
 

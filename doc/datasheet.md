@@ -53,9 +53,9 @@ the macro is in standby: every wordline is low, Ntail is off and RBL is held at 
 |---|---|---|---|---|---|---|
 | Setup at the pins (ns) | 0.21 | 0.90 | 0.07 | 0.84 | 0.33 | control block run of the model bench, schematic periphery |
 | Hold at the pins (ns) | 0.15 | 0.23 | 0.13 | 0.21 | 0.18 | control block run of the model bench, schematic periphery |
-| Clock to Q, whole macro (ns) | 1.55 | 2.44 | 1.18 | 1.96 | 2.10 | pattern bench, extracted column |
-| Clock to Q, model (ns) | 1.44 | 2.27 | 1.10 | 1.82 | 1.91 | model bench, model |
-| SE to Q at 200 mV of overdrive (ns) | 0.60 | 0.91 | 0.47 | 0.76 | 0.80 | sense decks of the model bench, extracted column |
+| Clock to Q, whole macro (ns) | 1.44 | 2.28 | 1.09 | 1.84 | 1.97 | pattern bench, extracted column |
+| Clock to Q, model (ns) | 1.36 | 2.15 | 1.05 | 1.74 | 1.79 | model bench, model |
+| SE to Q at 200 mV of overdrive (ns) | 0.53 | 0.80 | 0.42 | 0.69 | 0.68 | sense decks of the model bench, extracted column |
 
 All figures are at the chosen code (5 at every corner) and come from the `signoff run` named under
 Results. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ff_hot (1.98 V,
@@ -95,10 +95,10 @@ schematic).
 | Chosen code | 5 | 5 | 5 | 5 | 5 |
 | Smallest SE step between codes (ps) | 62.9 | 121.9 | 39.2 | 68.0 | 94.7 |
 | The same step in read-0 bitline fall (mV) | 244 | 308 | 210 | 237 | 213 |
-| Model's read-0 margin at codes 7 / 6 / 5 (mV) | -131 / 114 / 361 | -155 / 167 / 478 | -126 / 84 / 303 | -171 / 69 / 315 | -166 / 52 / 268 |
+| Model's read-0 margin at codes 7 / 6 / 5 (mV) | -150 / 95 / 342 | -167 / 155 / 465 | -145 / 65 / 284 | -183 / 57 / 303 | -178 / 40 / 255 |
 
 The edge lies between codes 6 and 7 at every corner. Code 7 fires SE before the bitline has fallen
-to VREF, so the model fails it, and code 6 passes with 52 to 167 mV on the nominal die, so the trim
+to VREF, so the model fails it, and code 6 passes with 40 to 155 mV on the nominal die, so the trim
 chooses code 5 everywhere. Each step is sized to cover 60 mV plus three sigma of the read-0
 margin's spread near the edge (about 50 mV, most of it the selected cell's turn-on) and the shift
 of the mismatch mean, so code 5 keeps the margin rows at every corner. The transistor read path
@@ -131,10 +131,9 @@ of 7,687 um2, at 39% utilisation.
 
 ## Results
 
-Every row at every corner comes from the clean-clone CI run of commit e067f53, which runs
-`signoff run -j 5` on both configurations (the README gives its time), apart from the margin rows
-at sf_cold: one sample there stopped on a pause request that ngspice left pending, and the README
-says how its 20 samples were completed with the repaired bench. The column is drawn and
+Every row at every corner comes from `signoff run -j 5` of the macro on commit e8b7ec4, run in
+the working tree outside CI, which ended SIGNOFF PASS (the README gives its time); CI runs it
+again on every commit. The column is drawn and
 extracted (capacitance only) in every bench of the macro, which the rows column_wiring and
 column_wiring_margin show, and the rest of the macro is simulated from its SPICE netlists. Rows
 marked model come from the real-number model with parameters from the same corner's block runs.
@@ -143,15 +142,15 @@ The four planted faults were caught.
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|---|
 | function_tt, checkerboard (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column |
-| access (ns) | at most 3.5 | 1.55 | 2.44 | 1.18 | 1.96 | 2.10 | extracted column |
-| access_stretch (ns, goal) | at most 2.5 | 1.55 | 2.44 | 1.18 | 1.96 | 2.10 | extracted column |
-| read_margin_0 (mV, mean - 3 sigma of 20 samples) | at least 60 | 217 | 289 | 146 | 164 | 129 | extracted column |
-| read_margin_1 (mV, mean - 3 sigma of 20 samples) | at least 60 | 156 | 165 | 147 | 160 | 169 | extracted column |
-| sense_offset_sigma (mV, 20 samples) | at most 8 | 5.65 | 6.17 | 6.29 | 5.87 | 5.25 | extracted column |
+| access (ns) | at most 3.5 | 1.44 | 2.28 | 1.09 | 1.84 | 1.97 | extracted column |
+| access_stretch (ns, goal) | at most 2.5 | 1.44 | 2.28 | 1.09 | 1.84 | 1.97 | extracted column |
+| read_margin_0 (mV, mean - 3 sigma of 20 samples) | at least 60 | 186 | 251 | 118 | 131 | 89 | extracted column |
+| read_margin_1 (mV, mean - 3 sigma of 20 samples) | at least 60 | 177 | 180 | 173 | 175 | 185 | extracted column |
+| sense_offset_sigma (mV, 20 samples) | at most 8 | 4.39 | 4.77 | 5.81 | 5.21 | 5.17 | extracted column |
 | standby_leakage_ratio | at least 3 | | | 56.0 | | | extracted column |
 | leakage_ratio_stretch (goal) | at least 10 | 29.7 | no figure | 56.0 | 134 | 59.1 | extracted column |
-| supply_power (mW) | at most 2.5 | 1.77 | | | | | extracted column |
-| model_access_agreement (%) | at most 10 | 4.37 | 4.65 | 3.03 | 4.35 | 6.70 | model against extracted column |
+| supply_power (mW) | at most 2.5 | 1.80 | | | | | extracted column |
+| model_access_agreement (%) | at most 10 | 3.27 | 3.24 | 1.90 | 2.53 | 7.16 | model against extracted column |
 | selftest_bench (failures) | 0 | 0 | | | | | model (17 cases) |
 | flow_setup_slack (ns) | at least 0 | 0.281 | | | | | stock flow, slow and fast Liberty |
 | flow_hold_slack (ns) | at least 0 | 0.110 | | | | | stock flow, slow and fast Liberty |
@@ -162,7 +161,7 @@ The four planted faults were caught.
 | trim_table (mismatches) | 0 | 0 | 0 | 0 | 0 | 0 | model |
 | stray_wordline (V) | at most 0.3 | 0.111 | 0.071 | 0.149 | 0.064 | 0.116 | extracted column |
 | read_hold_55 (bit errors) | 0 | | | 0 | | | extracted column |
-| column_wiring (fF) | at least 100 | 188.0 | 188.0 | 188.0 | 188.0 | 188.0 | extracted column |
+| column_wiring (fF) | at least 100 | 191.0 | 191.0 | 191.0 | 191.0 | 191.0 | extracted column |
 
 The flow's slacks are the worst of both Liberty corners: setup 0.281 ns at slow and 1.272 ns at
 fast, hold 0.206 ns at slow and 0.110 ns at fast. leakage_ratio_stretch has no figure at
@@ -171,25 +170,25 @@ each corner, with the model's access at the chosen code against the transistor r
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Model access at code 5 (ns) | 1.439 | 2.268 | 1.101 | 1.816 | 1.905 |
-| Transistor read path at code 5 (ns) | 1.505 | 2.379 | 1.135 | 1.899 | 2.042 |
-| Sense amplifier offset, nominal die (mV) | 35.2 | 23.7 | 46.8 | 28.8 | 20.7 |
+| Model access at code 5 (ns) | 1.363 | 2.148 | 1.049 | 1.738 | 1.785 |
+| Transistor read path at code 5 (ns) | 1.409 | 2.220 | 1.069 | 1.783 | 1.923 |
+| Sense amplifier offset, nominal die (mV) | 16.7 | 11.4 | 28.3 | 16.6 | 8.3 |
 | End of a read after CLK falls (ns) | 0.68 | 1.05 | 0.56 | 0.95 | 0.79 |
 | Standby supply current of the macro (nA) | 32.1 | 0.33 | 10,300 | 0.28 | 2,900 |
 
 The transistor read path is one column with its control, delay line, decoders and the loads of
-the other 15 columns, so its access is 0.05 to 0.06 ns shorter than the whole macro's pattern.
-The nominal offset includes the sampling step of the reference (13 to 19 mV). The standby current
+the other 15 columns, so its access is 0.02 to 0.06 ns shorter than the whole macro's pattern.
+The nominal offset includes the sampling step of the reference (13 to 20 mV). The standby current
 at ff_hot rose from 7,970 nA in the first design to 10,300 nA: the standby deck's supply of each
 block gives 3,681 nA to each row decoder against about 2,500 nA before, the rise being the replica
 row's 32 um minimum-length pull-up in each decoder, which sits off in standby. The delay line takes
-1,657 nA, the 16 columns 965 nA, the 16 write drivers 306 nA and the control 12 nA.
+1,657 nA, the 16 columns 958 nA, the 16 write drivers 306 nA and the control 12 nA.
 
 ## Area
 
 | Figure | Value | Source |
 |---|---|---|
-| Read column, drawn | 699 um2 (14.06 by 49.70 um) | sawtail_column.area_um2, signoff |
+| Read column, drawn | 715 um2 (14.06 by 50.88 um) | sawtail_column.area_um2, signoff |
 | Macro, estimate | about 18,000 um2 | 16 columns and the periphery's device and cell areas (README) |
 | Self-test controller | 8,246 um2 die, 3,030 um2 of cells | stock OpenROAD flow (flow bench) |
 
@@ -220,8 +219,8 @@ hold violation, or a read and write of one row, also gives X.
 
 The model takes the bitline at the sense point, where SE rises through 10% of the supply, and
 the margin bench takes it at the same point. The transistors go on integrating the falling bitline
-after it, so on a read of 0 the model gives up 127 to 237 ps of wordline lateness before the
-transistors do (zero_edge_margin_ps: 155 at tt, 237 at ss_cold, 127 at ff_hot, 190 at sf_cold and
-237 at fs_hot, model bench of the run named under Results, against the extracted column). This is
+after it, so on a read of 0 the model gives up 130 to 243 ps of wordline lateness before the
+transistors do (zero_edge_margin_ps: 160 at tt, 242 at ss_cold, 130 at ff_hot, 193 at sf_cold and
+243 at fs_hot, model bench of the run named under Results, against the extracted column). This is
 why the model fails code 7 at every corner while the transistor read path still passes it, and
 the trim, which runs on the model, chooses one code slower than the transistors would.
