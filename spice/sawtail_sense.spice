@@ -38,19 +38,19 @@ XMrda da SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMrdb db SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output buffers
-* The latch outputs drive equal inverters, not the NAND latch itself. A NAND input loads its
-* driver differently depending on the held state, which gave 27 mV of hysteresis.
-* Each latch output drives two inverters, equal on both sides, on high-threshold pMOS so that they
-* hardly leak while the amplifier rests. The first, 1.0/0.42, loads outa about as the kit's buf_1
-* did (1.42 against 1.31 um of gate) and trips earlier on a falling outa; the second has a 1.5 um
-* pMOS for Q's wider gate. Against buf_1 and a nand2_2 for Q, SE to Q went from 667 to 644 ps for a
-* read of 1 and from 686 to 646 ps for a read of 0 (this amplifier alone, 200 mV of input, Q on
-* 20 fF, ss_cold, run with ngspice outside signoff). A 1.5/0.65 first stage was faster (622 and
-* 603 ps) but raised the offset sigma at ff_hot from 7.31 to 8.19 mV (margin bench, 60 samples,
-* extracted column), and this one gave 5.93 mV there.
+* Each latch output drives two inverters, equal on both sides, not the NAND latch itself: a NAND
+* input loads its driver differently depending on the held state, which gave 27 mV of hysteresis.
+* Their pMOS are high threshold, so that they hardly leak while the amplifier rests. The first,
+* 1.0/0.42, loads outa about as the kit's buf_1 did (1.42 against 1.31 um of gate) and trips
+* earlier on a falling outa. The second inverter's nMOS pulls seta_b down on a read of 1; its 1.5 um
+* pMOS only restores seta_b after the read and came from the sizing runs. Against buf_1 and a
+* nand2_2 for Q, SE to Q went from 667 to 644 ps for a read of 1 and from 686 to 646 ps for a read
+* of 0 (this amplifier alone, 200 mV of input, Q on 20 fF, ss_cold, run with ngspice outside
+* signoff). A 1.5/0.65 first stage was faster (622 and 603 ps) but raised the offset sigma at ff_hot
+* from 7.31 to 8.19 mV (margin bench, 60 samples, extracted column), and this one gave 5.93 mV there.
 XMpa1 seta outa VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls seta up on a falling outa; outa's load as with buf_1
 XMna1 seta outa VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, which raises the switching point
-XMpa2 seta_b seta VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives seta_b into Q's two 1.5 um fingers
+XMpa2 seta_b seta VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ restores seta_b after a read; not in the decision path
 XMna2 seta_b seta VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ pulls seta_b down
 XMpb1 setb outb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as on the outa side
 XMnb1 setb outb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on the outa side

@@ -282,8 +282,9 @@ set of 20 of its samples would have missed it. The 1.5/0.65 first stage loads ou
 not kept.
 
 Fourth attempt: the first inverter is 1.0/0.42, 1.42 um of gate on outa, and its narrow nMOS raises
-its switching point so that it turns over earlier on a falling outa. The second inverter keeps the
-1.5 um pMOS for Q's gate. SE to Q at ss_cold is 0.796 ns (0.637 ns to the decision and 0.159 ns to
+its switching point so that it turns over earlier on a falling outa. The second inverter kept the
+1.5 um pMOS of the sizing runs, although that pMOS only restores seta_b after a read; a 1.0 um one
+would load seta less and let the upper logic row shrink, and was not tried. SE to Q at ss_cold is 0.796 ns (0.637 ns to the decision and 0.159 ns to
 Q, model bench, extracted column), within the 0.9 ns aimed for, and the offset sigma at ff_hot is
 5.93 mV over 60 samples with a mean of +29.5 mV, against +48.9 mV before (margin bench, ff_hot,
 extracted column, commit e8b7ec4), so the mean lies 19 mV nearer zero. At ss_cold

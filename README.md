@@ -287,7 +287,9 @@ leakage and power benches and the flow the rest.
 
 The macro's `signoff run -j 5` on commit e8b7ec4, whose figures stand under Results, took 37.6
 minutes of wall time and 146 CPU-minutes (8,534 s user and 225 s sys) in the working tree, outside
-CI.
+CI. The clean-clone run of `.ci/run` on commit bd04388, which carries those circuits and ended
+SIGNOFF PASS for both configurations, took 41.0 minutes of wall time and 159.7 CPU-minutes
+(9,327 s user and 258 s sys, empty HOME, 8 cores), inside the 180 CPU-minutes.
 
 ## Layout of the repository
 
