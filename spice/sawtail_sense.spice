@@ -45,7 +45,7 @@ XMrdb db SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * earlier on a falling outa. The second inverter's nMOS pulls seta_b down on a read of 1; its 1.5 um
 * pMOS only restores seta_b after the read and came from the sizing runs. Against buf_1 and a
 * nand2_2 for Q, SE to Q went from 667 to 644 ps for a read of 1 and from 686 to 646 ps for a read
-* of 0 (this amplifier alone, 200 mV of input, Q on 20 fF, ss_cold, run with ngspice outside
+* of 0 (this amplifier alone, 50 mV of input, Q on 20 fF, ss_cold, run with ngspice outside
 * signoff). A 1.5/0.65 first stage was faster (622 and 603 ps) but raised the offset sigma at ff_hot
 * from 7.31 to 8.19 mV (margin bench, 60 samples, extracted column), and this one gave 5.93 mV there.
 XMpa1 seta outa VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls seta up on a falling outa; outa's load as with buf_1

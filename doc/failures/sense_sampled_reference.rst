@@ -123,6 +123,11 @@ kit inv_1 twice, kit o21ai_1                          664           618
 1.0 um standard threshold, o21ai with doubled B1      534           565
 ====================================================  ============  ============
 
+The conditions named above are not certain. The committed bench, run later with ngspice outside
+signoff at ss_cold on the buffered amplifier, gave 528 and 637 ps with 200 mV of input and Q on
+13 fF, and 667 and 686 ps with its own 50 mV and 20 fF, so the rows of this table compare only with
+one another.
+
 The last one was drawn. The kit's o21ai_2 loads setb with two pairs of A1 devices, and o21ai_1's
 0.7 um B1 pMOS is too weak for Q's load. Our own o21ai had the B1 devices doubled and single A1 and
 A2 devices, so that it fitted the four-finger slot of the nand2_2 it replaced. The high-threshold
@@ -237,7 +242,7 @@ High-threshold inverters
 The output path of the second attempt came back with high-threshold pMOS in the inverters, since a
 standard-threshold pMOS that sits off while the amplifier rests leaks about 37 nA per micrometre at
 ff_hot. The inverters and Q's o21ai were first sized on the amplifier alone (``sizing/sense.py``'s
-bench with 200 mV of input and Q on 20 fF, ss_cold, run with ngspice outside signoff), with the
+bench with 50 mV of input and Q on 20 fF, ss_cold, run with ngspice outside signoff), with the
 offset of 100 samples (5 amplifiers under each of 20 seeds) at ff_hot on the same bench:
 
 ===================================================  ==========  ==========  ===============

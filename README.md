@@ -155,10 +155,11 @@ The sense amplifier compares RBL with a sampled copy of VREF, so its kickback is
 its offset sigma fell from 12.4 to 17.0 mV (first design, clean-clone CI run of 0a1c310) to 4.4 to
 5.8 mV. The margin bench finds each sample's offset by bisection to within 6.25 mV, so the sigma of
 20 samples depends on where the gaps fall: the earlier bisection over 0.2 V in five steps gave 4.6
-to 7.5 mV on the same circuits (clean-clone CI run of 8726dce). It also depends on the draws: on
-the amplifier signed off before this one, three sets of 20 seeds at ff_hot gave 6.29, 8.64 and
-6.82 mV, and a netlist with other devices takes other draws under the same seed, so two amplifiers
-were compared over 60 samples (doc/failures/sense_sampled_reference.rst). The offset's mean of 12
+to 7.5 mV on the amplifier with the kit's buf_1 after each latch output (clean-clone CI run of
+8726dce), where the present bisection gave 5.3 to 6.3 mV (clean-clone CI run of e067f53). It
+also depends on the draws: on the amplifier signed off before this one, three sets of 20 seeds at
+ff_hot gave 6.29, 8.64 and 6.82 mV, and a netlist with other devices takes other draws under the
+same seed, so two amplifiers were compared over 60 samples (doc/failures/sense_sampled_reference.rst). The offset's mean of 12
 to 29 mV includes the sampling step, PRE_B's rise lifting REF through its switch by 12.7 to 19.7 mV
 before the read (margin bench's reference_step_mv over all 100 samples), and the margin rows
 include the whole offset. Its time from SE to Q at ss_cold is 0.796 ns (model bench, decide_ns plus
@@ -287,9 +288,10 @@ leakage and power benches and the flow the rest.
 
 The macro's `signoff run -j 5` on commit e8b7ec4, whose figures stand under Results, took 37.6
 minutes of wall time and 146 CPU-minutes (8,534 s user and 225 s sys) in the working tree, outside
-CI. The clean-clone run of `.ci/run` on commit bd04388, which carries those circuits and ended
-SIGNOFF PASS for both configurations, took 41.0 minutes of wall time and 159.7 CPU-minutes
-(9,327 s user and 258 s sys, empty HOME, 8 cores), inside the 180 CPU-minutes.
+CI. The clean-clone runs of `.ci/run` on the commits that carry those circuits ended SIGNOFF PASS
+for both configurations (empty HOME, 8 cores): bd04388 took 41.0 minutes of wall time and 159.7
+CPU-minutes (9,327 s user and 258 s sys), and 7190cd2 took 36.2 minutes and 139.2 CPU-minutes
+(8,111 s user and 241 s sys), inside the 180 CPU-minutes.
 
 ## Layout of the repository
 
