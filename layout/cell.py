@@ -23,6 +23,8 @@ RIGHT_N = 5.31        # WBLB pass gate and right pull-down
 LOW = 0.14
 HIGH = PITCH - 0.29
 GATE = 0.15
+PULL_UP = 0.25        # gate length of both pull-ups
+ENDCAP = 0.13
 MIDDLE = PITCH / 2    # storage contacts
 
 # met2 tracks, centres and widths
@@ -98,16 +100,20 @@ def draw_cell(library):
 
     # Both cross-coupling contacts sit in the gap between the pull-ups, each 0.235 um from the
     # p-diffusion, which is Magic's poly contact to p-diffusion rule rather than the 0.19 um of licon.14.
+    # The pull-ups' longer gates grow towards the storage contacts, and each pad sits 0.21 um
+    # above or below the other side's wide gate, since the gap is too narrow to clear it sideways.
 
     # qb gate: read driver, left pull-down and pull-up, pad in the gap on the right
-    qb_pad = (RIGHT_P - 0.32, 0.535)
+    qb_pad = (RIGHT_P - 0.32, HIGH + GATE - PULL_UP - 0.21 - 0.165)
     rect(cell, layers.POLY, READ - 0.13, LOW, qb_pad[0] + 0.135, LOW + GATE)
+    rect(cell, layers.POLY, LEFT_P - ENDCAP, LOW, LEFT_P + STRIP + ENDCAP, LOW + PULL_UP)
     rect(cell, layers.POLY, qb_pad[0] - 0.135, LOW, qb_pad[0] + 0.135, qb_pad[1] + 0.165)
     poly_contact(cell, *qb_pad)
 
     # q gate: right pull-up and pull-down, pad in the gap on the left
-    q_pad = (LEFT_P + STRIP + 0.32, 0.665)
+    q_pad = (LEFT_P + STRIP + 0.32, LOW + PULL_UP + 0.21 + 0.165)
     rect(cell, layers.POLY, q_pad[0] - 0.135, HIGH, RIGHT_N + STRIP + 0.13, HIGH + GATE)
+    rect(cell, layers.POLY, RIGHT_P - ENDCAP, HIGH + GATE - PULL_UP, RIGHT_P + STRIP + ENDCAP, HIGH + GATE)
     rect(cell, layers.POLY, q_pad[0] - 0.135, q_pad[1] - 0.165, q_pad[0] + 0.135, HIGH + GATE)
     poly_contact(cell, *q_pad)
     rect(cell, layers.NPC, q_pad[0] - 0.185, qb_pad[1] - 0.185, qb_pad[0] + 0.185, q_pad[1] + 0.185)

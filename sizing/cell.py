@@ -1,8 +1,12 @@
-"""Write, read, precharge, footer and standby figures of the bit cell in its column."""
+"""Write, hold, read, precharge, footer and standby figures of the bit cell, alone and in its column."""
 
+import math
 import re
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 import kit
 from sense import standard_cells
@@ -12,6 +16,12 @@ OUT = Path(__file__).resolve().parent / "tables" / "cell.csv"
 ROWS = 16
 PRECHARGE_WIDTHS = (0.42, 0.6, 0.84)
 FOOTER_WIDTHS = (0.42, 1.0, 2.0)
+PULL_UP_LENGTHS = (0.15, 0.25)
+SWEEP_POINTS = 500
+RETENTION_SUPPLIES = [round(0.02 + 0.01 * index, 2) for index in range(49)]
+
+# half cells of the butterfly: the devices of each inverter, with the node each one drives
+HALVES = {"left": ("q", "qb", ("pul", "pdl", "pgl")), "right": ("qb", "q", ("pur", "pdr", "pgr", "rd"))}
 
 
 def edge(vdd, at, rise=True):
@@ -52,11 +62,19 @@ def column_deck(corner, bits, sources, initial="", measures=(), stop="2n", step=
         ".control", "set num_threads=1", f"tran {step} {stop}", *measures, ".endc", ".end"])
 
 
-def write(corner):
+def cell_netlist(length):
+    """The bit cell with both pull-ups at `length`."""
+    text = (SPICE / "sawtail_cell.spice").read_text()
+    text, count = re.subn(r"^(XMpu[lr] .*?) l=\S+", rf"\g<1> l={length}", text, flags=re.M)
+    assert count == 2
+    return text
+
+
+def write(corner, length):
     vdd = corner["vdd"]
     deck = "\n".join([
         kit.header(corner),
-        f".include {SPICE / 'sawtail_cell.spice'}",
+        cell_netlist(length),
         "vvdd vdd 0 {vdd}",
         "xcell wwl 0 wbl wblb vdd 0 vdd 0 sawtail_cell",
         f".ic v(xcell.q)={vdd} v(xcell.qb)=0",
@@ -68,7 +86,102 @@ def write(corner):
         f"meas tran full when v(xcell.qb)={0.9 * vdd} rise=1",
         ".endc", ".end"])
     found = kit.values(kit.run(deck, title="cell write"))
-    return {"write_flip_ps": (found["flip"] - 0.2e-9) * 1e12, "write_90_ps": (found["full"] - 0.2e-9) * 1e12}
+    return {f"write_flip_ps_pull_up_{length}": (found["flip"] - 0.2e-9) * 1e12,
+            f"write_90_ps_pull_up_{length}": (found["full"] - 0.2e-9) * 1e12}
+
+
+def half_cells(length):
+    """Both inverters of the cell with the loop cut: each is driven from node `in` and drives its own output.
+
+    The write pass gates sit off with their bitlines at the supply, as in standby.
+    """
+    devices = {line.split()[0][2:]: line.split() for line in cell_netlist(length).splitlines()
+               if line.startswith("XM")}
+    lines = []
+    for side, (output, driver, names) in HALVES.items():
+        rename = {output: f"out_{side}", driver: "in", "WBL": "vdd", "WBLB": "vdd", "WWL": "0", "VDD": "vdd",
+                  "VSS": "0", "RBL": "vdd", "RWL": "0", "VVSS": "0", "rn": "0"}
+        for name in names:
+            words = devices[name]
+            nodes = [rename.get(node, node) for node in words[1:5]]
+            lines.append(" ".join([f"XM{name}_{side}", *nodes, *words[5:]]))
+    return lines
+
+
+def noise_margin(inputs, left, right):
+    """Hold noise margin of the butterfly, the smaller lobe's largest square (rotated-axes method)."""
+    # right inverter: (q, qb) = (in, out); left inverter: (q, qb) = (out, in)
+    root = math.sqrt(2)
+    u_right, v_right = (inputs - right) / root, (inputs + right) / root
+    u_left, v_left = (left - inputs) / root, (left + inputs) / root
+    order = np.argsort(u_left)
+    grid = np.linspace(max(u_right.min(), u_left.min()), min(u_right.max(), u_left.max()), 2000)
+    gap = np.interp(grid, u_right, v_right) - np.interp(grid, u_left[order], v_left[order])
+
+    # Lobes are taken either side of the crossing nearest the diagonal, each with its own sign only. A cell
+    # whose loop gain is below one also leaves gaps of both signs there, and must score 0.
+    crossings = np.flatnonzero(np.diff(np.sign(gap)) != 0)
+    if not len(crossings):
+        return 0.0
+    middle = crossings[np.argmin(np.abs(grid[crossings]))]
+    return max(0.0, min(gap[:middle + 1].max(), (-gap[middle + 1:]).max())) / root
+
+
+def butterfly(corner, length, supplies):
+    """Hold noise margin in volts at each supply, from one dc sweep of the cut cell per supply."""
+    lines = [kit.header(corner), "vvdd vdd 0 {vdd}", "vin in 0 0", *half_cells(length),
+             ".control", "set num_threads=1"]
+    for index, supply in enumerate(supplies):
+        lines += [f"alter vvdd dc = {supply}", f"dc vin 0 {supply} {supply / SWEEP_POINTS:.6g}",
+                  f"wrdata sweep{index}.txt v(out_left) v(out_right)"]
+    lines += [".endc", ".end"]
+    margins = []
+    with tempfile.TemporaryDirectory() as folder:
+        kit.run("\n".join(lines), folder=folder, title="hold butterfly")
+        for index in range(len(supplies)):
+            table = np.loadtxt(Path(folder) / f"sweep{index}.txt")
+            margins.append(noise_margin(table[:, 0], table[:, 1], table[:, 3]))
+    return margins
+
+
+def hold(corner, length):
+    """Hold noise margin at the corner's supply, and the lowest supply at which both states are still held.
+
+    A state counts as held while its lobe of the butterfly is at least 1 mV, and the retention supply is the
+    lowest in 10 mV steps from which every higher supply holds both.
+    """
+    supplies = [supply for supply in RETENTION_SUPPLIES if supply < corner["vdd"]] + [corner["vdd"]]
+    margins = butterfly(corner, length, supplies)
+    retention = supplies[-1]
+    for supply, margin in reversed(list(zip(supplies, margins))):
+        if margin < 1e-3:
+            break
+        retention = supply
+    return {f"hold_snm_mv_pull_up_{length}": margins[-1] * 1e3,
+            f"retention_mv_pull_up_{length}": retention * 1e3}
+
+
+def cell_standby(corner, length):
+    """Supply and write-bitline currents of one idle cell storing 1, every line at its standby level."""
+    vdd = corner["vdd"]
+    deck = "\n".join([
+        kit.header(corner),
+        cell_netlist(length),
+        "vvdd vdd 0 {vdd}",
+        "vwbl wbl 0 {vdd}",
+        "vwblb wblb 0 {vdd}",
+        "xcell 0 0 wbl wblb vdd 0 vdd 0 sawtail_cell",
+        f".ic v(xcell.q)={vdd} v(xcell.qb)=0",
+        ".option abstol=1e-15 gmin=1e-15",
+        ".control", "set num_threads=1", "tran 10p 2n",
+        "meas tran supply avg i(vvdd) from=1n to=2n",
+        "meas tran bitlines avg i(vwblb) from=1n to=2n",
+        "meas tran q find v(xcell.q) at=2n",
+        ".endc", ".end"])
+    found = kit.values(kit.run(deck, title="cell standby"))
+    assert found["q"] > 0.9 * vdd, "the cell lost its state"
+    return {f"standby_vdd_pa_pull_up_{length}": -found["supply"] * 1e12,
+            f"standby_wblb_pa_pull_up_{length}": -found["bitlines"] * 1e12}
 
 
 def footer(corner):
@@ -175,7 +288,9 @@ def leakage(corner, width):
 
 def main():
     corners = kit.corners()
-    jobs = [(name, step) for name in corners for step in (write, footer, precharge, droop, read)]
+    jobs = [(name, step) for name in corners for step in (footer, precharge, droop, read)]
+    jobs += [(name, step, length) for name in corners for step in (write, hold) for length in PULL_UP_LENGTHS]
+    jobs += [("ff_hot", cell_standby, length) for length in PULL_UP_LENGTHS]
     # Standby leakage only matters at ff_hot; at the other corners it is down in the simulator's noise.
     jobs += [("ff_hot", leakage, width) for width in FOOTER_WIDTHS]
     with ThreadPoolExecutor(max_workers=2) as pool:
