@@ -9,7 +9,8 @@ module march_tb;
     `include "bist_harness.svh"
 
     sawtail memory (
-        .CLK(clk), .WE(we), .WADDR(waddr), .D(d), .RE(re), .RADDR(raddr), .TRIM(trim), .VREF(vref), .Q(mem_q)
+        .CLK(clk), .WE(we), .WADDR(waddr), .D(d), .RE(re), .RADDR(raddr), .SLEEP(1'b0), .TRIM(trim), .VREF(vref),
+        .Q(mem_q)
     );
 
     initial begin : test

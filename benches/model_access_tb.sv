@@ -21,7 +21,8 @@ module model_access_tb;
     wire [15:0] q;
 
     sawtail dut (
-        .CLK(clk), .WE(we), .WADDR(waddr), .D(d), .RE(re), .RADDR(raddr), .TRIM(trim), .VREF(vref), .Q(q)
+        .CLK(clk), .WE(we), .WADDR(waddr), .D(d), .RE(re), .RADDR(raddr), .SLEEP(1'b0), .TRIM(trim), .VREF(vref),
+        .Q(q)
     );
 
     initial begin

@@ -7,10 +7,13 @@
 `define FAULT_STUCK    1
 `define FAULT_UNKNOWN  2
 `define FAULT_COUPLING 3
+`define FAULT_STATE    4
 
 // The model with faults of our own around it. A stuck or unknown cell changes the data of every write to its row.
 // A coupling fault must change a second row in the cycle of the aggressor's write, which no pin of the macro can do,
 // so we set the victim bit in the model's array at the falling edge, after the write and before the next read.
+// A state coupling fault between two bits of one row also acts on the data of each write to that row, because the
+// aggressor bit changes only with a write of the whole row.
 module faulty_sawtail (
     input  wire        CLK,
     input  wire        WE,
@@ -25,6 +28,7 @@ module faulty_sawtail (
     input  wire [3:0]  aggressor,
     input  integer     aggressor_bit,
     input  wire        rising,
+    input  wire        holding,
     input  wire [3:0]  victim,
     input  integer     victim_bit,
     input  wire        forced
@@ -38,11 +42,14 @@ module faulty_sawtail (
                 data[victim_bit] = forced;
             else if (kind == `FAULT_UNKNOWN)
                 data[victim_bit] = 1'bx;
+            else if (kind == `FAULT_STATE && D[aggressor_bit] === holding)
+                data[victim_bit] = forced;
         end
     end
 
     sawtail memory (
-        .CLK(CLK), .WE(WE), .WADDR(WADDR), .D(data), .RE(RE), .RADDR(RADDR), .TRIM(TRIM), .VREF(VREF), .Q(Q)
+        .CLK(CLK), .WE(WE), .WADDR(WADDR), .D(data), .RE(RE), .RADDR(RADDR), .SLEEP(1'b0), .TRIM(TRIM), .VREF(VREF),
+        .Q(Q)
     );
 
     // coupling, with the data last written to each row as seen on the pins
@@ -66,8 +73,8 @@ endmodule
 
 module selftest_tb;
 
-    localparam integer OPERATIONS = 160;
-    localparam integer LATENCY = 163;
+    localparam integer OPERATIONS = 320;
+    localparam integer LATENCY = 323;
     localparam integer LIMIT = 400;
     localparam integer WATCHDOG = 20000;
 
@@ -78,14 +85,15 @@ module selftest_tb;
     reg [3:0] aggressor = 4'd0;
     integer aggressor_bit = 0;
     reg rising = 1'b0;
+    reg holding = 1'b0;
     reg [3:0] victim = 4'd0;
     integer victim_bit = 0;
     reg forced = 1'b0;
 
     faulty_sawtail memory (
         .CLK(clk), .WE(we), .WADDR(waddr), .D(d), .RE(re), .RADDR(raddr), .TRIM(trim), .VREF(vref), .Q(mem_q),
-        .kind(kind), .aggressor(aggressor), .aggressor_bit(aggressor_bit), .rising(rising), .victim(victim),
-        .victim_bit(victim_bit), .forced(forced)
+        .kind(kind), .aggressor(aggressor), .aggressor_bit(aggressor_bit), .rising(rising), .holding(holding),
+        .victim(victim), .victim_bit(victim_bit), .forced(forced)
     );
 
     // bookkeeping
@@ -110,27 +118,47 @@ module selftest_tb;
         outputs_unknown = ^outputs === 1'bx;
     endfunction
 
-    // expected March C- schedule
+    // expected March C- schedule, solid words and then the checkerboard
     reg expected_write [0:OPERATIONS-1];
     reg [3:0] expected_address [0:OPERATIONS-1];
-    reg expected_value [0:OPERATIONS-1];
+    reg [15:0] expected_data [0:OPERATIONS-1];
 
-    task automatic expect_operation(inout integer count, input bit write, input integer address, input bit value);
+    task automatic expect_operation(inout integer count, input bit write, input integer address, input bit value,
+                                    input [15:0] background);
         expected_write[count] = write;
         expected_address[count] = address;
-        expected_value[count] = value;
+        expected_data[count] = {16{value}} ^ background;
         count++;
+    endtask
+
+    task automatic expect_march(inout integer count, input [15:0] background);
+        for (integer a = 0; a < 16; a++)
+            expect_operation(count, 1, a, 0, background);
+        for (integer a = 0; a < 16; a++) begin
+            expect_operation(count, 0, a, 0, background);
+            expect_operation(count, 1, a, 1, background);
+        end
+        for (integer a = 0; a < 16; a++) begin
+            expect_operation(count, 0, a, 1, background);
+            expect_operation(count, 1, a, 0, background);
+        end
+        for (integer a = 15; a >= 0; a--) begin
+            expect_operation(count, 0, a, 0, background);
+            expect_operation(count, 1, a, 1, background);
+        end
+        for (integer a = 15; a >= 0; a--) begin
+            expect_operation(count, 0, a, 1, background);
+            expect_operation(count, 1, a, 0, background);
+        end
+        for (integer a = 0; a < 16; a++)
+            expect_operation(count, 0, a, 0, background);
     endtask
 
     initial begin : schedule
         integer count;
         count = 0;
-        for (integer a = 0; a < 16; a++) expect_operation(count, 1, a, 0);
-        for (integer a = 0; a < 16; a++) begin expect_operation(count, 0, a, 0); expect_operation(count, 1, a, 1); end
-        for (integer a = 0; a < 16; a++) begin expect_operation(count, 0, a, 1); expect_operation(count, 1, a, 0); end
-        for (integer a = 15; a >= 0; a--) begin expect_operation(count, 0, a, 0); expect_operation(count, 1, a, 1); end
-        for (integer a = 15; a >= 0; a--) begin expect_operation(count, 0, a, 1); expect_operation(count, 1, a, 0); end
-        for (integer a = 0; a < 16; a++) expect_operation(count, 0, a, 0);
+        expect_march(count, 16'h0000);
+        expect_march(count, 16'h5555);
     end
 
     // Every operation that the macro takes is checked against the schedule, with the index counted from the start.
@@ -141,7 +169,7 @@ module selftest_tb;
             if (seen >= OPERATIONS || we !== !re) begin
                 schedule_errors++;
             end else if (expected_write[seen]) begin
-                if (!we || waddr !== expected_address[seen] || d !== {16{expected_value[seen]}})
+                if (!we || waddr !== expected_address[seen] || d !== expected_data[seen])
                     schedule_errors++;
             end else if (!re || raddr !== expected_address[seen]) begin
                 schedule_errors++;
@@ -230,6 +258,16 @@ module selftest_tb;
         victim = to;
         victim_bit = 12;
         rising = transition;
+        forced = value;
+    endtask
+
+    // Bit 3 and bit 4 of row 5, one the aggressor of the other: the victim is forced while the aggressor holds a value.
+    task automatic state_coupling(input integer from_bit, input bit state, input bit value);
+        kind = `FAULT_STATE;
+        victim = 4'd5;
+        aggressor_bit = from_bit;
+        holding = state;
+        victim_bit = from_bit == 3 ? 4 : 3;
         forced = value;
     endtask
 
@@ -375,6 +413,40 @@ module selftest_tb;
 
         begin_case("coupling_6_fall_clears_5");
         coupling(4'd6, 4'd5, 1'b0, 1'b0);
+        run(1'b0, 4'd5);
+
+        // State coupling inside row 5. Where the victim is forced to the aggressor's own value, the solid words never
+        // show it and only the checkerboard pass fails.
+        begin_case("state_3_high_sets_4");
+        state_coupling(3, 1'b1, 1'b1);
+        run(1'b0, 4'd5);
+
+        begin_case("state_4_high_sets_3");
+        state_coupling(4, 1'b1, 1'b1);
+        run(1'b0, 4'd5);
+
+        begin_case("state_3_low_clears_4");
+        state_coupling(3, 1'b0, 1'b0);
+        run(1'b0, 4'd5);
+
+        begin_case("state_4_low_clears_3");
+        state_coupling(4, 1'b0, 1'b0);
+        run(1'b0, 4'd5);
+
+        begin_case("state_3_high_clears_4");
+        state_coupling(3, 1'b1, 1'b0);
+        run(1'b0, 4'd5);
+
+        begin_case("state_4_high_clears_3");
+        state_coupling(4, 1'b1, 1'b0);
+        run(1'b0, 4'd5);
+
+        begin_case("state_3_low_sets_4");
+        state_coupling(3, 1'b0, 1'b1);
+        run(1'b0, 4'd5);
+
+        begin_case("state_4_low_sets_3");
+        state_coupling(4, 1'b0, 1'b1);
         run(1'b0, 4'd5);
 
         // A second start after a failing test runs a fresh one.

@@ -2,8 +2,10 @@
 //
 // Timing and the read decision follow the corner's block runs, read once from the file named by +sawtail_params.
 // A read returns the stored bit only when the bitline at sense enable is beyond VREF by the sense amplifier's offset
-// and the latch decides before the falling clock edge ends the read. Anything the macro does not guarantee (a setup
-// or hold violation, a read and write of one row, an undecided read) gives X on Q, so that a bench sees it.
+// and the latch decides before the falling clock edge ends the read. SLEEP is sampled with RE and WE, and while it
+// is high the macro ignores both. Anything the macro does not guarantee (a setup or hold violation, a read and write
+// of one row, an undecided read, an access in the cycle that wakes from sleep) gives X on Q or in the row written,
+// so that a bench sees it.
 
 `timescale 1ns/1ps
 
@@ -14,6 +16,7 @@ module sawtail (
     input  wire [15:0] D,
     input  wire        RE,
     input  wire [3:0]  RADDR,
+    input  wire        SLEEP,
     input  wire [2:0]  TRIM,
     input  real        VREF,
     output reg  [15:0] Q
@@ -37,12 +40,14 @@ module sawtail (
     real standby_off_a;
     real standby_on_a;
     real standby_supply_a;
+    real sleep_supply_a;
 
-    localparam integer COUNT = 24;
+    localparam integer COUNT = 25;
     string names [0:COUNT-1] = '{
         "vdd_v", "rwl_ns", "se_ns_0", "se_ns_1", "se_ns_2", "se_ns_3", "se_ns_4", "se_ns_5", "se_ns_6", "se_ns_7",
         "zero_lag_ns", "zero_slope_v_per_ns", "one_droop_v", "offset_v", "decide_ns", "decide_split_v",
-        "decide_tau_ns", "output_ns", "setup_ns", "hold_ns", "standby_off_a", "standby_on_a", "standby_supply_a", "end_ns"
+        "decide_tau_ns", "output_ns", "setup_ns", "hold_ns", "standby_off_a", "standby_on_a", "standby_supply_a",
+        "end_ns", "sleep_supply_a"
     };
 
     reg [15:0] rows [0:15];
@@ -146,6 +151,7 @@ module sawtail (
             21: standby_on_a = value;
             22: standby_supply_a = value;
             23: end_ns = value;
+            24: sleep_supply_a = value;
         endcase
     endtask
 
@@ -212,12 +218,14 @@ module sawtail (
     real changed_d = -1.0e9;
     real changed_re = -1.0e9;
     real changed_raddr = -1.0e9;
+    real changed_sleep = -1.0e9;
 
     always @(WE) changed_we = $realtime;
     always @(WADDR) changed_waddr = $realtime;
     always @(D) changed_d = $realtime;
     always @(RE) changed_re = $realtime;
     always @(RADDR) changed_raddr = $realtime;
+    always @(SLEEP) changed_sleep = $realtime;
     always @(negedge CLK) last_fall = $realtime;
 
     function automatic bit violated(input real changed, input real rise);
@@ -228,6 +236,17 @@ module sawtail (
     function automatic bit ended(input real rise);
         ended = last_fall > rise && $realtime >= last_fall + end_ns;
     endfunction
+
+    // supply current of the present mode, clock stopped
+    real standby_a = 0.0;
+
+    // SLEEP as sampled at the last edge, low before the first one
+    reg slept = 1'b0;
+
+    initial begin
+        wait (loaded);
+        standby_a = standby_supply_a;
+    end
 
     // clock cycle
 
@@ -240,6 +259,8 @@ module sawtail (
         reg [15:0] data;
         reg re;
         reg [3:0] raddr;
+        reg sleep;
+        reg unsure;
         reg [15:0] word;
         integer mine;
 
@@ -251,6 +272,7 @@ module sawtail (
         data = D;
         re = RE;
         raddr = RADDR;
+        sleep = SLEEP;
 
         // A change up to hold_ns after the edge still spoils the capture, so the cycle's operations wait for it.
         if (hold_ns > 0.0)
@@ -260,9 +282,27 @@ module sawtail (
         if (violated(changed_d, rise)) data = 16'bx;
         if (violated(changed_re, rise)) re = 1'bx;
         if (violated(changed_raddr, rise)) raddr = 4'bx;
+        if (violated(changed_sleep, rise)) sleep = 1'bx;
+
+        // An unknown mode is charged at the larger of the two currents.
+        if (sleep === 1'b0)
+            standby_a = standby_supply_a;
+        else if (sleep === 1'b1)
+            standby_a = sleep_supply_a;
+        else
+            standby_a = sleep_supply_a > standby_supply_a ? sleep_supply_a : standby_supply_a;
+
+        // The headers turn on only in the low phase after the edge that samples SLEEP low, so the wordlines and SE
+        // of that cycle's access run from rails still charging.
+        unsure = sleep !== 1'b0 || slept !== 1'b0;
+        slept = sleep;
+        if (sleep === 1'b1) begin
+            re = 1'b0;
+            we = 1'b0;
+        end
 
         if (re !== 1'b0) begin
-            if (re !== 1'b1 || ^raddr === 1'bx)
+            if (unsure || re !== 1'b1 || ^raddr === 1'bx)
                 word = 16'bx;
             else if (we !== 1'b0 && (^waddr === 1'bx || waddr == raddr))
                 word = 16'bx;
@@ -275,7 +315,7 @@ module sawtail (
             join_none
         end
 
-        if (we === 1'b1 && ^waddr !== 1'bx)
+        if (we === 1'b1 && ^waddr !== 1'bx && !unsure)
             rows[waddr] = data;
         else if (we !== 1'b0)
             foreach (rows[row])

@@ -1,10 +1,11 @@
 // March C- self-test controller for the sawtail register file
 //
-// The controller runs {any(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); any(r0)} over the 16 words with
-// all-zero and all-one data, one read or one write per cycle, so every write has landed before the next row is read.
-// A read steps the read address on to the next read and hands its own address to the write that follows. The macro
-// takes an operation one edge after it is issued, so we capture Q one edge later still and compare it in the cycle
-// after that. The first failing read's address is kept until the next start.
+// The controller runs {any(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); any(r0)} over the 16 words twice,
+// first with all-zero and all-one words and then with 16'h5555 and 16'hAAAA, so that adjacent bits of a word also
+// hold opposite values. One read or one write goes out per cycle, and a read steps the read address on while handing
+// its own address to the write that follows. The macro takes an operation one edge after it is issued, so we capture
+// Q one edge later still and compare it in the cycle after that. The first failing read's address over both passes
+// is kept until the next start.
 
 module sawtail_bist (
     input  wire        clk,
@@ -44,6 +45,7 @@ module sawtail_bist (
     reg        running;
     reg [1:0]  finishing;
     reg [2:0]  element;
+    reg        checkerboard;
     reg        writing;
     reg [3:0]  address;
     reg [3:0]  write_address;
@@ -53,9 +55,11 @@ module sawtail_bist (
     // read taken by the macro, then its captured data
     reg        pending;
     reg        pending_value;
+    reg        pending_checkerboard;
     reg [3:0]  pending_address;
     reg        checked;
     reg        checked_value;
+    reg        checked_checkerboard;
     reg [3:0]  checked_address;
     reg [15:0] read_data;
 
@@ -74,12 +78,14 @@ module sawtail_bist (
     assign mem_re = reading;
     assign mem_waddr = write_address;
     assign mem_raddr = address;
-    assign mem_d = {16{write_value}};
+    assign mem_d = {16{write_value}} ^ {8{1'b0, checkerboard}};
+
+    wire [15:0] expected = {16{checked_value}} ^ {8{1'b0, checked_checkerboard}};
 
     // An unknown bit on Q must fail the read, and only the else branch of an if catches X in simulation.
     reg matched;
     always @* begin
-        if (read_data == {16{checked_value}})
+        if (read_data == expected)
             matched = 1'b1;
         else
             matched = 1'b0;
@@ -93,6 +99,7 @@ module sawtail_bist (
             running <= 1'b0;
             finishing <= 2'b00;
             element <= WRITE_ZERO;
+            checkerboard <= 1'b0;
             writing <= 1'b0;
             address <= 4'd0;
             write_address <= 4'd0;
@@ -100,9 +107,11 @@ module sawtail_bist (
             start_seen <= 1'b0;
             pending <= 1'b0;
             pending_value <= 1'b0;
+            pending_checkerboard <= 1'b0;
             pending_address <= 4'd0;
             checked <= 1'b0;
             checked_value <= 1'b0;
+            checked_checkerboard <= 1'b0;
             checked_address <= 4'd0;
             read_data <= 16'd0;
         end else begin
@@ -119,11 +128,13 @@ module sawtail_bist (
             // Q of the read that the macro took at the last edge
             checked <= pending;
             checked_value <= pending_value;
+            checked_checkerboard <= pending_checkerboard;
             checked_address <= pending_address;
             read_data <= mem_q;
 
             pending <= reading;
             pending_value <= read_value;
+            pending_checkerboard <= checkerboard;
             pending_address <= address;
 
             finishing <= {finishing[0], 1'b0};
@@ -137,6 +148,7 @@ module sawtail_bist (
                 pass <= 1'b1;
                 fail_addr <= 4'd0;
                 element <= WRITE_ZERO;
+                checkerboard <= 1'b0;
                 writing <= 1'b0;
                 address <= 4'd0;
                 write_address <= 4'd0;
@@ -147,7 +159,11 @@ module sawtail_bist (
                         element <= element + 3'd1;
                 end else if (element == READ_ZERO) begin
                     address <= address + 4'd1;
-                    if (address == 4'd15) begin
+                    if (address == 4'd15 && !checkerboard) begin
+                        element <= WRITE_ZERO;
+                        checkerboard <= 1'b1;
+                        write_address <= 4'd0;
+                    end else if (address == 4'd15) begin
                         running <= 1'b0;
                         finishing <= 2'b01;
                     end

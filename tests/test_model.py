@@ -30,9 +30,23 @@ def timing_bench(tmp_path_factory):
     return binary
 
 
+@pytest.fixture(scope="module")
+def sleep_bench(tmp_path_factory):
+    binary = tmp_path_factory.mktemp("model") / "sleep.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(CASES / "model_sleep_tb.sv"), str(MODEL)],
+                   check=True)
+    return binary
+
+
 def run(binary, *arguments):
     done = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True, timeout=60)
     return done.returncode, done.stdout + done.stderr
+
+
+# The model's file may hold names that blocks.read_params does not take, so the equations read it directly.
+def values(path):
+    lines = (line.split() for line in path.read_text().splitlines())
+    return {words[0]: float(words[1]) for words in lines if words and not words[0].startswith("#")}
 
 
 def params(tmp_path, **changes):
@@ -51,10 +65,10 @@ def test_access_follows_the_equations(access_bench, code):
     assert status == 0, log
     found = re.search(r"(?m)^model_access code=(\d) read0_ns=([0-9.]+) read1_ns=([0-9.]+)$", log)
     assert found and int(found[1]) == code
-    values = blocks.read_params(PARAMS)
+    corner = values(PARAMS)
     # the model's delays are rounded to its 1 ps precision
-    assert float(found[2]) == pytest.approx(blocks.read(values, code, VREF, 0, HIGH_NS), abs=0.003)
-    assert float(found[3]) == pytest.approx(blocks.read(values, code, VREF, 1, HIGH_NS), abs=0.003)
+    assert float(found[2]) == pytest.approx(blocks.read(corner, code, VREF, 0, HIGH_NS), abs=0.003)
+    assert float(found[3]) == pytest.approx(blocks.read(corner, code, VREF, 1, HIGH_NS), abs=0.003)
 
 
 def test_read_of_zero_fails_when_the_split_is_short_of_the_offset(access_bench):
@@ -90,6 +104,9 @@ def test_read_decided_after_the_falling_edge_but_before_the_end_passes(access_be
     lambda text: text.replace("hold_ns 0.2", "hold_ns 0.2x"),
     lambda text: text.replace("hold_ns 0.2", "hold_ns"),
     lambda text: text.replace("se_ns_3 1.10", "se_ns_3 1.10 1.20"),
+    lambda text: text.replace("sleep_supply_a 5e-10\n", ""),
+    lambda text: text.replace("sleep_supply_a 5e-10", "sleep_supply_a 5e-10A"),
+    lambda text: text.replace("sleep_supply_a 5e-10", "sleep_supply_na 0.5"),
 ])
 def test_garbled_parameter_file_stops_the_model(access_bench, tmp_path, change):
     path = tmp_path / "model.params"
@@ -114,3 +131,10 @@ def test_unreliable_cycles_give_x(timing_bench):
     status, log = run(timing_bench, f"+sawtail_params={PARAMS}")
     assert status == 0, log
     assert log.splitlines()[0] == "model_timing setup=xxxx hold=xxxx same_row=xxxx clean=5555"
+
+
+def test_sleep_ignores_accesses_and_wakes_one_cycle_late(sleep_bench):
+    status, log = run(sleep_bench, f"+sawtail_params={PARAMS}")
+    assert status == 0, log
+    assert "FAIL" not in log
+    assert log.splitlines()[0] == "model_sleep errors=0"

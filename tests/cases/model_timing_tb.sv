@@ -14,7 +14,8 @@ module model_timing_tb;
     wire [15:0] q;
 
     sawtail dut (
-        .CLK(clk), .WE(we), .WADDR(waddr), .D(d), .RE(re), .RADDR(raddr), .TRIM(3'd0), .VREF(vref), .Q(q)
+        .CLK(clk), .WE(we), .WADDR(waddr), .D(d), .RE(re), .RADDR(raddr), .SLEEP(1'b0), .TRIM(3'd0), .VREF(vref),
+        .Q(q)
     );
 
     initial begin
