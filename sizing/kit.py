@@ -74,6 +74,30 @@ def junctions(width, shared=False):
     return f"ad={area} as={area} pd={perimeter} ps={perimeter}"
 
 
+def header_width(path):
+    """Width of the sleep header (XMHEAD) in one block's netlist."""
+    return float(re.search(r"(?m)^XMHEAD .* w=([\d.]+) l=", Path(path).read_text())[1])
+
+
+def tied(path, folder):
+    """A copy of one block's netlist with its sleep header replaced by a short, so its rail sits at VDD."""
+    text, count = re.subn(r"(?m)^XMHEAD (\S+) SLEEP VDD VDD .*$", r"Vtie \1 VDD 0", Path(path).read_text())
+    if count != 1:
+        raise ValueError(f"{path} holds {count} sleep headers")
+    copy = Path(folder) / f"tied_{Path(path).name}"
+    copy.write_text(text)
+    return copy
+
+
+def sleep_gates(net, paths):
+    """Gates of the other blocks' headers on the shared SLEEP buffer, as pMOS with source and drain at VDD."""
+    lines = []
+    for index, path in enumerate(paths):
+        width = header_width(path)
+        lines.append(f"XMsleep{index} VDD {net} VDD VDD sky130_fd_pr__pfet_01v8 w={width} l=0.25 {junctions(width)}")
+    return lines
+
+
 def write_figures(path, script, results):
     """Write {corner: {figure: value}} as a table that names its generator, and print it."""
     columns = []

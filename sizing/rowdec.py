@@ -1,4 +1,4 @@
-"""Wordline decoder timing, replica tracking and glitches at every corner."""
+"""Wordline decoder timing, replica tracking, glitches, rail sag, standby current and wake-up at every corner."""
 
 import csv
 import io
@@ -13,6 +13,7 @@ from sawtail import waveform
 from sawtail.measure import crossings, first_crossing, integral, peak, trough, value_at
 
 BLOCK = kit.ROOT / "spice" / "sawtail_rowdec.spice"
+DELAY = kit.ROOT / "spice" / "sawtail_delay.spice"
 CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 OUT = Path(__file__).resolve().parent / "tables" / "rowdec.csv"
 
@@ -32,6 +33,12 @@ FIRST = 1.5e-9
 SLEW = 100e-12
 SETTLE = 1.4e-9
 
+# standby: clock stopped, every address low, averaged over the second half of the run
+IDLE = 40e-9
+
+# wake-up: SLEEP falls in a low phase of the clock and the first access comes one cycle later
+WAKE_FALL = 2e-9
+
 
 def rises():
     return [FIRST + index * PERIOD for index in range(len(SEQUENCE))]
@@ -47,15 +54,16 @@ def address_wave(bit, vdd):
     return " ".join(f"{time:.4g} {level * vdd}" for time, level in points)
 
 
-def deck(corner, load):
+def deck(corner, load, block=BLOCK):
     vdd = corner["vdd"]
     wordlines = " ".join(f"WL{row}" for row in range(16))
     lines = [
         kit.header(corner),
         f".include {Path(os.environ['PDK_ROOT'], CELLS)}",
-        f".include {BLOCK}",
+        f".include {block}",
         "vdd VDD 0 {vdd}",
         "vss VSS 0 0",
+        "vsleep SLEEP 0 0",
         f"vclk clk 0 pulse(0 {vdd} {FIRST - 0.15e-9:.4g} {SLEW:.4g} {SLEW:.4g} {HIGH - SLEW:.4g} {PERIOD:.4g})",
         "xbuffer clk VSS VSS VDD VDD enbuf sky130_fd_sc_hd__buf_4",
         "cen enbuf VSS 5f",
@@ -63,7 +71,7 @@ def deck(corner, load):
     ]
     for bit in range(4):
         lines.append(f"va{bit} A{bit} 0 pwl({address_wave(bit, vdd)})")
-    lines.append(f"xdec A0 A1 A2 A3 EN {wordlines} WLR VDD VSS sawtail_rowdec")
+    lines.append(f"xdec A0 A1 A2 A3 EN SLEEP {wordlines} WLR VDD VSS sawtail_rowdec")
     junctions = kit.junctions(0.42)
     for row in range(16):
         lines.append(f"cw{row} WL{row} VSS {WIRE[load]}")
@@ -72,7 +80,7 @@ def deck(corner, load):
             continue
         for gate in range(GATES[load]):
             lines.append(f"XMg{row}_{gate} VSS WL{row} VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 {junctions}")
-    probes = " ".join(["v(EN)", "i(ven)", "i(va0)", "v(WLR)", "v(A0)", "v(A2)"]
+    probes = " ".join(["v(EN)", "i(ven)", "i(va0)", "v(WLR)", "v(A0)", "v(A2)", "v(xdec.vwl)"]
                       + [f"v(WL{row})" for row in range(16)]
                       + [f"v(xdec.low{line}) v(xdec.high{line})" for line in range(4)]
                       + [f"v(xdec.xrow{row}.gate)" for row in range(16)])
@@ -88,9 +96,9 @@ def deck(corner, load):
     return "\n".join(lines)
 
 
-def measure(name, corner, load):
+def measure(name, corner, load, block=BLOCK):
     with tempfile.TemporaryDirectory() as folder:
-        kit.run(deck(corner, load), folder, title=f"rowdec {load} load at {name}")
+        kit.run(deck(corner, load, block), folder, title=f"rowdec {load} load at {name}")
         waves = waveform.read(Path(folder) / "waves.raw")
     vdd = corner["vdd"]
     time = waves.time
@@ -140,6 +148,10 @@ def measure(name, corner, load):
                     moments = moments[(moments > address) & (moments < address + 1.2e-9)]
                     predecode = max([predecode, *(moments - address)])
 
+    # largest sag of the wordline drivers' rail over every access
+    rail = waves["v(xdec.vwl)"]
+    sag = vdd - trough(time, rail, rises()[0] - 0.5e-9, time[-1])
+
     # input charge over the first rising edges of EN and A0 (a source delivers negative current)
     start = rises()[0] - 0.3e-9
     enable_charge = integral(time, waves["i(ven)"], start, start + 1.0e-9)
@@ -149,6 +161,7 @@ def measure(name, corner, load):
     result.update({
         "en_wl_rise_ns": max(rise) * 1e9,
         "en_wl_fall_ns": max(fall) * 1e9,
+        "rail_sag_mv": sag * 1e3,
         "wlr_rise_lag_ns": min(replica_rise) * 1e9,
         "wlr_fall_lag_ns": min(lag_half) * 1e9,
         "wlr_off_lag_ns": min(lag_off) * 1e9,
@@ -163,11 +176,97 @@ def measure(name, corner, load):
     return result
 
 
+def with_rail_tied(name, corner, load):
+    """measure() of the block as drawn, with EN to WL of the same block with its rail tied to VDD beside it."""
+    result = measure(name, corner, load)
+    with tempfile.TemporaryDirectory() as folder:
+        tied = measure(name, corner, load, kit.tied(BLOCK, folder))
+    result["en_wl_rise_tied_ns"] = tied["en_wl_rise_ns"]
+    result["header_cost_ps"] = (result["en_wl_rise_ns"] - tied["en_wl_rise_ns"]) * 1e3
+    return result
+
+
+def standby(name, corner, asleep):
+    """Supply current with the clock stopped and every address low, and the highest wordline."""
+    vdd = corner["vdd"]
+    wordlines = " ".join(f"WL{row}" for row in range(16))
+    lines = [
+        kit.header(corner),
+        f".include {Path(os.environ['PDK_ROOT'], CELLS)}",
+        f".include {BLOCK}",
+        "vdd VDD 0 {vdd}",
+        f"vsleep SLEEP 0 {vdd if asleep else 0}",
+        f"xdec 0 0 0 0 0 SLEEP {wordlines} WLR VDD 0 sawtail_rowdec",
+        *[f"cw{row} WL{row} 0 {WIRE['write']}" for row in range(16)],
+        ".control",
+        "set num_threads=1",
+        f"tran 0.5n {IDLE:.4g}",
+        f"meas tran supply avg i(vdd) from={IDLE / 2:.4g} to={IDLE:.4g}",
+        *[f"meas tran wl{row} max v(WL{row}) from=0 to={IDLE:.4g}" for row in range(16)],
+        f"meas tran replica max v(WLR) from=0 to={IDLE:.4g}",
+        f"meas tran rail find v(xdec.vwl) at={IDLE:.4g}",
+        ".endc",
+        ".end",
+    ]
+    found = kit.values(kit.run("\n".join(lines), title=f"rowdec standby at {name}"))
+    return {"current_na": -found["supply"] * 1e9, "wordline_mv": max(found[f"wl{row}"] for row in range(16)) * 1e3,
+            "replica_mv": found["replica"] * 1e3, "rail_v": found["rail"]}
+
+
+def wake(name, corner):
+    """Time for the rail to come within 1% of VDD after SLEEP falls, from a rail fully discharged in sleep, and
+    how much later the first access's wordline rises than the next one's."""
+    vdd = corner["vdd"]
+    wordlines = " ".join(f"WL{row}" for row in range(16))
+    access = WAKE_FALL + PERIOD
+    stop = access + PERIOD + 2e-9
+    lines = [
+        kit.header(corner),
+        f".include {Path(os.environ['PDK_ROOT'], CELLS)}",
+        f".include {BLOCK}",
+        "vdd VDD 0 {vdd}",
+        f"vrequest request 0 pwl(0 {vdd} {WAKE_FALL - SLEW / 2:.4g} {vdd} {WAKE_FALL + SLEW / 2:.4g} 0)",
+        "xsleep request 0 0 VDD VDD SLEEP sky130_fd_sc_hd__buf_4",
+        *kit.sleep_gates("SLEEP", [BLOCK, DELAY]),
+        f"ven EN 0 pulse(0 {vdd} {access - SLEW / 2:.4g} {SLEW:.4g} {SLEW:.4g} {HIGH - SLEW:.4g} {PERIOD:.4g})",
+        f"xdec 0 0 0 0 EN SLEEP {wordlines} WLR VDD 0 sawtail_rowdec",
+        *[f"cw{row} WL{row} 0 {WIRE['write']}" for row in range(16)],
+        f"cg0 WL0 0 {GATES['write'] * GATE_CAP}f",
+        ".ic v(xdec.vwl)=0",
+        ".control",
+        "set num_threads=1",
+        f"tran 2p {stop:.4g} 0 10p",
+        f"meas tran sleep_fall when v(SLEEP)={vdd / 2} fall=1",
+        f"meas tran awake when v(xdec.vwl)={0.99 * vdd} rise=1",
+        f"meas tran first when v(WL0)={vdd / 2} rise=1",
+        f"meas tran second when v(WL0)={vdd / 2} rise=2",
+        ".endc",
+        ".end",
+    ]
+    found = kit.values(kit.run("\n".join(lines), title=f"rowdec wake-up at {name}"))
+    for key in ("sleep_fall", "awake", "first", "second"):
+        if key not in found:
+            raise RuntimeError(f"wake-up at {name}: no {key}")
+    return {"wake_ns": (found["awake"] - found["sleep_fall"]) * 1e9,
+            "wake_access_ps": (found["first"] + PERIOD - found["second"]) * 1e12}
+
+
+def per_corner(name, corner):
+    awake, asleep = standby(name, corner, False), standby(name, corner, True)
+    figures = {"standby_awake_na": awake["current_na"], "standby_asleep_na": asleep["current_na"],
+               "wl_asleep_mv": max(asleep["wordline_mv"], asleep["replica_mv"]), "rail_asleep_v": asleep["rail_v"]}
+    figures.update(wake(name, corner))
+    return figures
+
+
 def main():
     corners = kit.corners()
     jobs = [(name, corners[name], load) for name in corners for load in GATES]
     with ThreadPoolExecutor(2) as pool:
-        results = list(pool.map(lambda job: measure(*job), jobs))
+        results = list(pool.map(lambda job: with_rail_tied(*job), jobs))
+        extra = dict(zip(corners, pool.map(lambda name: per_corner(name, corners[name]), corners)))
+    for result in results:
+        result.update(extra[result["corner"]])
 
     columns = list(results[0])
     table = io.StringIO()
@@ -189,6 +288,13 @@ def main():
             failures.append(f"{where}: unselected wordline above 0.3 V")
         if result["wl_high_frac"] < 0.95:
             failures.append(f"{where}: selected wordline short of vdd")
+        vdd = corners[result["corner"]]["vdd"]
+        if result["rail_sag_mv"] > 0.05 * vdd * 1e3:
+            failures.append(f"{where}: rail sags {result['rail_sag_mv']:.0f} mV")
+        if result["wl_asleep_mv"] > 100:
+            failures.append(f"{where}: a wordline reaches {result['wl_asleep_mv']:.0f} mV in sleep")
+        if result["wake_ns"] > PERIOD * 1e9:
+            failures.append(f"{where}: rail back within 1% only {result['wake_ns']:.2f} ns after SLEEP falls")
     print("\n".join(failures) or "all corners pass")
     return 1 if failures else 0
 

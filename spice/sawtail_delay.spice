@@ -1,13 +1,14 @@
 * Trimmed sense-enable delay, timed from the replica read wordline
-.subckt sawtail_delay IN TRIM0 TRIM1 TRIM2 OUT VDD VSS
+.subckt sawtail_delay IN TRIM0 TRIM1 TRIM2 SLEEP OUT VDD VSS
 
 * ramp reset
 XMRESET RAMP IN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ ramp within 1.4 mV of VDD before the next read at 200 MHz, ss_cold code 0 (sizing/delay.py, schematic)
 
 * replica read stacks
 * Each leg copies one cell's read port (access, driver) and the column's footer, so the ramp current follows
-* the read-0 bitline current over the corners. Thirty-two legs average their mismatch down to a sigma of
-* RWLR to SE of 3.0 ps at tt and 7.3 ps at ss_cold, 11 and 18 mV of bitline (sizing/delay.py, 6 samples).
+* the read-0 bitline current over the corners. The legs average their mismatch down: with 32 of them the sigma
+* of RWLR to SE was 3.0 ps at tt and 7.3 ps at ss_cold (sizing/delay.py, 6 samples). Thirty-six legs bring the
+* codes back near their former times against the long trip inverter's load and lower trip point.
 XMLEG0A RAMP IN LEG0_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLEG0D LEG0_1 VDD LEG0_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.14 ps=1.14
 XMLEG0F LEG0_2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -104,6 +105,18 @@ XMLEG30F LEG30_2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.2
 XMLEG31A RAMP IN LEG31_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLEG31D LEG31_1 VDD LEG31_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.14 ps=1.14
 XMLEG31F LEG31_2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLEG32A RAMP IN LEG32_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLEG32D LEG32_1 VDD LEG32_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.14 ps=1.14
+XMLEG32F LEG32_2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLEG33A RAMP IN LEG33_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLEG33D LEG33_1 VDD LEG33_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.14 ps=1.14
+XMLEG33F LEG33_2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLEG34A RAMP IN LEG34_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLEG34D LEG34_1 VDD LEG34_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.14 ps=1.14
+XMLEG34F LEG34_2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLEG35A RAMP IN LEG35_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLEG35D LEG35_1 VDD LEG35_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.14 ps=1.14
+XMLEG35F LEG35_2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trimmed ramp capacitance
 * MIM units are linear over the ramp's swing and match to well under a percent, and they sit in the metal
@@ -123,48 +136,55 @@ XC2A RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.95 l=8.95
 XC2B RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.95 l=8.95
 XC2C RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.95 l=8.95
 XC2D RAMP BOTTOM2 sky130_fd_pr__cap_mim_m3_1 w=8.95 l=8.95
-* A half unit behind a switch that is always on lags the ramp as the trimmed units do, so that the step
-* from code 7 to 6 is not shortened by that lag alone.
-XMSWH BOTTOMH VSS VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCH RAMP BOTTOMH sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0
+
+* pull-up supply of the trip inverter and output driver
+* SLEEP high turns the header off. IN stays low in sleep, so RAMP stays at VDD, DELAYED and SE stay low and
+* the rail floats. Rail sag at most 57 mV (2.9% of VDD) while SE rises, RWLR to SE at most 4.2 ps later than
+* with the rail tied to VDD, and the rail back within 1% of VDD 0.89 ns after SLEEP falls at ss_cold. The line
+* draws 0.60 nA in standby at ff_hot (sizing/delay.py, schematic).
+XMHEAD vse SLEEP VDD VDD sky130_fd_pr__pfet_01v8 w=700 l=0.25 ad=203.0 as=203.0 pd=1400.58 ps=1400.58
 
 * trip
-XMTRIPP DELAYED RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal widths, the trip point moves least between ss_cold and ff_hot
-XMTRIPN DELAYED RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* At L = 0.25 um the pMOS barely conducts until the ramp is far below half supply at ss_cold, so the line
+* trips later than with the former 4/0.15 pair and SE comes 11% later at code 0 (1255 against 1130 ps after
+* RWLR at ss_cold, sizing/delay.py, schematic). A narrower nMOS or a pMOS wider than 16 um moved SE by under
+* 1% (run with ngspice outside signoff).
+XMTRIPP DELAYED RAMP vse VDD sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMTRIPN DELAYED RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * AND with IN
-* IN pulls GATE_B up directly, so OUT falls with IN and the sense amplifiers reset at once. The 15 um of
-* pull-up beats the 8 um stack while IN is still half way down. The stack's IN device is as wide as the
-* DELAYED one, because the stack sets SE's rising edge.
-XMGATEINA GATE_B IN VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMGATEINB GATE_B IN VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMGATEINC GATE_B IN VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* IN pulls GATE_B up directly, so OUT falls with IN and the sense amplifiers reset at once. The stack's IN
+* device is as wide as the DELAYED one, because the stack sets SE's rising edge into the long output
+* pull-ups.
+XMGATEINA GATE_B IN VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMGATEINB GATE_B IN VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMGATEINC GATE_B IN VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMGATED GATE_B DELAYED VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds GATE_B before the ramp trips
-XMGATEND GATE_B DELAYED GATEMID VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMGATENIN GATEMID IN VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMGATEND GATE_B DELAYED GATEMID VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMGATENIN GATEMID IN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * output driver
-* The pull-ups set the SE edge into the 16 sense amplifiers and their wire. The pull-downs are only wide
-* enough for SE to fall within about 200 ps of IN at ss_cold. Into 200 fF SE rises from 10% to 90% in
-* 100 ps and falls 204 ps after RWLR at ss_cold (sizing/delay.py, schematic).
-XMOUTP0 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+* The pull-ups set the SE edge into the 16 sense amplifiers and their wire, and at 9.3/0.25 they have the
+* ss_cold drive of the former 4.4/0.15. Into 200 fF SE rises from 10% to 90% in 113 ps and falls 288 ps
+* after RWLR at ss_cold (sizing/delay.py, schematic).
+XMOUTP0 OUT GATE_B vse VDD sky130_fd_pr__pfet_01v8 w=9.3 l=0.25 ad=2.697 as=2.697 pd=19.18 ps=19.18
 XMOUTN0 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMOUTP1 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMOUTP1 OUT GATE_B vse VDD sky130_fd_pr__pfet_01v8 w=9.3 l=0.25 ad=2.697 as=2.697 pd=19.18 ps=19.18
 XMOUTN1 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMOUTP2 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMOUTP2 OUT GATE_B vse VDD sky130_fd_pr__pfet_01v8 w=9.3 l=0.25 ad=2.697 as=2.697 pd=19.18 ps=19.18
 XMOUTN2 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMOUTP3 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMOUTP3 OUT GATE_B vse VDD sky130_fd_pr__pfet_01v8 w=9.3 l=0.25 ad=2.697 as=2.697 pd=19.18 ps=19.18
 XMOUTN3 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMOUTP4 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMOUTP4 OUT GATE_B vse VDD sky130_fd_pr__pfet_01v8 w=9.3 l=0.25 ad=2.697 as=2.697 pd=19.18 ps=19.18
 XMOUTN4 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMOUTP5 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMOUTP5 OUT GATE_B vse VDD sky130_fd_pr__pfet_01v8 w=9.3 l=0.25 ad=2.697 as=2.697 pd=19.18 ps=19.18
 XMOUTN5 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMOUTP6 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMOUTP6 OUT GATE_B vse VDD sky130_fd_pr__pfet_01v8 w=9.3 l=0.25 ad=2.697 as=2.697 pd=19.18 ps=19.18
 XMOUTN6 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMOUTP7 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMOUTP7 OUT GATE_B vse VDD sky130_fd_pr__pfet_01v8 w=9.3 l=0.25 ad=2.697 as=2.697 pd=19.18 ps=19.18
 XMOUTN7 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMOUTP8 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMOUTP8 OUT GATE_B vse VDD sky130_fd_pr__pfet_01v8 w=9.3 l=0.25 ad=2.697 as=2.697 pd=19.18 ps=19.18
 XMOUTN8 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMOUTP9 OUT GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMOUTP9 OUT GATE_B vse VDD sky130_fd_pr__pfet_01v8 w=9.3 l=0.25 ad=2.697 as=2.697 pd=19.18 ps=19.18
 XMOUTN9 OUT GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 .ends sawtail_delay
