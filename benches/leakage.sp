@@ -6,13 +6,13 @@ vsrc_high src_high 0 {vdd}
 xdrive_high src_high 0 0 vbench vbench high sky130_fd_sc_hd__buf_2
 
 * control, delay line, decoders and write drivers
-xctrl low low low low low low low low low low low
+xctrl low low low low low low low low low low low low
 + low low low low low low low low low low low low low low low low
 + done0 done1 low low low low low low low low low low low low low low
-+ wwlr rwlr wen wwlen ren pre_b ntail_en wa0 wa1 wa2 wa3 ra0 ra1 ra2 ra3 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 vdd 0 sawtail_ctrl
-xdelay rwlr trim0 trim1 trim2 se vdd 0 sawtail_delay
-xwdec wa0 wa1 wa2 wa3 wwlen wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wwlr vdd 0 sawtail_rowdec
-xrdec ra0 ra1 ra2 ra3 ren rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwlr vdd 0 sawtail_rowdec
++ wwlr rwlr wen wwlen ren pre_b ntail_en asleep wa0 wa1 wa2 wa3 ra0 ra1 ra2 ra3 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 vdd 0 sawtail_ctrl
+xdelay rwlr trim0 trim1 trim2 asleep se vdd 0 sawtail_delay
+xwdec wa0 wa1 wa2 wa3 wwlen asleep wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wwlr vdd 0 sawtail_rowdec
+xrdec ra0 ra1 ra2 ra3 ren asleep rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwlr vdd 0 sawtail_rowdec
 xwdrv0 dl0 wen wbl0 wblb0 vdd 0 sawtail_wdrv
 xwdrv1 dl1 wen wbl1 wblb1 vdd 0 sawtail_wdrv
 

@@ -1,7 +1,7 @@
 * sawtail with its pins driven by the bench and its outputs loaded
 
 xmacro clk we waddr0 waddr1 waddr2 waddr3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ re raddr0 raddr1 raddr2 raddr3 trim0 trim1 trim2 vref
++ re raddr0 raddr1 raddr2 raddr3 sleep trim0 trim1 trim2 vref
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 sawtail
 
 * next stage of each output, with an estimated wire load
@@ -41,3 +41,4 @@ cwire15 q15 0 10f
 .save v(clk) i(vmacro) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .save v(xmacro.wwl0) v(xmacro.wwl1) v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5) v(xmacro.wwl6) v(xmacro.wwl7) v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11) v(xmacro.wwl12) v(xmacro.wwl13) v(xmacro.wwl14) v(xmacro.wwl15)
 .save v(xmacro.rwl0) v(xmacro.rwl1) v(xmacro.rwl2) v(xmacro.rwl3) v(xmacro.rwl4) v(xmacro.rwl5) v(xmacro.rwl6) v(xmacro.rwl7) v(xmacro.rwl8) v(xmacro.rwl9) v(xmacro.rwl10) v(xmacro.rwl11) v(xmacro.rwl12) v(xmacro.rwl13) v(xmacro.rwl14) v(xmacro.rwl15)
+.save v(vdd) v(sleep) v(xmacro.xrdec.vwl) v(xmacro.xwdec.vwl) v(xmacro.xdelay.vse)

@@ -131,7 +131,7 @@ def main():
     params = corner.folder / "model.params"
     with ThreadPoolExecutor(max_workers=2) as pool:
         transistors = pool.submit(transistor_runs, corner, committed)
-        values, comments, step_min, (off, on) = blocks.parameters(corner, pool, committed)
+        values, comments, step_min, (off, on), (awake, asleep) = blocks.parameters(corner, pool, committed)
         notes = [f"sawtail model parameters at {os.environ.get('SIGNOFF_CORNER', corner.process)}, "
                  f"from the block runs of benches/model.py ({corner.kind} column)"]
         blocks.write_params(params, values, notes, comments)
@@ -143,7 +143,7 @@ def main():
     vref = values["vdd_v"] - VREF_DROP_V
     print(f"column_extracted = {int(corner.kind == 'extracted')}")
     for name in blocks.PARAMETERS:
-        if not name.startswith("standby"):
+        if not name.startswith(("standby", "sleep")):
             print(f"{name} = {values[name]:.6g}")
     print(f"se_step_min_ps = {step_min * 1e12:.2f}")
     print(f"zero_edge_margin_ps = {edge_error * 1e12:.1f}")
@@ -153,6 +153,21 @@ def main():
         else:
             print(f"{name} = {current * 1e12:.4g}")
     print(f"standby_supply_na = {values['standby_supply_a'] * 1e9:.4g}")
+
+    # standby by block, awake and asleep, every copy of a block included
+    for block in blocks.STANDBY_BLOCKS:
+        print(f"standby_{block}_na = {awake[block] * 1e9:.4g}")
+    print(f"standby_current_ua = {values['standby_supply_a'] * 1e6:.4g}")
+    if asleep is None:
+        print("sleep currents: not settled in the sleep deck at this corner")
+    else:
+        for block in blocks.STANDBY_BLOCKS:
+            print(f"sleep_{block}_na = {asleep[block] * 1e9:.4g}")
+        print(f"sleep_current_ua = {values['sleep_supply_a'] * 1e6:.4g}")
+        decoders = [sum(modes[block] for block in ("wdec", "rdec")) for modes in (asleep, awake)]
+        print(f"wordline_driver_cut_pct = {blocks.cut(*decoders):.2f}")
+        print(f"write_driver_cut_pct = {blocks.cut(asleep['wdrv'], awake['wdrv']):.2f}")
+        print(f"sleep_current_cut_pct = {blocks.cut(values['sleep_supply_a'], values['standby_supply_a']):.2f}")
     for code in trim.CODES:
         print(f"margin0_code{code}_mv = {blocks.margin_zero(values, code, vref) * 1e3:.1f}")
         if reads[code] is None:

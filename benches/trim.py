@@ -27,7 +27,7 @@ def bench():
     name = os.environ.get("SIGNOFF_CORNER", corner.process)
     params = corner.folder / "model.params"
     with ThreadPoolExecutor(max_workers=2) as pool:
-        values, comments, _, _ = blocks.parameters(corner, pool, FIT_CODE, edge=False)
+        values, comments, *_ = blocks.parameters(corner, pool, FIT_CODE, edge=False)
     notes = [f"sawtail model parameters at {name}, from the block runs of benches/trim.py ({corner.kind} column)"]
     blocks.write_params(params, values, notes, comments)
     print(f"column_extracted = {int(corner.kind == 'extracted')}")

@@ -12,12 +12,15 @@ import numpy as np
 from sawtail import measure, netlist, rig, stimulus, trim, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
-FAILED = re.compile(r"(?mi)^\s*error\b|timestep too small|simulation\(s\) aborted|failed|interrupted due to error|"
+# gmin and source stepping may fail on the way to an operating point that ngspice then finds, as it does for the
+# floating rails asleep at ss_cold, so those warnings alone do not void a run.
+FAILED = re.compile(r"(?mi)^\s*error\b|timestep too small|simulation\(s\) aborted|(?<!stepping )failed|"
+                    r"interrupted due to error|"
                     r"no such command|is not a valid|undefined parameter|unable to open")
 
 PARAMETERS = ["vdd_v", "rwl_ns", *[f"se_ns_{code}" for code in trim.CODES], "zero_lag_ns", "zero_slope_v_per_ns",
               "one_droop_v", "offset_v", "decide_ns", "decide_split_v", "decide_tau_ns", "output_ns", "setup_ns",
-              "hold_ns", "standby_off_a", "standby_on_a", "standby_supply_a", "end_ns"]
+              "hold_ns", "standby_off_a", "standby_on_a", "standby_supply_a", "sleep_supply_a", "end_ns"]
 
 COLUMNS = 16
 MAX_STEP_NS = 0.02
@@ -198,15 +201,16 @@ def control_deck(corner):
         changes = [levels[0]] + [point for before, point in zip(levels, levels[1:]) if point[1] != before[1]]
         lines += driven(f"raddr{bit}", stimulus.pwl(changes))
     lines += driven("low", "0")
-    inputs = ["clk", "low", "re", *["low"] * 4, *[f"raddr{bit}" for bit in range(4)], *["low"] * 16, *["low"] * 16]
+    inputs = ["clk", "low", "re", "low", *["low"] * 4, *[f"raddr{bit}" for bit in range(4)], *["low"] * 16,
+              *["low"] * 16]
     lines += [
         f"xctrl {' '.join(inputs)}",
-        f"+ low rwlr wen wwlen ren pre_b ntail_en {rig.words('wa', 4)} {rig.words('ra', 4)} "
+        f"+ low rwlr wen wwlen ren pre_b ntail_en asleep {rig.words('wa', 4)} {rig.words('ra', 4)} "
         f"{rig.words('dl')} vdd 0 sawtail_ctrl",
-        f"xrdec {rig.words('ra', 4)} ren {rig.words('rwl')} rwlr vdd 0 sawtail_rowdec",
-        "xdelay rwlr trim0 trim1 trim2 se vdd 0 sawtail_delay",
+        f"xrdec {rig.words('ra', 4)} ren asleep {rig.words('rwl')} rwlr vdd 0 sawtail_rowdec",
+        "xdelay rwlr trim0 trim1 trim2 asleep se vdd 0 sawtail_delay",
         *stimulus.trim_pins(0),
-        ".ic v(xdelay.ramp)={vdd}",
+        ".ic " + DELAY_AT_REST,
         # The write side holds still in a read, so capacitors stand for the write drivers and decoder.
         "cload_wen wen 0 55f", "cload_wwlen wwlen 0 30f",
         *[f"cload_dl{bit} dl{bit} 0 2f" for bit in range(16)],
@@ -279,6 +283,12 @@ def control_figures(corner, table):
 DELAY_START_NS = 0.5
 
 
+# The runs start from initial conditions, and the delay line's output stage must start at rest: from 0 V its gate
+# node rises slowly through the long pull-ups' gate load, and SE stood above 10% of the supply for 2.5 ns at ss_cold
+# before the first read (model bench, extracted column).
+DELAY_AT_REST = "v(xdelay.ramp)={vdd} v(xdelay.gate_b)={vdd} v(xdelay.vse)={vdd} v(se)=0"
+
+
 def delay_deck(corner):
     """The delay line at every code, IN on the read decoder's replica row enabled as by the control, OUT on 16 sense
     amplifiers and the SE wire."""
@@ -286,10 +296,10 @@ def delay_deck(corner):
     lines += driven("start_b", stimulus.pwl([(0, 1), (DELAY_START_NS, 0)]))
     lines += driven("low", "0")
     lines += ["xstart start_b 0 0 vdd vdd ren sky130_fd_sc_hd__inv_4",
-              f"xrdec low low low low ren {rig.words('rwl')} in vdd 0 sawtail_rowdec",
+              f"xrdec low low low low ren low {rig.words('rwl')} in vdd 0 sawtail_rowdec",
               *loads({"rwl": [f"rwl{row}" for row in range(16)]}),
-              "xdelay in trim0 trim1 trim2 se vdd 0 sawtail_delay", *stimulus.trim_pins(0),
-              ".ic v(xdelay.ramp)={vdd}",
+              "xdelay in trim0 trim1 trim2 low se vdd 0 sawtail_delay", *stimulus.trim_pins(0),
+              ".ic " + DELAY_AT_REST,
               # no precharge here, so the amplifiers' reference switches stay on
               *amplifiers(COLUMNS - 1, "0"), *reference(),
               *loads({"se": ["se"], "vref": ["vref"]})]
@@ -342,9 +352,9 @@ def sense_deck(corner, name, output):
     lines += driven("low", "0")
     lines += driven("high", "{vdd}")
     lines += [
-        f"xrdec {rig.words('a', 4)} ren {rig.words('rwl')} rwlr_read vdd 0 sawtail_rowdec",
-        f"xreplica {rig.words('a', 4)} replica_en {rig.words('spare')} rwlr vdd 0 sawtail_rowdec",
-        "xdelay rwlr trim0 trim1 trim2 se vdd 0 sawtail_delay", *stimulus.trim_pins(0),
+        f"xrdec {rig.words('a', 4)} ren low {rig.words('rwl')} rwlr_read vdd 0 sawtail_rowdec",
+        f"xreplica {rig.words('a', 4)} replica_en low {rig.words('spare')} rwlr vdd 0 sawtail_rowdec",
+        "xdelay rwlr trim0 trim1 trim2 low se vdd 0 sawtail_delay", *stimulus.trim_pins(0),
         f"xcol {rig.words('rwl')} {' '.join(['low'] * 16)} high high pre_b ntail_en se vref q done rbl 0 vdd 0 "
         "sawtail_column",
         "xnext q 0 0 vbench vbench qnext sky130_fd_sc_hd__inv_2", "cwire q 0 10f",
@@ -358,7 +368,7 @@ def sense_deck(corner, name, output):
         lines.append(f".ic v({corner.column(f'xr{row}.q')})={high} v({corner.column(f'xr{row}.qb')})={low}")
     held, released = ("{vdd}", "0") if output else ("0", "{vdd}")
     lines += [f".ic v({corner.column('xsa.hold')})={held} v({corner.column('xsa.holdb')})={released}",
-              ".ic v(rbl)={vdd} v(xdelay.ramp)={vdd}", f".ic v({corner.column('xsa.ref')})={{vdd-vref_drop}}",
+              ".ic v(rbl)={vdd} " + DELAY_AT_REST, f".ic v({corner.column('xsa.ref')})={{vdd-vref_drop}}",
               rig.amplifier_at_rest(lambda net: corner.column(f"xsa.{net}"))]
     lines.append(f".save {sense_saved(corner)}")
     return lines
@@ -546,26 +556,28 @@ def bitline_figures(corner):
 # standby
 
 STANDBY_BLOCKS = {"ctrl": 1, "delay": 1, "wdec": 1, "rdec": 1, "wdrv": COLUMNS, "column": COLUMNS}
+STANDBY_MODES = {"standby": 0, "sleep": 1}
 
 
-def standby_deck(corner):
-    """Standby as in the leakage bench, each block on a supply of its own.
+def standby_deck(corner, asleep=False):
+    """Standby as in the leakage bench, clock stopped, each block on a supply of its own; SLEEP high when asleep.
 
     A column stands for all 16 and a write driver for all 16, since in standby they hold the same states.
     """
-    lines = head(corner, "standby")
+    lines = head(corner, "sleep" if asleep else "standby")
     lines += driven("low", "0")
     lines += driven("high", "{vdd}")
+    lines += driven("sleep", "{vdd}" if asleep else "0")
     for block in STANDBY_BLOCKS:
         lines.append(f"vsupply_{block} vdd vdd_{block} 0")
-    inputs = " ".join(["low"] * 27 + ["done0", "done1"] + ["low"] * 14)
+    inputs = " ".join(["low"] * 3 + ["sleep"] + ["low"] * 24 + ["done0", "done1"] + ["low"] * 14)
     lines += [
         f"xctrl {inputs}",
-        f"+ wwlr rwlr wen wwlen ren pre_b ntail_en {rig.words('wa', 4)} {rig.words('ra', 4)} "
+        f"+ wwlr rwlr wen wwlen ren pre_b ntail_en asleep {rig.words('wa', 4)} {rig.words('ra', 4)} "
         f"{rig.words('dl')} vdd_ctrl 0 sawtail_ctrl",
-        "xdelay rwlr trim0 trim1 trim2 se vdd_delay 0 sawtail_delay", *stimulus.trim_pins(0),
-        f"xwdec {rig.words('wa', 4)} wwlen {rig.words('wwl')} wwlr vdd_wdec 0 sawtail_rowdec",
-        f"xrdec {rig.words('ra', 4)} ren {rig.words('rwl')} rwlr vdd_rdec 0 sawtail_rowdec",
+        "xdelay rwlr trim0 trim1 trim2 asleep se vdd_delay 0 sawtail_delay", *stimulus.trim_pins(0),
+        f"xwdec {rig.words('wa', 4)} wwlen asleep {rig.words('wwl')} wwlr vdd_wdec 0 sawtail_rowdec",
+        f"xrdec {rig.words('ra', 4)} ren asleep {rig.words('rwl')} rwlr vdd_rdec 0 sawtail_rowdec",
         "xwdrv0 dl0 wen wbl0 wblb0 vdd_wdrv 0 sawtail_wdrv",
         "xwdrv1 dl1 wen wbl1 wblb1 vdd 0 sawtail_wdrv",
         f"xstandby {rig.words('rwl')} {rig.words('wwl')} wbl0 wblb0 pre_b ntail_en se vref q0 done0 rbl0 "
@@ -583,25 +595,50 @@ def standby_deck(corner):
         lines.append(f".ic v({corner.column('xsa.hold', column)})=0 "
                      f"v({corner.column('xsa.holdb', column)})={{vdd}}")
     # VVSS floats up through leakage alone, so the run is long. The tolerances are the leakage bench's.
-    lines += [".option abstol=1e-15 gmin=1e-15",
-              ".save i(vstandby) i(vheld_on) " + " ".join(f"i(vsupply_{block})" for block in STANDBY_BLOCKS),
-              ".control", "set num_threads=1", "tran 20n 4u", "write standby.raw", ".endc", ".end"]
+    name = "sleep" if asleep else "standby"
+    supplies = " ".join(f"i(vsupply_{block})" for block in STANDBY_BLOCKS)
+    lines += [".option abstol=1e-15 gmin=1e-15", f".save i(vstandby) i(vheld_on) {supplies}",
+              ".control", "set num_threads=1", "tran 20n 4u", f"write {name}.raw", ".endc", ".end"]
     return lines
 
 
-def standby_figures(corner):
-    """Read-port currents off and held on (None where unresolved) and the macro's supply current."""
-    waves = table(corner, "standby")
-    off = settled_current(waves.time, waves["i(vstandby)"])
-    on = settled_current(waves.time, waves["i(vheld_on)"])
-    supply = 0.0
+def sleep_figures(corner):
+    """Each block's supply current with all its copies in the sleep deck, or None where any has not settled.
+
+    At -40 C the rails behind the headers stay near VDD on femtoamperes, and the currents drifted by tens of
+    percent over a run of 20 us at ss_cold; an operating point gave microamperes there, so neither stands in.
+    """
+    waves = table(corner, "sleep")
+    supplies = {}
     for block, count in STANDBY_BLOCKS.items():
         current = settled_current(waves.time, waves[f"i(vsupply_{block})"])
         if current is None:
-            raise BlockError(f"the standby supply current of {block} has not settled or is under "
+            return None
+        supplies[block] = count * current
+    return supplies
+
+
+def standby_figures(corner, name="standby"):
+    """Read-port currents off and held on (None where unresolved), and each block's supply current with all its
+    copies, from the standby deck run under name."""
+    waves = table(corner, name)
+    off = settled_current(waves.time, waves["i(vstandby)"])
+    on = settled_current(waves.time, waves["i(vheld_on)"])
+    supplies = {}
+    for block, count in STANDBY_BLOCKS.items():
+        current = settled_current(waves.time, waves[f"i(vsupply_{block})"])
+        if current is None:
+            raise BlockError(f"the {name} supply current of {block} has not settled or is under "
                              f"{CURRENT_FLOOR_A:g} A")
-        supply += count * current
-    return off, on, supply
+        supplies[block] = count * current
+    return off, on, supplies
+
+
+def cut(asleep, awake):
+    """Share of a current that sleep removes, in percent."""
+    if awake <= 0:
+        raise BlockError("a standby current awake is zero")
+    return 100 * (1 - asleep / awake)
 
 
 # parameter file
@@ -654,7 +691,8 @@ def parameters(corner, pool, code, edge=True):
     """
     control = pool.submit(simulate, corner, "control", control_deck(corner))
     delay = pool.submit(simulate, corner, "delay", delay_deck(corner))
-    standby = pool.submit(simulate, corner, "standby", standby_deck(corner))
+    standby = {name: pool.submit(simulate, corner, name, standby_deck(corner, asleep))
+               for name, asleep in STANDBY_MODES.items()}
     sense = pool.submit(sense_runs, corner, code, edge)
 
     delay.result()
@@ -662,8 +700,10 @@ def parameters(corner, pool, code, edge=True):
     control.result()
     timing = control_figures(corner, table(corner, "control"))
     sense_results = sense.result()
-    standby.result()
-    off, on, supply = standby_figures(corner)
+    for run in standby.values():
+        run.result()
+    off, on, supplies = standby_figures(corner, "standby")
+    sleeping = sleep_figures(corner)
 
     values = {"vdd_v": corner.vdd, "rwl_ns": timing["rwl"] * 1e9}
     for index in trim.CODES:
@@ -677,8 +717,12 @@ def parameters(corner, pool, code, edge=True):
         values[name] = CURRENT_FLOOR_A if current is None else current
         if current is None:
             comments[name] = f"not resolved: {unresolved}"
-    values["standby_supply_a"] = supply
-    return values, comments, smallest_step(delays), (off, on)
+    values["standby_supply_a"] = sum(supplies.values())
+    # Where the sleep deck has not settled, the model takes the current awake.
+    values["sleep_supply_a"] = values["standby_supply_a"] if sleeping is None else sum(sleeping.values())
+    if sleeping is None:
+        comments["sleep_supply_a"] = "not settled asleep at this corner, so this is the current awake"
+    return values, comments, smallest_step(delays), (off, on), (supplies, sleeping)
 
 
 def sense_runs(corner, code, edge=True):

@@ -39,7 +39,8 @@ def macro_lines(bench, kind, max_step_ns):
     if bench == "power":
         lines = stimulus.stimulus(stimulus.power_cycles(), 0.45, "power", kind, max_step_ns)
         return lines + [".param power_from={:.3f}n power_to={:.3f}n".format(*stimulus.power_window())]
-    return stimulus.stimulus(stimulus.pattern_cycles(), PATTERN_DUTY[bench], bench, kind, max_step_ns)
+    cycles = stimulus.pattern_with_sleep() if bench == "pattern" else stimulus.pattern_cycles()
+    return stimulus.stimulus(cycles, PATTERN_DUTY[bench], bench, kind, max_step_ns)
 
 
 def leakage_lines(kind):
@@ -92,7 +93,7 @@ def main():
     elif options.bench == "leakage":
         post.leakage(folder, vdd)
     else:
-        post.pattern(folder, vdd)
+        post.pattern(folder, vdd, options.bench)
 
 
 if __name__ == "__main__":

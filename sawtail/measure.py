@@ -64,6 +64,40 @@ def read_results(table, clock, vdd, reads, outputs):
     return bits - right, max(access) if access else None
 
 
+def final_errors(table, clock, vdd, checks, outputs):
+    """Bits wrong at the end of their cycles, for checks, a list of (cycle, expected bits).
+
+    A bit is right when its output ends the cycle within 20% of the expected rail, however often it moved. This judges
+    schedules whose reads may repeat a value, and cycles in which the outputs must hold.
+    """
+    edges = rising_edges(table, clock, vdd)
+    wrong = 0
+    for cycle, expected in checks:
+        if len(expected) != len(outputs):
+            raise ValueError(f"cycle {cycle} expects {len(expected)} bits of {len(outputs)} outputs")
+        if cycle + 1 >= len(edges):
+            raise ValueError(f"the run ends before cycle {cycle} is over")
+        for name, bit in zip(outputs, expected):
+            final = value_at(table.time, table[name], edges[cycle + 1])
+            wrong += not (final > 0.8 * vdd if bit else final < 0.2 * vdd)
+    return wrong
+
+
+def rail_sag(table, clock, vdd, supply, rails, cycles):
+    """Largest drop of any rail below the supply node inside the given cycles, in volts."""
+    edges = rising_edges(table, clock, vdd)
+    worst = None
+    for cycle in cycles:
+        if cycle + 1 >= len(edges):
+            raise ValueError(f"the run ends before cycle {cycle} is over")
+        for rail in rails:
+            drop = window(table.time, table[supply] - table[rail], edges[cycle], edges[cycle + 1])
+            worst = float(np.max(drop)) if worst is None else max(worst, float(np.max(drop)))
+    if worst is None:
+        raise ValueError("no cycle or rail to judge")
+    return worst
+
+
 def stray_wordline(table, clock, vdd, wordlines, selected, start=0.0):
     """Highest voltage of any wordline outside the cycles that select it, from start on.
 

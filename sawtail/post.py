@@ -12,11 +12,18 @@ from sawtail import measure, stimulus, waveform
 OUTPUTS = [f"v(q{bit})" for bit in range(stimulus.BITS)]
 
 
-def pattern(folder, vdd):
+# virtual supplies behind the sleep headers
+RAILS = ["v(xmacro.xrdec.vwl)", "v(xmacro.xwdec.vwl)", "v(xmacro.xdelay.vse)"]
+
+
+def pattern(folder, vdd, bench="pattern"):
     table = waveform.read(folder / "pattern.raw")
-    cycles = stimulus.pattern_cycles()
-    reads = stimulus.expected_reads(cycles, stimulus.initial_array(cycles))
-    errors, access = measure.read_results(table, "v(clk)", vdd, reads, OUTPUTS)
+    cycles = stimulus.pattern_with_sleep() if bench == "pattern" else stimulus.pattern_cycles()
+    array = stimulus.initial_array(cycles)
+    reads = stimulus.expected_reads(cycles, array)
+    asleep = next((index for index, cycle in enumerate(cycles) if cycle.get("sleep")), len(cycles))
+    errors, access = measure.read_results(table, "v(clk)", vdd, [read for read in reads if read[0] < asleep],
+                                          OUTPUTS)
     selected = {}
     for index, cycle in enumerate(cycles):
         if cycle["write"]:
@@ -31,6 +38,23 @@ def pattern(folder, vdd):
     # latches steps up from 0 V with the supplies.
     start = 1e-9
     print(f"stray_wordline_v = {measure.stray_wordline(table, 'v(clk)', vdd, wordlines, selected, start):.4f}")
+    if bench == "pattern":
+        sleep(table, vdd, cycles, array)
+
+
+def sleep(table, vdd, cycles, array):
+    """Outputs held asleep and read back after the wake-up cycle, the first read's access, and the largest sag of
+    a virtual supply in any cycle that reads or writes awake."""
+    checks, wake_read = stimulus.sleep_checks(cycles, array)
+    print(f"sleep_errors = {measure.final_errors(table, 'v(clk)', vdd, checks, OUTPUTS)}")
+    expected = dict(stimulus.expected_reads(cycles, array))[wake_read]
+    _, access = measure.read_results(table, "v(clk)", vdd, [(wake_read, expected)], OUTPUTS)
+    if access is not None:
+        print(f"wake_access_ns = {access * 1e9:.4f}")
+    active = [index for index, cycle in enumerate(cycles)
+              if not cycle.get("sleep") and (cycle["write"] or cycle["read"] is not None)]
+    sag = measure.rail_sag(table, "v(clk)", vdd, "v(vdd)", RAILS, active)
+    print(f"rail_sag_pct = {sag / vdd * 100:.3f}")
 
 
 def leakage(folder, vdd):

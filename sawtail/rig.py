@@ -70,12 +70,12 @@ def lines(cycles, stored, code, kind, duty=0.45, first=stimulus.FIRST_EDGE_NS):
     """Deck lines of the rig playing cycles, with the column's cells holding stored (row -> 0 or 1) at the start."""
     column = lambda path: netlist.node("xcol", path, kind)
     text = [
-        f"xctrl clk we re {words('waddr', 4)} {words('raddr', 4)} {words('d')}",
+        f"xctrl clk we re sleep {words('waddr', 4)} {words('raddr', 4)} {words('d')}",
         f"+ done0 {' '.join(f'done{i}' for i in range(1, 16))}",
-        f"+ wwlr rwlr wen wwlen ren pre_b ntail_en {words('wa', 4)} {words('ra', 4)} {words('dl')} vdd 0 sawtail_ctrl",
-        "xdelay rwlr trim0 trim1 trim2 se vdd 0 sawtail_delay",
-        f"xwdec {words('wa', 4)} wwlen {words('wwl')} wwlr vdd 0 sawtail_rowdec",
-        f"xrdec {words('ra', 4)} ren {words('rwl')} rwlr vdd 0 sawtail_rowdec",
+        f"+ wwlr rwlr wen wwlen ren pre_b ntail_en asleep {words('wa', 4)} {words('ra', 4)} {words('dl')} vdd 0 sawtail_ctrl",
+        "xdelay rwlr trim0 trim1 trim2 asleep se vdd 0 sawtail_delay",
+        f"xwdec {words('wa', 4)} wwlen asleep {words('wwl')} wwlr vdd 0 sawtail_rowdec",
+        f"xrdec {words('ra', 4)} ren asleep {words('rwl')} rwlr vdd 0 sawtail_rowdec",
         "xwdrv dl0 wen wbl wblb vdd 0 sawtail_wdrv",
         f"xcol {words('rwl')} {words('wwl')} wbl wblb pre_b ntail_en se vref q0 done0 rbl 0 vdd 0 sawtail_column",
         "xnext0 q0 0 0 vbench vbench qnext0 sky130_fd_sc_hd__inv_2",

@@ -13,7 +13,7 @@ POWER_SEED = 20261222
 POWER_CYCLES = 12
 POWER_SKIPPED = 2
 
-PINS = (["clk", "we", "re"] + [f"waddr{i}" for i in range(4)] + [f"raddr{i}" for i in range(4)]
+PINS = (["clk", "we", "re", "sleep"] + [f"waddr{i}" for i in range(4)] + [f"raddr{i}" for i in range(4)]
         + [f"d{i}" for i in range(BITS)])
 
 
@@ -32,6 +32,50 @@ def pattern_cycles():
     for index, (row, _) in enumerate(writes):
         cycles[index + 1]["read"] = row
     return cycles
+
+
+# Sleep appended to the pattern: three cycles asleep with writes and reads asserted (row, read row), one wake-up cycle,
+# then reads of the rows that the ignored writes aimed at and one more. Every read asleep and every read after it
+# aims at a row of the other parity to the last one read, so that a read that happens asleep, or a write that does,
+# changes the outputs.
+SLEEP_ACCESSES = ((5, 7), (2, 9), (13, 11))
+WAKE_READS = (5, 2, 13, 8)
+
+
+def sleep_cycles(array):
+    """Cycles asleep, the wake-up cycle and the reads after it, for an array holding array at their start."""
+    cycles = [{"write": (row, [1 - bit for bit in array[row]]), "read": read, "sleep": True}
+              for row, read in SLEEP_ACCESSES]
+    cycles.append({"write": None, "read": None, "wake": True})
+    cycles += [{"write": None, "read": row} for row in WAKE_READS]
+    return cycles
+
+
+def pattern_with_sleep():
+    cycles = pattern_cycles()
+    array = initial_array(cycles)
+    for cycle in cycles:
+        if cycle["write"]:
+            array[cycle["write"][0]] = list(cycle["write"][1])
+    return cycles + sleep_cycles(array)
+
+
+def sleep_checks(cycles, array):
+    """(cycle, bits) that the outputs must end each cycle with from the first cycle asleep on, and the first read
+    after the wake-up cycle."""
+    reads = dict(expected_reads(cycles, array))
+    first = next(index for index, cycle in enumerate(cycles) if cycle.get("sleep"))
+    held = reads[max(index for index in reads if index < first)]
+    checks, wake_read = [], None
+    for index in range(first, len(cycles)):
+        if index in reads:
+            held = reads[index]
+            if wake_read is None:
+                wake_read = index
+        checks.append((index, list(held)))
+    if wake_read is None:
+        raise ValueError("no read follows the sleep")
+    return checks, wake_read
 
 
 def power_cycles(seed=POWER_SEED, count=POWER_CYCLES):
@@ -59,10 +103,13 @@ def initial_array(cycles):
 
 
 def expected_reads(cycles, array):
-    """(cycle, bits) of every read; a read sees the writes of earlier cycles only."""
+    """(cycle, bits) of every read; a read sees the writes of earlier cycles only, and the macro ignores both in a
+    cycle asleep."""
     array = [list(row) for row in array]
     reads = []
     for index, cycle in enumerate(cycles):
+        if cycle.get("sleep"):
+            continue
         if cycle["read"] is not None:
             if cycle["write"] and cycle["write"][0] == cycle["read"]:
                 raise ValueError(f"cycle {index} reads and writes row {cycle['read']}")
@@ -80,6 +127,7 @@ def levels(cycles):
     for cycle in cycles:
         state["we"] = int(cycle["write"] is not None)
         state["re"] = int(cycle["read"] is not None)
+        state["sleep"] = int(bool(cycle.get("sleep")))
         if cycle["write"]:
             row, data = cycle["write"]
             state.update({f"waddr{i}": row >> i & 1 for i in range(4)})

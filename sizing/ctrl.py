@@ -66,6 +66,7 @@ def bench(corner):
     connect = {port: port for port in ports()}
     connect.update({f"DONE{i}": "DONE_EARLY" for i in range(15)})
     connect["VSS"] = "0"
+    connect["SLEEP"] = "0"
     for port in connect:
         if re.fullmatch(r"(WADDR|RADDR)[1-3]|D([3-9]|1[0-5])", port):
             connect[port] = "0"
@@ -76,7 +77,7 @@ def bench(corner):
     lines += ["rwrep WWLEN WWLR_RC 10k", "cwrep WWLR_RC 0 15f", "xwrep WWLR_RC 0 0 VDD VDD WWLR sky130_fd_sc_hd__buf_1",
               "rrrep REN RWLR_RC 10k", "crrep RWLR_RC 0 15f", "xrrep RWLR_RC 0 0 VDD VDD RWLR sky130_fd_sc_hd__buf_8"]
     lines += [f"vtrim{bit} TRIM{bit} 0 {vdd * bit_on}" for bit, bit_on in ((0, 1), (1, 1), (2, 0))]
-    lines += ["xdelay RWLR TRIM0 TRIM1 TRIM2 SE VDD 0 sawtail_delay", "cse SE 0 120f"]
+    lines += ["xdelay RWLR TRIM0 TRIM1 TRIM2 ASLEEP SE VDD 0 sawtail_delay", "cse SE 0 120f"]
     # Sense amplifiers: done follows RWLR rather than SE, so that the read finishes well inside
     # the high phase at every corner and the hold is exercised. The last column is two buffers later.
     lines += ["xdone RWLR DONE_ENABLE 0 0 VDD VDD DONE_EARLY sky130_fd_sc_hd__and2_4", "cdone DONE_EARLY 0 30f",
@@ -137,7 +138,7 @@ def input_capacitance(corner):
     connect.update({"VDD": "VDD", **{kind: kind for kind in kinds}})
     connect.update({f"DONE{i}": "VDD" for i in range(1, 16)})
     for port in ports():
-        if re.fullmatch(r"WWLEN|WEN|REN|PRE_B|NTAIL_EN|WA\d|RA\d|DL\d+", port):
+        if re.fullmatch(r"WWLEN|WEN|REN|PRE_B|NTAIL_EN|ASLEEP|WA\d|RA\d|DL\d+", port):
             connect[port] = port
     lines += [f"v{kind.lower()} {kind} 0 pwl(0 0 {time}n 0 {time + EDGE}n {vdd})" for kind, time in kinds.items()]
     lines.append("xctrl " + " ".join(connect.values()) + " sawtail_ctrl")

@@ -1,19 +1,19 @@
 * sawtail: 16 x 16 two-port 8T register file
 
-.subckt sawtail CLK WE WADDR0 WADDR1 WADDR2 WADDR3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RE RADDR0 RADDR1 RADDR2 RADDR3 TRIM0 TRIM1 TRIM2 VREF
+.subckt sawtail CLK WE WADDR0 WADDR1 WADDR2 WADDR3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RE RADDR0 RADDR1 RADDR2 RADDR3 SLEEP TRIM0 TRIM1 TRIM2 VREF
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
 
 * control and sense timing
-xctrl CLK WE RE WADDR0 WADDR1 WADDR2 WADDR3 RADDR0 RADDR1 RADDR2 RADDR3
+xctrl CLK WE RE SLEEP WADDR0 WADDR1 WADDR2 WADDR3 RADDR0 RADDR1 RADDR2 RADDR3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + DONE0 DONE1 DONE2 DONE3 DONE4 DONE5 DONE6 DONE7 DONE8 DONE9 DONE10 DONE11 DONE12 DONE13 DONE14 DONE15
-+ WWLR RWLR WEN WWLEN REN PRE_B NTAIL_EN WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3
++ WWLR RWLR WEN WWLEN REN PRE_B NTAIL_EN ASLEEP WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 VDD VSS sawtail_ctrl
-xdelay RWLR TRIM0 TRIM1 TRIM2 SE VDD VSS sawtail_delay
+xdelay RWLR TRIM0 TRIM1 TRIM2 ASLEEP SE VDD VSS sawtail_delay
 
 * row decoders
-xwdec WA0 WA1 WA2 WA3 WWLEN WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WWLR VDD VSS sawtail_rowdec
-xrdec RA0 RA1 RA2 RA3 REN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLR VDD VSS sawtail_rowdec
+xwdec WA0 WA1 WA2 WA3 WWLEN ASLEEP WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WWLR VDD VSS sawtail_rowdec
+xrdec RA0 RA1 RA2 RA3 REN ASLEEP RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLR VDD VSS sawtail_rowdec
 
 * write drivers
 xw0 DL0 WEN WBL0 WBLB0 VDD VSS sawtail_wdrv

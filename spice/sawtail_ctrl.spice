@@ -1,7 +1,7 @@
 * Clock, input latches and read/write enables of the register file
-.subckt sawtail_ctrl CLK WE RE WADDR0 WADDR1 WADDR2 WADDR3 RADDR0 RADDR1 RADDR2 RADDR3 D0 D1 D2 D3
+.subckt sawtail_ctrl CLK WE RE SLEEP WADDR0 WADDR1 WADDR2 WADDR3 RADDR0 RADDR1 RADDR2 RADDR3 D0 D1 D2 D3
 + D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DONE0 DONE1 DONE2 DONE3 DONE4 DONE5 DONE6 DONE7 DONE8
-+ DONE9 DONE10 DONE11 DONE12 DONE13 DONE14 DONE15 WWLR RWLR WEN WWLEN REN PRE_B NTAIL_EN
++ DONE9 DONE10 DONE11 DONE12 DONE13 DONE14 DONE15 WWLR RWLR WEN WWLEN REN PRE_B NTAIL_EN ASLEEP
 + WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14
 + DL15 VDD VSS
 
@@ -13,7 +13,7 @@ cclocki CLKI VSS 5f $ estimated wire load
 * The latches stay closed until both replica wordlines have fallen, so pins that change
 * early in the low phase cannot reach a wordline or write bitline of the row still selected.
 xgate CLKI WWLR RWLR VSS VSS VDD VDD GATE sky130_fd_sc_hd__nor3_4 $ replicas fall last, so they take the inner pMOS
-xgatebuffer GATE VSS VSS VDD VDD GATE_N sky130_fd_sc_hd__inv_8 $ 26 latch enables across the array
+xgatebuffer GATE VSS VSS VDD VDD GATE_N sky130_fd_sc_hd__inv_8 $ 27 latch enables across the array
 cgate GATE_N VSS 30f $ estimated wire load
 
 * input hold delays
@@ -21,6 +21,7 @@ cgate GATE_N VSS 30f $ estimated wire load
 * 0.33 ns there to keep the hold time short against user flip-flops that launch on the same edge.
 xholdwe WE VSS VSS VDD VDD WE_D sky130_fd_sc_hd__dlygate4sd1_1
 xholdre RE VSS VSS VDD VDD RE_D sky130_fd_sc_hd__dlygate4sd1_1
+xholdsleep SLEEP VSS VSS VDD VDD SLEEP_D sky130_fd_sc_hd__dlygate4sd1_1
 xholdwa0 WADDR0 VSS VSS VDD VDD WADDR0_D sky130_fd_sc_hd__dlygate4sd1_1
 xholdwa1 WADDR1 VSS VSS VDD VDD WADDR1_D sky130_fd_sc_hd__dlygate4sd1_1
 xholdwa2 WADDR2 VSS VSS VDD VDD WADDR2_D sky130_fd_sc_hd__dlygate4sd1_1
@@ -46,9 +47,18 @@ xholdd13 D13 VSS VSS VDD VDD D13_D sky130_fd_sc_hd__dlygate4sd1_1
 xholdd14 D14 VSS VSS VDD VDD D14_D sky130_fd_sc_hd__dlygate4sd1_1
 xholdd15 D15 VSS VSS VDD VDD D15_D sky130_fd_sc_hd__dlygate4sd1_1
 
+* sleep
+* SLEEP clears WE and RE ahead of their latches, so the latched enables are low in every cycle that the latched
+* SLEEP covers and the gate adds nothing after the latches, where the write bitlines must settle before WWLEN.
+xsleepwe SLEEP_D WE_D VSS VSS VDD VDD WE_G sky130_fd_sc_hd__and2b_1
+xsleepre SLEEP_D RE_D VSS VSS VDD VDD RE_G sky130_fd_sc_hd__and2b_1
+xlatchsleep SLEEP_D GATE_N VSS VSS VDD VDD SLEEP_L sky130_fd_sc_hd__dlxtn_1
+xasleep SLEEP_L VSS VSS VDD VDD ASLEEP sky130_fd_sc_hd__buf_4 $ gates of the three headers
+casleep ASLEEP VSS 20f $ estimated wire load
+
 * input latches, one decoder or driver input each
-xlatchwe WE_D GATE_N VSS VSS VDD VDD WE_L sky130_fd_sc_hd__dlxtn_1
-xlatchre RE_D GATE_N VSS VSS VDD VDD RE_L sky130_fd_sc_hd__dlxtn_1
+xlatchwe WE_G GATE_N VSS VSS VDD VDD WE_L sky130_fd_sc_hd__dlxtn_1
+xlatchre RE_G GATE_N VSS VSS VDD VDD RE_L sky130_fd_sc_hd__dlxtn_1
 xlatchwa0 WADDR0_D GATE_N VSS VSS VDD VDD WA0 sky130_fd_sc_hd__dlxtn_1
 xlatchwa1 WADDR1_D GATE_N VSS VSS VDD VDD WA1 sky130_fd_sc_hd__dlxtn_1
 xlatchwa2 WADDR2_D GATE_N VSS VSS VDD VDD WA2 sky130_fd_sc_hd__dlxtn_1
@@ -98,7 +108,7 @@ xhold HIGH READ_DONE CLKI VSS VSS VDD VDD HOLD sky130_fd_sc_hd__dlrtp_1
 * Three parallel inverters off one NAND keep PRE_B and NTAIL_EN level with REN.
 xread HOLD CLKI RE_L VSS VSS VDD VDD READ_B sky130_fd_sc_hd__nand3b_4 $ clock on the middle input, hold on the inner one
 cread READ_B VSS 10f $ estimated wire load
-xren READ_B VSS VSS VDD VDD REN sky130_fd_sc_hd__inv_4 $ read decoder enable, about 30 fF
+xren READ_B VSS VSS VDD VDD REN sky130_fd_sc_hd__inv_8 $ read decoder enable, about 65 fF with the long wordline pull-ups
 xprecharge READ_B VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__inv_12 $ 16 precharges, 16 reference switches and wire, about 140 fF
 xntail READ_B VSS VSS VDD VDD NTAIL_EN sky130_fd_sc_hd__inv_4 $ 16 footers and wire, about 50 fF
 .ends sawtail_ctrl

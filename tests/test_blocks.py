@@ -120,8 +120,8 @@ def test_delay_deck_starts_the_line_from_a_replica_row():
     lines = blocks.delay_deck(corner())
     (delay,) = instances(lines, "sawtail_delay")
     (decoder,) = instances(lines, "sawtail_rowdec")
-    # the decoder's WLR port comes after its 4 addresses, enable and 16 wordlines
-    assert decoder[1 + 4 + 1 + 16] == delay[1] == "in"
+    # the decoder's WLR port comes after its 4 addresses, enable, SLEEP and 16 wordlines
+    assert decoder[1 + 4 + 2 + 16] == delay[1] == "in"
     assert not [line for line in lines if line.split()[:1] and line[0] in "vVeEbB" and " in " in f" {line} "]
 
 
@@ -129,7 +129,7 @@ def test_sense_deck_enables_the_replica_apart_from_the_wordline():
     # the edge bisection moves REN, so the delay line must not follow it
     lines = blocks.sense_deck(corner(), "sense", 0)
     (delay,) = instances(lines, "sawtail_delay")
-    decoders = {words[1 + 4 + 1 + 16]: words[1 + 4] for words in instances(lines, "sawtail_rowdec")}
+    decoders = {words[1 + 4 + 2 + 16]: words[1 + 4] for words in instances(lines, "sawtail_rowdec")}
     assert decoders[delay[1]] != "ren"
 
 
@@ -173,3 +173,50 @@ def test_equations_of_a_read():
     # code 7: SE at 0.7 ns leaves the bitline at 1.75 V, above VREF, so the 0 is misread
     assert blocks.read(values, 7, 1.6, 0) is None
     assert blocks.margin_zero(values, 7, 1.6) < 0
+
+
+def test_standby_deck_drives_sleep_in_its_mode_only():
+    for asleep, level in ((False, "0"), (True, "{vdd}")):
+        lines = blocks.standby_deck(corner(), asleep)
+        (control,) = [line.split() for line in lines if line.startswith("xctrl ")]
+        assert control[4] == "sleep"
+        (source,) = [line for line in lines if line.startswith("vsrc_sleep ")]
+        assert source.split()[-1] == level
+        for cell in ("sawtail_rowdec", "sawtail_delay"):
+            assert all("asleep" in words for words in instances(lines, cell))
+
+
+@pytest.mark.parametrize("line,fails", [("Warning: source stepping failed", False),
+                                        ("Warning: Dynamic gmin stepping failed", False),
+                                        ("Transient op failed", True),
+                                        ("doAnalyses: TRAN:  Timestep too small", True)])
+def test_stepping_warnings_alone_do_not_void_a_run(line, fails):
+    assert bool(blocks.FAILED.search(f"Note: Starting source stepping\n{line}\n")) == fails
+
+
+
+def sleep_waves(tmp_path, drift=0.0):
+    """A sleep deck's supplies: 0.1 nA each, the write driver's rising by drift over the run."""
+    time = np.linspace(0, 4e-6, 401)
+    currents = {f"i(vsupply_{block})": np.full_like(time, 1e-10) for block in blocks.STANDBY_BLOCKS}
+    currents["i(vsupply_wdrv)"] = 1e-10 * (1 + drift * time / time[-1])
+    rawfile.write(tmp_path / "sleep.raw", time, currents)
+    return corner(tmp_path)
+
+
+def test_sleep_currents_count_every_copy(tmp_path):
+    supplies = blocks.sleep_figures(sleep_waves(tmp_path))
+    assert supplies["ctrl"] == pytest.approx(1e-10)
+    assert supplies["wdrv"] == pytest.approx(16e-10)
+    assert supplies["column"] == pytest.approx(16e-10)
+
+
+def test_sleep_current_still_drifting_gives_no_figure(tmp_path):
+    assert blocks.sleep_figures(sleep_waves(tmp_path, drift=0.5)) is None
+
+
+def test_sleep_deck_without_a_supply_fails(tmp_path):
+    time = np.linspace(0, 4e-6, 401)
+    rawfile.write(tmp_path / "sleep.raw", time, {"i(vsupply_ctrl)": np.full_like(time, 1e-10)})
+    with pytest.raises((KeyError, ValueError)):
+        blocks.sleep_figures(corner(tmp_path))

@@ -331,3 +331,58 @@ def test_window_may_run_past_the_end():
 def test_unsettled_signal_or_empty_window_fails(target, start, end):
     with pytest.raises(ValueError):
         measure.settle_time(TIME, settling(), target, 0.1 * VDD, start, end)
+
+
+def test_final_level_counts_an_output_that_repeats_its_value():
+    # q0 stays high through cycle 0 and is right; q1 should end low but stays high
+    waves = table(clk=clock(), q0=np.full_like(TIME, VDD), q1=np.full_like(TIME, VDD))
+    assert measure.final_errors(waves, "clk", VDD, [(0, [1, 0])], ["q0", "q1"]) == 1
+
+
+def test_final_level_judges_the_end_of_the_cycle_not_its_start():
+    # q0 switches low late in cycle 1, so it is right for 0 at the end of cycle 1 and wrong for 1 there
+    edge = FIRST + PERIOD + 25e-12
+    waves = table(clk=clock(), q0=step([edge + 3.0e-9], VDD))
+    assert measure.final_errors(waves, "clk", VDD, [(0, [1]), (1, [0])], ["q0"]) == 0
+    assert measure.final_errors(waves, "clk", VDD, [(0, [0]), (1, [1])], ["q0"]) == 2
+
+
+def test_final_level_past_the_run_or_with_too_few_bits_fails():
+    waves = table(clk=clock(), q0=np.zeros_like(TIME))
+    with pytest.raises(ValueError):
+        measure.final_errors(waves, "clk", VDD, [(3, [0])], ["q0"])
+    with pytest.raises(ValueError):
+        measure.final_errors(waves, "clk", VDD, [(0, [0, 1])], ["q0"])
+
+
+def dip(start, depth, width=200e-12):
+    return np.full_like(TIME, VDD) - ramp(start, 0, depth) + ramp(start + width, 0, depth)
+
+
+@pytest.mark.parametrize("first,second", [(0.06, 0.03), (0.03, 0.06)])
+def test_rail_sag_takes_the_deepest_rail_in_either_order(first, second):
+    edge = FIRST + 25e-12
+    waves = table(clk=clock(), vdd=np.full_like(TIME, VDD), a=dip(edge + 1e-9, first), b=dip(edge + 1e-9, second))
+    assert measure.rail_sag(waves, "clk", VDD, "vdd", ["a", "b"], [0]) == pytest.approx(0.06, abs=1e-6)
+
+
+def test_rail_sag_is_taken_against_the_supply_node():
+    # the supply itself droops by 50 mV with the rail, so the rail sags only 10 mV below it
+    edge = FIRST + 25e-12
+    waves = table(clk=clock(), vdd=dip(edge + 1e-9, 0.05), a=dip(edge + 1e-9, 0.06))
+    assert measure.rail_sag(waves, "clk", VDD, "vdd", ["a"], [0]) == pytest.approx(0.01, abs=1e-6)
+
+
+def test_rail_sag_outside_the_judged_cycles_is_left_out():
+    # a deep dip in cycle 2 (asleep) does not count against cycles 0 and 1
+    waves = table(clk=clock(), vdd=np.full_like(TIME, VDD), a=dip(FIRST + 2 * PERIOD + 1e-9, 1.0))
+    assert measure.rail_sag(waves, "clk", VDD, "vdd", ["a"], [0, 1]) == pytest.approx(0.0, abs=1e-9)
+    assert measure.rail_sag(waves, "clk", VDD, "vdd", ["a"], [0, 2]) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_rail_sag_without_cycles_or_past_the_run_fails():
+    waves = table(clk=clock(), vdd=np.full_like(TIME, VDD), a=np.full_like(TIME, VDD))
+    with pytest.raises(ValueError):
+        measure.rail_sag(waves, "clk", VDD, "vdd", ["a"], [])
+    with pytest.raises(ValueError):
+        measure.rail_sag(waves, "clk", VDD, "vdd", ["a"], [3])

@@ -56,3 +56,49 @@ def test_inputs_change_just_after_the_rising_edge():
     edges = [stimulus.edge_time(cycle) for cycle in range(40)]
     for moment in times[::2]:
         assert any(0 < moment - edge <= 0.5 for edge in edges)
+
+
+def test_sleep_follows_the_pattern_with_accesses_asserted():
+    cycles = stimulus.pattern_with_sleep()
+    assert cycles[:len(stimulus.pattern_cycles())] == stimulus.pattern_cycles()
+    asleep = [cycle for cycle in cycles if cycle.get("sleep")]
+    assert len(asleep) == 3
+    assert all(cycle["write"] and cycle["read"] is not None for cycle in asleep)
+    assert len(cycles) - len(stimulus.pattern_cycles()) == 8
+
+
+def test_sleep_pin_is_high_only_in_the_cycles_asleep():
+    cycles = stimulus.pattern_with_sleep()
+    levels = stimulus.levels(cycles)
+    assert [state["sleep"] for state in levels] == [int(bool(cycle.get("sleep"))) for cycle in cycles]
+
+
+def test_accesses_asleep_are_ignored_and_the_outputs_hold():
+    cycles = stimulus.pattern_with_sleep()
+    array = stimulus.initial_array(cycles)
+    checks, wake_read = stimulus.sleep_checks(cycles, array)
+    reads = dict(stimulus.expected_reads(cycles, array))
+    first = next(index for index, cycle in enumerate(cycles) if cycle.get("sleep"))
+    last_read = reads[first - 1]
+    # asleep and in the wake-up cycle the outputs keep the last read
+    for cycle, bits in checks[:4]:
+        assert bits == last_read
+    assert cycles[wake_read - 1].get("wake")
+    # the rows that the ignored writes aimed at read back the inverse pattern that they held
+    for cycle, bits in checks[4:]:
+        assert bits == stimulus.checkerboard(cycles[cycle]["read"], inverse=True)
+
+
+def test_a_read_or_write_asleep_would_change_the_outputs():
+    cycles = stimulus.pattern_with_sleep()
+    array = stimulus.initial_array(cycles)
+    checks, _ = stimulus.sleep_checks(cycles, array)
+    held = checks[0][1]
+    for cycle in cycles:
+        if cycle.get("sleep"):
+            assert stimulus.checkerboard(cycle["read"], inverse=True) != held
+            row, data = cycle["write"]
+            assert all(new != old for new, old in zip(data, stimulus.checkerboard(row, inverse=True)))
+    reads = [bits for _, bits in checks[3:]]
+    for before, after in zip(reads, reads[1:]):
+        assert all(a != b for a, b in zip(before, after))
