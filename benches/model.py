@@ -159,7 +159,7 @@ def main():
         print(f"standby_{block}_na = {awake[block] * 1e9:.4g}")
     print(f"standby_current_ua = {values['standby_supply_a'] * 1e6:.4g}")
     if asleep is None:
-        print("sleep currents: not settled in the sleep deck at this corner")
+        print("sleep currents: the sleep deck does not settle at this corner, below 0 C it is not run")
     else:
         for block in blocks.STANDBY_BLOCKS:
             print(f"sleep_{block}_na = {asleep[block] * 1e9:.4g}")

@@ -9,8 +9,8 @@ findings). A row marked open names the part that will cover it once that part is
 voltages in the failing cases of R1 to R13 and R20 to R26 are the reviewers' estimates from the
 kit's Liberty and models, not simulations. R14 to R19 come from a reading of the first cut with
 the pattern bench rerun on the schematic. R27 to R35 come from a review of the built specification
-that read its netlists, benches and run files; R30 and R36 to R41 belong to the standby and sleep
-work and stay open until it is built. The design's own figures, with the runs that made them
+that read its netlists, benches and run files; R30 and R36 to R41 came with the standby and sleep
+work and are closed by it. The design's own figures, with the runs that made them
 and whether they are schematic or extracted, are in the README.
 
 .. list-table::
@@ -252,6 +252,14 @@ and whether they are schematic or extracted, are in the README.
        turn-on, which does not shrink with the fall, so the step was sized for about 50 mV of
        sigma near the edge and the replica current averages 32 stacks.
      - margin rows at the chosen codes, and at the two crossings of the passives
+   * - R30
+     - serious
+     - The macro drew 7.97 uA in standby at ff_hot, 63% of it in the wordline drivers and 21% in
+       the SE driver, while the read ports that the stacking serves drew 0.04%.
+     - Every pMOS that is off in standby is drawn at L = 0.25 um (R40), and sleep gates the
+       wordline drivers and the delay line's pull-ups behind headers, with the standby current of
+       every block printed awake and asleep.
+     - standby_current row; standby and sleep rows of every block; sleep stretch rows
    * - R31
      - minor
      - `make pattern` failed on a fresh clone, because the column's layout was not built.
@@ -282,6 +290,49 @@ and whether they are schematic or extracted, are in the README.
      - The ramp starts from the replica wordline. The margin bench runs its 20 samples at both
        crossings of the passives, where signoff judges the margin rows (make crossings).
      - margin rows at the passives crossings, recorded in the README
+   * - R36
+     - serious
+     - The SE driver's 40 um pull-up on the read decoder's gated rail would pull that rail down while
+       the selected read wordline must stay high.
+     - The delay line has a header of its own (700/0.25) for its SE driver and trip inverter, and the
+       read decoder's replica driver stays on VDD. The model's SE times come from the delay line on
+       its gated rail.
+     - rail_sag row (pattern bench), access rows, model_access_agreement
+   * - R37
+     - serious
+     - A macro cut of 85% in sleep was beyond the plan's own block rows.
+     - Superseded by R40. The absolute standby current gates, and the cuts of sleep print beside
+       the stacking paper's figures as stretch rows.
+     - standby_current row; wordline_driver_cut, write_driver_cut and sleep_current_cut
+   * - R38
+     - serious
+     - Sleep as five whole-macro runs of its own would take CI past 180 CPU-minutes.
+     - The pattern bench appends eight cycles (three asleep with RE and WE asserted, the wake-up
+       cycle and four reads) and prints sleep_errors, wake_access_ns and rail_sag_pct.
+     - sleep_pattern, wake_access and rail_sag rows; CI time in the README
+   * - R39
+     - serious
+     - March C- with all-zero and all-one words never sees a state coupling fault between two bits of
+       one word (bit 4 of row 5 forced to 1 while bit 3 holds 1).
+     - The controller runs the March a second time with 5555 and AAAA (hex) as its words, and done
+       now rises 323 cycles after start.
+     - self-test bench, eight state coupling cases between bits 3 and 4 of row 5, all at address 5
+   * - R40
+     - serious
+     - The standby current was a device choice: minimum-length pfet_01v8 that sits off leaks 37 nA
+       per micrometre at ff_hot, and power gating alone would leave the cells' 0.94 uA.
+     - The wordline and replica drivers, the SE driver, the trip inverter, the write drivers'
+       switch and data inverter and the cells' pull-ups are drawn at L = 0.25 um, widths scaled for
+       drive, and the cell and column were redrawn (DRC and LVS clean).
+     - standby_current row at ff_hot, printed at every corner; the planted fault that draws the
+       wordline drivers' pull-ups back at 4/0.15
+   * - R41
+     - minor
+     - The paper's floating write driver floats the pull-downs' virtual ground, which leaks 0.07 nA
+       of a driver's 19 nA here.
+     - The clear and set gates share one WEN-gated pMOS (2.0/0.25) as the switch of their pull-ups'
+       supply, which floats in every idle cycle.
+     - standby_wdrv and write_driver_cut rows
 
 Repairs from the review of the first cut: the leakage bench reads femtoamperes at every corner
 but ss_cold (R17), the pattern bench's step was checked (R16), a margin sample takes 26 to 28.5

@@ -64,13 +64,14 @@ class Corner:
     vdd: float
     process: str
     kind: str
+    temp: float = 27.0
 
     @classmethod
     def from_environment(cls):
         folder = Path(os.environ["SIGNOFF_DIR"])
         included = os.environ["SIGNOFF_NETLIST"]
         return cls(folder, os.environ["SIGNOFF_HEADER"], included, float(os.environ["SIGNOFF_VDD"]),
-                   os.environ["SIGNOFF_PROCESS"], netlist.column_kind(included))
+                   os.environ["SIGNOFF_PROCESS"], netlist.column_kind(included), float(os.environ["SIGNOFF_TEMP"]))
 
     def column(self, path, instance="xcol"):
         return netlist.node(instance, path, self.kind)
@@ -691,8 +692,10 @@ def parameters(corner, pool, code, edge=True):
     """
     control = pool.submit(simulate, corner, "control", control_deck(corner))
     delay = pool.submit(simulate, corner, "delay", delay_deck(corner))
-    standby = {name: pool.submit(simulate, corner, name, standby_deck(corner, asleep))
-               for name, asleep in STANDBY_MODES.items()}
+    # Below 0 C the sleep deck's currents do not settle (see sleep_figures), and at ss_cold it took 107 s, so it
+    # is not run there and the model takes the current awake.
+    modes = {name: asleep for name, asleep in STANDBY_MODES.items() if not asleep or corner.temp >= 0}
+    standby = {name: pool.submit(simulate, corner, name, standby_deck(corner, asleep)) for name, asleep in modes.items()}
     sense = pool.submit(sense_runs, corner, code, edge)
 
     delay.result()
@@ -703,7 +706,7 @@ def parameters(corner, pool, code, edge=True):
     for run in standby.values():
         run.result()
     off, on, supplies = standby_figures(corner, "standby")
-    sleeping = sleep_figures(corner)
+    sleeping = sleep_figures(corner) if "sleep" in standby else None
 
     values = {"vdd_v": corner.vdd, "rwl_ns": timing["rwl"] * 1e9}
     for index in trim.CODES:
@@ -721,7 +724,7 @@ def parameters(corner, pool, code, edge=True):
     # Where the sleep deck has not settled, the model takes the current awake.
     values["sleep_supply_a"] = values["standby_supply_a"] if sleeping is None else sum(sleeping.values())
     if sleeping is None:
-        comments["sleep_supply_a"] = "not settled asleep at this corner, so this is the current awake"
+        comments["sleep_supply_a"] = "not resolved asleep at this corner, so this is the current awake"
     return values, comments, smallest_step(delays), (off, on), (supplies, sleeping)
 
 

@@ -24,7 +24,7 @@ RISES = (1.0, 6.0, 11.0)
 HIGH = 2.75
 CHANGE = RISES[0] + HIGH + 0.1
 EDGE = 0.1
-LOADS = {"WEN": "45f", "WWLEN": "30f", "REN": "30f", "PRE_B": "50f", "NTAIL_EN": "50f"}
+LOADS = {"WEN": "45f", "WWLEN": "30f", "REN": "65f", "PRE_B": "50f", "NTAIL_EN": "50f"}
 ENABLES = ("REN", "WWLEN", "PRE_B", "NTAIL_EN")
 
 

@@ -16,9 +16,9 @@ come with it, and doc/datasheet.md gives the pins, timing, trim procedure and re
 ## Block diagram
 
 ```
- WE WADDR[3:0] D[15:0]      CLK      RE RADDR[3:0]
-      |          |           |            |
- +----v----------v-----------v------------v----+
+ WE WADDR[3:0] D[15:0]      CLK      RE RADDR[3:0] SLEEP
+      |          |           |            |       |
+ +----v----------v-----------v------------v-------v----+
  | sawtail_ctrl: input latches (open while CLK |
  | low and both replica wordlines low), enables|
  | from the rising edge, HOLD after all DONE   |
@@ -42,12 +42,78 @@ come with it, and doc/datasheet.md gives the pins, timing, trim procedure and re
 | CLK | input | Clock, 200 MHz, 45 to 55% duty |
 | WE, WADDR[3:0], D[15:0] | input | Write enable, row and data, captured at the rising edge |
 | RE, RADDR[3:0] | input | Read enable and row, captured at the rising edge |
+| SLEEP | input | Sleep, captured at the rising edge; reads and writes are ignored while it is high, and the first access may come one full cycle after it falls |
 | Q[15:0] | output | Read data, held until the next read |
 | TRIM[2:0] | input | Sense-enable delay code, static; code 0 is the slowest, code 5 at every corner |
 | VREF | analog input | Sense reference, VDD - 0.2 V |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 A read and a write of the same row in one cycle return undefined read data.
+
+## Standby and sleep
+
+At ff_hot a minimum-length pfet_01v8 that sits off leaks about 37 nA per micrometre of width, and
+at L = 0.25 um about a picoampere, so every pMOS that is off in standby is drawn at L = 0.25 um
+with its width scaled for the drive it had. These are the wordline and replica drivers' pull-ups
+(8.5/0.25 and 56/0.25), the SE driver's pull-ups (ten of 9.3/0.25) and the trip inverter's
+(16/0.25), the write drivers' data inverter and switch, and the cells' pull-ups (0.42/0.25, in the
+same 6.6 by 1.2 um cell). The long pull-ups load their gates 3.5 times more, so the rows' address
+devices are 4 um wide, the predecoders are nor2_4, REN comes from an inv_8 and the delay line has
+36 legs in place of 32, which brought its codes back near their former times.
+
+Sleep follows the stacking paper's other two techniques. Each row decoder's 16 wordline drivers
+take their pull-ups' supply from a rail behind a 100/0.25 pMOS header, and the delay line's SE
+driver and trip inverter from one behind a 700/0.25 header. SLEEP is latched with RE and WE, turns
+every header off and forces the latched RE and WE low, so no wordline or SE rises and Q holds. The
+row gates and predecoders stay on VDD, so each driver's nMOS holds its wordline at 0 V, and the
+array's supply is never gated. The read decoder's replica driver stays on VDD, because on the rail
+it sagged it by 114 mV at ss_cold (sizing/rowdec.py, schematic). The write driver's clear and set
+gates share one 2.0/0.25 pMOS that only WEN turns on, so the supply of their pull-ups floats in
+every cycle without a write, which is this kit's form of the floating write driver (the paper
+floats the pull-downs' ground, which leak little here).
+
+After the length change almost nothing is left behind the headers, so sleep cuts little: what the
+macro draws in standby is mostly the columns (their sense amplifiers and cells) and the kit cells of
+the control. The table gives each block's supply current in nanoamperes with the clock stopped,
+awake (SLEEP low) and asleep (SLEEP high), from the model bench's standby deck in the signoff run
+named under Results (every block on its own supply, extracted column). Before the length change the
+macro drew 10,300 nA at ff_hot, 3,681 nA of it in each row decoder and 1,657 nA in the delay line
+(signoff run of e8b7ec4).
+
+| Block (copies) | tt awake | tt asleep | ss_cold awake | ff_hot awake | ff_hot asleep | sf_cold awake | fs_hot awake | fs_hot asleep |
+|---|---|---|---|---|---|---|---|---|
+| control (1) | 0.347 | 0.347 | 0.088 | 13.42 | 13.22 | 0.096 | 6.20 | 6.19 |
+| delay line (1) | 0.0026 | 0.0026 | 0.0003 | 0.572 | 0.567 | 0.0003 | 0.110 | 0.102 |
+| write decoder (1) | 0.034 | 0.034 | 0.0059 | 1.892 | 1.873 | 0.0078 | 0.619 | 0.588 |
+| read decoder (1) | 0.034 | 0.034 | 0.0059 | 1.892 | 1.873 | 0.0078 | 0.619 | 0.588 |
+| write drivers (16) | 0.045 | 0.045 | 0.0059 | 5.16 | 5.16 | 0.0076 | 0.250 | 0.250 |
+| columns (16) | 1.078 | 1.078 | 0.301 | 33.49 | 33.49 | 0.271 | 33.21 | 33.21 |
+| macro | 1.54 | 1.54 | 0.41 | 56.4 | 56.2 | 0.39 | 41.0 | 40.9 |
+
+At -40 C the rails asleep float on femtoamperes and the sleep deck's currents do not settle (a run
+of 20 us at ss_cold still drifted by tens of percent), so the sleep figures and cuts are judged at
+tt, ff_hot and fs_hot only, and the model takes the current awake as its sleep current at the cold
+corners. Against the stacking paper's cuts (96.8% for wordline-driver power gating, 78.7% for the
+floating write driver, 75% for the macro), sleep cuts the two decoders' current by 0.08, 0.98 and
+5.04% at tt, ff_hot and fs_hot, the write drivers' by 0% (their supply floats in every idle cycle,
+awake too) and the macro's by 0.0, 0.4 and 0.2%. The figures gate nothing: the gated devices hold
+almost nothing once they are long, and the length change cut the macro's current at ff_hot 183
+times where the paper's techniques would have cut it about four times.
+
+| Sleep row (pattern bench) | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| sleep_pattern (bit errors, 128 judged) | 0 | 0 | 0 | 0 | 0 | 0 |
+| wake_access (ns) | at most 3.5 | 1.428 | 2.282 | 1.084 | 1.862 | 1.993 |
+| rail_sag (% of VDD) | at most 5 | 2.77 | 2.30 | 3.04 | 2.17 | 3.02 |
+| standby_current (uA, model bench) | at most 0.3 at ff_hot | 0.0015 | 0.0004 | 0.0564 | 0.0004 | 0.0410 |
+
+In the pattern bench, after the checkerboard reads, SLEEP is high for three cycles in which RE and
+WE are asserted (writes of inverted data to rows 5, 2 and 13, reads of rows 7, 9 and 11), low for
+the wake-up cycle, and then rows 5, 2, 13 and 8 are read. Every read asleep or after the wake-up
+aims at a row of the other parity to the last one read, so a read or write that took place asleep
+would change Q, and the outputs are judged on their level at the end of every cycle from the first
+cycle asleep on. rail_sag is the largest drop of a header's rail below the supply node in any cycle
+that reads or writes awake.
 
 ## Trim
 
@@ -99,10 +165,16 @@ through 10% of the supply. The model's equations and its two conservative cases 
 
 The self-test bench (benches/selftest_tb.sv, run by benches/selftest.py) wraps the model at tt
 (model/params/tt.params, made by `make model-params`) in a faulty memory of its own: stuck-at-0
-and stuck-at-1 cells in row 5, and coupling faults between rows 5 and 6 in both directions for
-rising and falling transitions. Each case must fail with the first failing address, which is the
-victim row (5 for the stuck-at cells and for faults from row 6 into row 5, 6 for faults from row 5
-into row 6). A reset test fails on any unknown or floating output, and a clean memory must pass.
+and stuck-at-1 cells in row 5, coupling faults between rows 5 and 6 in both directions for
+rising and falling transitions, and state coupling faults between bits 3 and 4 of row 5, each bit
+the aggressor of the other. Each case must fail with the first failing address, which is the
+victim row (5 for the stuck-at cells, the faults inside row 5 and the faults from row 6 into row
+5, 6 for faults from row 5 into row 6). A reset test fails on any unknown or floating output, and a
+clean memory must pass. The controller runs March C- twice, first with all-zero and all-one words
+and then with 5555 and AAAA (hex), because with solid words two bits of one word always hold the
+same value and a state coupling fault between them never shows. done rises 323 cycles after start.
+The model's SLEEP behaviour has a bench of its own (tests/cases/model_sleep_tb.sv, run by the
+tests).
 benches/flow.py puts the controller through the stock OpenROAD flow on sky130hd at 200 MHz with
 slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty, and times the routed design at both with a
 5% derate.
@@ -113,7 +185,7 @@ Every transistor figure below comes from the extracted column (the drawn read co
 capacitance only) in the macro, at the chosen codes; the periphery is simulated from its SPICE
 netlists. The model rows compare the real-number model with the transistor read path, and the
 logic rows come from Icarus and the stock flow. All come from `signoff run -j 5 signoff/sawtail.toml`
-on commit e8b7ec4, run in the working tree outside CI (37.6 minutes wall, 146 CPU-minutes), which
+on commit 28eaae1, run in the working tree outside CI (41.5 minutes wall, 171 CPU-minutes), which
 ended SIGNOFF PASS with every row met and every planted fault caught; the drawn column's `signoff
 run` on the same commit ended SIGNOFF PASS too. CI runs both again on every commit. The datasheet
 (doc/datasheet.md) gives the same table with each row's source, and the timing at every corner.
@@ -121,26 +193,35 @@ run` on the same commit ended SIGNOFF PASS too. CI runs both again on every comm
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | function_tt, checkerboard (pattern.errors) | 0 bits | 0 | 0 | 0 | 0 | 0 |
-| access (pattern.access_ns) | at most 3.5 ns | 1.44 | 2.28 | 1.09 | 1.84 | 1.97 |
-| access_stretch (stretch, same figure) | at most 2.5 ns | met | 2.28, met | met | met | met |
-| read_margin_0 (mean - 3 sigma, 20 samples) | at least 60 mV | 186 | 251 | 118 | 131 | 89 |
-| read_margin_1 (mean - 3 sigma, 20 samples) | at least 60 mV | 177 | 180 | 173 | 175 | 185 |
-| sense_offset_sigma, project row (sigma of margin.offset_mv, 20 samples) | at most 8 mV | 4.39 | 4.77 | 5.81 | 5.21 | 5.17 |
-| offset mean, 20 samples (mV) | | 24.8 | 18.6 | 28.8 | 27.0 | 11.6 |
-| leakage.ratio (standby_leakage_ratio at ff_hot, at least 3; stretch at least 10) | | 29.7 | no figure | 56.0 | 134 | 59.1 |
-| supply_power (power.average_mw) | at most 2.5 mW | 1.80 | | | | |
+| access (pattern.access_ns) | at most 3.5 ns | 1.43 | 2.29 | 1.09 | 1.87 | 1.99 |
+| access_stretch (stretch, same figure) | at most 2.5 ns | met | 2.29, met | met | met | met |
+| read_margin_0 (mean - 3 sigma, 20 samples) | at least 60 mV | 307 | 322 | 289 | 295 | 191 |
+| read_margin_1 (mean - 3 sigma, 20 samples) | at least 60 mV | 173 | 178 | 167 | 167 | 183 |
+| sense_offset_sigma, project row (sigma of margin.offset_mv, 20 samples) | at most 8 mV | 6.11 | 5.52 | 7.68 | 6.51 | 5.79 |
+| offset mean, 20 samples (mV) | | 24.1 | 19.2 | 27.8 | 29.0 | 11.9 |
+| leakage.ratio (standby_leakage_ratio at ff_hot, at least 3; stretch at least 10) | | 29.7 | no figure | 55.9 | 134 | 59.1 |
+| supply_power (power.average_mw) | at most 2.5 mW | 1.98 | | | | |
 | column_read (column.errors, sawtail_column) | 0 bits | 0 | 0 | 0 | | |
 | read_hold_55, project row (pattern55.errors) | 0 bits | | | 0 | | |
 | trim_table, project row | 0 mismatches | 0 | 0 | 0 | 0 | 0 |
 | trim_edge, project row (model's fastest passing code) | 2 to 6 | 6 | 6 | 6 | 6 | 6 |
-| stray_wordline, project row (V) | at most 0.3 | 0.111 | 0.071 | 0.149 | 0.064 | 0.116 |
-| column_wiring and column_wiring_margin, project rows (fF) | at least 100 | 191.0 | 191.0 | 191.0 | 191.0 | 191.0 |
-| model_access_agreement (model.access_error_pct) | at most 10% | 3.27 | 3.24 | 1.90 | 2.53 | 7.16 |
-| sense_enable_step, project row (delay.se_step_min_ps) | at least 10 ps | 62.9 | 121.9 | 39.2 | 68.0 | 94.7 |
+| stray_wordline, project row (V) | at most 0.3 | 0.177 | 0.115 | 0.217 | 0.082 | 0.175 |
+| column_wiring and column_wiring_margin, project rows (fF) | at least 100 | 191.2 | 191.2 | 191.2 | 191.2 | 191.2 |
+| model_access_agreement (model.access_error_pct) | at most 10% | 2.30 | 2.22 | 1.37 | 2.03 | 6.50 |
+| sense_enable_step, project row (delay.se_step_min_ps) | at least 10 ps | 61.6 | 120.0 | 34.4 | 68.3 | 94.3 |
+| standby_current, project row (model.standby_current_ua, uA) | at most 0.3 at ff_hot | 0.0015 | 0.0004 | 0.0564 | 0.0004 | 0.0410 |
+| sleep_pattern, wake_access (ns), rail_sag (%), project rows | 0, at most 3.5, at most 5 | 0, 1.43, 2.77 | 0, 2.28, 2.30 | 0, 1.08, 3.04 | 0, 1.86, 2.17 | 0, 1.99, 3.02 |
 | selftest_bench (selftest.failures) | 0 | 0 | | | | |
-| flow_setup_slack, flow_hold_slack (ns), flow_violations | at least 0, 0 | 0.281, 0.110, 0 | | | | |
+| flow_setup_slack, flow_hold_slack (ns), flow_violations | at least 0, 0 | 0.357, 0.097, 0 | | | | |
 
-The four planted faults were caught in that run: Ntail's enable inverted in the control
+The header costs 0.9% of access at tt and 0.7% at ss_cold: the pattern bench read 1.417 and 2.270 ns
+with every header's rail tied to VDD through 1 mOhm, against 1.430 and 2.287 ns with the headers
+(`signoff sim` of the pattern bench on a copy of commit 28eaae1, outside CI). The offset sigma at
+ff_hot, 7.68 mV, lies close to its 8 mV limit. The amplifier did not change, but the cells' longer
+pull-ups changed the order of the extracted devices and so the mismatch draws of each sample.
+
+The five planted faults were caught in that run: the wordline drivers' pull-ups drawn back at
+4/0.15 (standby_current), Ntail's enable inverted in the control
 (standby_leakage_ratio), the four-unit TRIM2 group of the delay line drawn with three MIM units
 (sense_enable_step: codes 3 and 4 then give the same delay), the self-test reporting the address of
 the next read (selftest_bench) and the broken VVSS rail of the drawn column (column_read). Each
@@ -153,7 +234,7 @@ which only load RBL, VREF, PRE_B and SE, are simulated as one whose currents are
 
 The sense amplifier compares RBL with a sampled copy of VREF, so its kickback is common mode, and
 its offset sigma fell from 12.4 to 17.0 mV (first design, clean-clone CI run of 0a1c310) to 4.4 to
-5.8 mV. The margin bench finds each sample's offset by bisection to within 6.25 mV, so the sigma of
+5.8 mV (signoff run of e8b7ec4), and reads 5.5 to 7.7 mV with the draws of the present column. The margin bench finds each sample's offset by bisection to within 6.25 mV, so the sigma of
 20 samples depends on where the gaps fall: the earlier bisection over 0.2 V in five steps gave 4.6
 to 7.5 mV on the amplifier with the kit's buf_1 after each latch output (clean-clone CI run of
 8726dce), where the present bisection gave 5.3 to 6.3 mV (clean-clone CI run of e067f53). It
@@ -292,6 +373,12 @@ CI. The clean-clone runs of `.ci/run` on the commits that carry those circuits e
 for both configurations (empty HOME, 8 cores): bd04388 took 41.0 minutes of wall time and 159.7
 CPU-minutes (9,327 s user and 258 s sys), and 7190cd2 took 36.2 minutes and 139.2 CPU-minutes
 (8,111 s user and 241 s sys), inside the 180 CPU-minutes.
+
+With sleep, the macro's `signoff run -j 5` on commit 28eaae1, whose figures stand under Results,
+took 41.5 minutes of wall time and 171 CPU-minutes (10,001 s user and 266 s sys) in the working
+tree, outside CI, with other simulations beside it. The sleep cycles lengthen each pattern run by a
+quarter, and the sleep deck took 107 s at ss_cold without settling, so it is no longer run below
+0 C, which saves about 7 CPU-minutes over the model and trim benches.
 
 ## Layout of the repository
 

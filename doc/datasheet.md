@@ -29,6 +29,7 @@ there, so a read-0 margin means the same in both.
 | CLK | input | Clock, 200 MHz, 45 to 55% duty cycle |
 | WE, WADDR[3:0], D[15:0] | input | Write enable, row and data, captured at the rising edge |
 | RE, RADDR[3:0] | input | Read enable and row, captured at the rising edge |
+| SLEEP | input | Sleep, active high, captured at the rising edge like RE and WE. While it is high, reads and writes are ignored, Q holds and the array keeps its data. |
 | Q[15:0] | output | Read data, held until the next read |
 | TRIM[2:0] | input | Sense-enable code, static. Code 0 is the slowest and code 7 the fastest. The chosen code is 5 at every corner. |
 | VREF | analog input | Sense reference, VDD - 0.2 V, through the user's source. The macro holds 1 pF of MIM capacitance on it. |
@@ -46,6 +47,31 @@ the next read.
 
 A read and a write of the same row in one cycle return undefined read data. With RE and WE low
 the macro is in standby: every wordline is low, Ntail is off and RBL is held at VDD.
+
+Every pMOS that sits off in standby is drawn at L = 0.25 um, where the kit's pfet_01v8 leaks
+thousands of times less than at its minimum length, so the standby current is small with or
+without sleep. The write drivers float the supply of their clear and set gates' pull-ups in every
+cycle without a write: the two gates share one pMOS switch that only WEN turns on.
+
+## Sleep
+
+SLEEP passes through an input latch like RE and WE, so it takes effect at a rising edge. A cycle
+that samples SLEEP high is asleep: the latched RE and WE are forced low, so no wordline or SE rises
+and Q keeps the last read, and the headers of the wordline drivers (one 100/0.25 pMOS in each row
+decoder) and of the delay line's SE driver and trip inverter (700/0.25) turn off. The row gates and
+predecoders stay on VDD, so every driver's nMOS holds its wordline at 0 V while its rail floats.
+The array's supply is never gated, so the cells keep their data.
+
+When SLEEP falls, the headers turn on in the low phase before the next edge. That cycle is the
+wake-up cycle and must not read or write. The first access may come one full cycle after SLEEP
+falls, that is at the second edge that samples SLEEP low. The model gives X on Q for a read in the
+wake-up cycle and makes the row of a write in it unknown.
+
+| Cycle | SLEEP at the edge | RE, WE |
+|---|---|---|
+| asleep | high | ignored |
+| wake-up | low, after a cycle asleep | must be low |
+| first access | low | as usual |
 
 ## Timing
 
@@ -108,9 +134,10 @@ point, so the model chooses conservatively.
 ## Self-test
 
 The March C- controller sawtail_bist (rtl/sawtail_bist.sv) is the production tester's entry point.
-It runs {any(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); any(r0)} over the 16 words with
-all-zero and all-one words, one read or one write per cycle, so every write has finished before the
-next row is read. It compares each read's Q two edges after the macro took the read, and reports
+It runs {any(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); any(r0)} over the 16 words
+twice, first with all-zero and all-one words and then with 5555 and AAAA (hex), one read or one
+write per cycle, so every write has finished before the next row is read. The second pass finds
+state coupling faults between two bits of one word, which solid words never expose. It compares each read's Q two edges after the macro took the read, and reports
 the address of the first failing read.
 
 | Port | Direction | Function |
@@ -118,7 +145,7 @@ the address of the first failing read.
 | clk | input | The macro's clock |
 | rst_n | input | Asynchronous reset, active low, released through two flip-flops |
 | start | input | Starts one test from idle. It must be high across one rising edge. |
-| done | output | High from the end of the test until the next start, 163 cycles after start is sampled |
+| done | output | High from the end of the test until the next start, 323 cycles after start is sampled |
 | pass | output | Valid with done |
 | fail_addr[3:0] | output | First failing read address, valid with done and pass low |
 | mem_we, mem_waddr, mem_d, mem_re, mem_raddr | output | To the macro's WE, WADDR, D, RE and RADDR |
@@ -131,58 +158,89 @@ of 7,687 um2, at 39% utilisation.
 
 ## Results
 
-Every row at every corner comes from `signoff run -j 5` of the macro on commit e8b7ec4, run in
+Every row at every corner comes from `signoff run -j 5` of the macro on commit 28eaae1, run in
 the working tree outside CI, which ended SIGNOFF PASS (the README gives its time); CI runs it
 again on every commit. The column is drawn and
 extracted (capacitance only) in every bench of the macro, which the rows column_wiring and
 column_wiring_margin show, and the rest of the macro is simulated from its SPICE netlists. Rows
 marked model come from the real-number model with parameters from the same corner's block runs.
-The four planted faults were caught.
+The five planted faults were caught (four in the macro's configuration, the VVSS break in the
+column's).
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|---|
 | function_tt, checkerboard (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column |
-| access (ns) | at most 3.5 | 1.44 | 2.28 | 1.09 | 1.84 | 1.97 | extracted column |
-| access_stretch (ns, goal) | at most 2.5 | 1.44 | 2.28 | 1.09 | 1.84 | 1.97 | extracted column |
-| read_margin_0 (mV, mean - 3 sigma of 20 samples) | at least 60 | 186 | 251 | 118 | 131 | 89 | extracted column |
-| read_margin_1 (mV, mean - 3 sigma of 20 samples) | at least 60 | 177 | 180 | 173 | 175 | 185 | extracted column |
-| sense_offset_sigma (mV, 20 samples) | at most 8 | 4.39 | 4.77 | 5.81 | 5.21 | 5.17 | extracted column |
-| standby_leakage_ratio | at least 3 | | | 56.0 | | | extracted column |
-| leakage_ratio_stretch (goal) | at least 10 | 29.7 | no figure | 56.0 | 134 | 59.1 | extracted column |
-| supply_power (mW) | at most 2.5 | 1.80 | | | | | extracted column |
-| model_access_agreement (%) | at most 10 | 3.27 | 3.24 | 1.90 | 2.53 | 7.16 | model against extracted column |
-| selftest_bench (failures) | 0 | 0 | | | | | model (17 cases) |
-| flow_setup_slack (ns) | at least 0 | 0.281 | | | | | stock flow, slow and fast Liberty |
-| flow_hold_slack (ns) | at least 0 | 0.110 | | | | | stock flow, slow and fast Liberty |
+| access (ns) | at most 3.5 | 1.43 | 2.29 | 1.09 | 1.87 | 1.99 | extracted column |
+| access_stretch (ns, goal) | at most 2.5 | 1.43 | 2.29 | 1.09 | 1.87 | 1.99 | extracted column |
+| read_margin_0 (mV, mean - 3 sigma of 20 samples) | at least 60 | 307 | 322 | 289 | 295 | 191 | extracted column |
+| read_margin_1 (mV, mean - 3 sigma of 20 samples) | at least 60 | 173 | 178 | 167 | 167 | 183 | extracted column |
+| sense_offset_sigma (mV, 20 samples) | at most 8 | 6.11 | 5.52 | 7.68 | 6.51 | 5.79 | extracted column |
+| standby_leakage_ratio | at least 3 | | | 55.9 | | | extracted column |
+| supply_power (mW) | at most 2.5 | 1.98 | | | | | extracted column |
+| model_access_agreement (%) | at most 10 | 2.30 | 2.22 | 1.37 | 2.03 | 6.50 | model against extracted column |
+| selftest_bench (failures) | 0 | 0 | | | | | model (25 cases) |
+| flow_setup_slack (ns) | at least 0 | 0.357 | | | | | stock flow, slow and fast Liberty |
+| flow_hold_slack (ns) | at least 0 | 0.097 | | | | | stock flow, slow and fast Liberty |
 | flow_violations | 0 | 0 | | | | | stock flow |
 | column_read (bit errors, column alone) | 0 | 0 | 0 | 0 | | | extracted column |
-| sense_enable_step (ps) | at least 10 | 62.9 | 121.9 | 39.2 | 68.0 | 94.7 | delay line, schematic |
+| sense_enable_step (ps) | at least 10 | 61.6 | 120.0 | 34.4 | 68.3 | 94.3 | delay line, schematic |
 | trim_edge (model's fastest passing code) | 2 to 6 | 6 | 6 | 6 | 6 | 6 | model |
 | trim_table (mismatches) | 0 | 0 | 0 | 0 | 0 | 0 | model |
-| stray_wordline (V) | at most 0.3 | 0.111 | 0.071 | 0.149 | 0.064 | 0.116 | extracted column |
+| stray_wordline (V) | at most 0.3 | 0.177 | 0.115 | 0.217 | 0.082 | 0.175 | extracted column |
 | read_hold_55 (bit errors) | 0 | | | 0 | | | extracted column |
-| column_wiring (fF) | at least 100 | 191.0 | 191.0 | 191.0 | 191.0 | 191.0 | extracted column |
+| column_wiring (fF) | at least 100 | 191.2 | 191.2 | 191.2 | 191.2 | 191.2 | extracted column |
+| standby_current (uA, clock stopped) | at most 0.3 at ff_hot | 0.0015 | 0.0004 | 0.0564 | 0.0004 | 0.0410 | model bench's standby deck, extracted column |
+| sleep_pattern (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column |
+| wake_access (ns) | at most 3.5 | 1.43 | 2.28 | 1.08 | 1.86 | 1.99 | extracted column |
+| rail_sag (% of VDD) | at most 5 | 2.77 | 2.30 | 3.04 | 2.17 | 3.02 | extracted column |
 
-The flow's slacks are the worst of both Liberty corners: setup 0.281 ns at slow and 1.272 ns at
-fast, hold 0.206 ns at slow and 0.110 ns at fast. leakage_ratio_stretch has no figure at
-ss_cold, where the read-port currents lie below what ngspice resolves. The model bench's figures at
+The flow's slacks are the worst of both Liberty corners (setup at slow, hold at fast).
+leakage_ratio_stretch has no figure at ss_cold, where the read-port currents lie below what ngspice
+resolves. The offset sigma at ff_hot, 7.68 mV, is close to its 8 mV limit: the circuit of the
+amplifier did not change, but the cells' longer pull-ups changed the order of the extracted devices
+and with it each sample's mismatch draws (4.39 to 5.81 mV before with the same seeds). The model bench's figures at
 each corner, with the model's access at the chosen code against the transistor read path's:
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Model access at code 5 (ns) | 1.363 | 2.148 | 1.049 | 1.738 | 1.785 |
-| Transistor read path at code 5 (ns) | 1.409 | 2.220 | 1.069 | 1.783 | 1.923 |
-| Sense amplifier offset, nominal die (mV) | 16.7 | 11.4 | 28.3 | 16.6 | 8.3 |
-| End of a read after CLK falls (ns) | 0.68 | 1.05 | 0.56 | 0.95 | 0.79 |
-| Standby supply current of the macro (nA) | 32.1 | 0.33 | 10,300 | 0.28 | 2,900 |
+| Model access at code 5 (ns) | 1.381 | 2.170 | 1.059 | 1.812 | 1.810 |
+| Transistor read path at code 5 (ns) | 1.414 | 2.219 | 1.074 | 1.850 | 1.936 |
+| Sense amplifier offset, nominal die (mV) | 17.6 | 12.5 | 25.0 | 17.1 | 4.5 |
+| End of a read after CLK falls (ns) | 0.73 | 1.12 | 0.60 | 1.01 | 0.85 |
+| Standby supply current of the macro (nA) | 1.54 | 0.41 | 56.4 | 0.39 | 41.0 |
+| leakage.ratio (read ports, Ntail held on over standby) | 29.7 | no figure | 55.9 | 134 | 59.1 |
 
 The transistor read path is one column with its control, delay line, decoders and the loads of
-the other 15 columns, so its access is 0.02 to 0.06 ns shorter than the whole macro's pattern.
-The nominal offset includes the sampling step of the reference (13 to 20 mV). The standby current
-at ff_hot rose from 7,970 nA in the first design to 10,300 nA: the standby deck's supply of each
-block gives 3,681 nA to each row decoder against about 2,500 nA before, the rise being the replica
-row's 32 um minimum-length pull-up in each decoder, which sits off in standby. The delay line takes
-1,657 nA, the 16 columns 958 nA, the 16 write drivers 306 nA and the control 12 nA.
+the other 15 columns, so its access is a little shorter than the whole macro's pattern. The
+nominal offset includes the sampling step of the reference.
+
+## Standby and sleep results
+
+With the clock stopped the macro draws 56.4 nA at ff_hot awake (standby_current, at most 300 nA),
+1.54 nA at tt and 0.4 nA at the cold corners, against 10,300 nA at ff_hot before every pMOS that
+sits off in standby was drawn at L = 0.25 um. Most of what is left is in the columns (sense
+amplifiers and cells) and the control's kit cells, so sleep cuts little. The figures are each
+block's supply current in nanoamperes, all its copies included, from the model bench's standby deck
+in the run named under Results. The sleep deck's currents do not settle at -40 C, where the rails
+asleep float on femtoamperes, so asleep is given at tt, ff_hot and fs_hot.
+
+| Block (copies) | tt awake | tt asleep | ss_cold awake | ff_hot awake | ff_hot asleep | sf_cold awake | fs_hot awake | fs_hot asleep |
+|---|---|---|---|---|---|---|---|---|
+| control (1) | 0.347 | 0.347 | 0.088 | 13.42 | 13.22 | 0.096 | 6.20 | 6.19 |
+| delay line (1) | 0.0026 | 0.0026 | 0.0003 | 0.572 | 0.567 | 0.0003 | 0.110 | 0.102 |
+| write decoder (1) | 0.034 | 0.034 | 0.0059 | 1.892 | 1.873 | 0.0078 | 0.619 | 0.588 |
+| read decoder (1) | 0.034 | 0.034 | 0.0059 | 1.892 | 1.873 | 0.0078 | 0.619 | 0.588 |
+| write drivers (16) | 0.045 | 0.045 | 0.0059 | 5.16 | 5.16 | 0.0076 | 0.250 | 0.250 |
+| columns (16) | 1.078 | 1.078 | 0.301 | 33.49 | 33.49 | 0.271 | 33.21 | 33.21 |
+| macro | 1.54 | 1.54 | 0.41 | 56.4 | 56.2 | 0.39 | 41.0 | 40.9 |
+
+The stacking paper reports cuts of 96.8% for wordline-driver power gating, 78.7% for the floating
+write driver and 75% for the macro. Here sleep cuts the decoders' current by 0.08, 0.98 and 5.04%
+(tt, ff_hot, fs_hot), the write drivers' by 0%, since their pull-ups' supply floats in every idle
+cycle awake too, and the macro's by 0.4% at most. The header costs little in access: the pattern
+bench read 1.417 ns at tt and 2.270 ns at ss_cold with every rail tied to VDD in place of its
+header, against 1.430 and 2.287 ns with the headers, 0.9% and 0.7% more (`signoff sim` of the pattern
+bench on a copy of commit 28eaae1 whose headers were replaced by 1 mOhm ties, outside CI).
 
 ## Area
 
