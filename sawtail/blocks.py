@@ -557,7 +557,6 @@ def bitline_figures(corner):
 # standby
 
 STANDBY_BLOCKS = {"ctrl": 1, "delay": 1, "wdec": 1, "rdec": 1, "wdrv": COLUMNS, "column": COLUMNS}
-STANDBY_MODES = {"standby": 0, "sleep": 1}
 
 
 def standby_deck(corner, asleep=False):
@@ -603,13 +602,8 @@ def standby_deck(corner, asleep=False):
     return lines
 
 
-def sleep_figures(corner):
-    """Each block's supply current with all its copies in the sleep deck, or None where any has not settled.
-
-    At -40 C the rails behind the headers stay near VDD on femtoamperes, and the currents drifted by tens of
-    percent over a run of 20 us at ss_cold; an operating point gave microamperes there, so neither stands in.
-    """
-    waves = table(corner, "sleep")
+def block_supplies(waves):
+    """Each block's settled supply current with all its copies, or None where any has not settled."""
     supplies = {}
     for block, count in STANDBY_BLOCKS.items():
         current = settled_current(waves.time, waves[f"i(vsupply_{block})"])
@@ -619,19 +613,24 @@ def sleep_figures(corner):
     return supplies
 
 
-def standby_figures(corner, name="standby"):
+def sleep_figures(corner):
+    """Each block's supply current in the sleep deck, or None where any has not settled.
+
+    At -40 C the rails behind the headers stay near VDD on femtoamperes, and the currents drifted by tens of
+    percent over a run of 20 us at ss_cold; an operating point gave microamperes there, so neither stands in.
+    """
+    return block_supplies(table(corner, "sleep"))
+
+
+def standby_figures(corner):
     """Read-port currents off and held on (None where unresolved), and each block's supply current with all its
-    copies, from the standby deck run under name."""
-    waves = table(corner, name)
+    copies, from the standby deck."""
+    waves = table(corner, "standby")
+    supplies = block_supplies(waves)
+    if supplies is None:
+        raise BlockError(f"a standby supply current has not settled or is under {CURRENT_FLOOR_A:g} A")
     off = settled_current(waves.time, waves["i(vstandby)"])
     on = settled_current(waves.time, waves["i(vheld_on)"])
-    supplies = {}
-    for block, count in STANDBY_BLOCKS.items():
-        current = settled_current(waves.time, waves[f"i(vsupply_{block})"])
-        if current is None:
-            raise BlockError(f"the {name} supply current of {block} has not settled or is under "
-                             f"{CURRENT_FLOOR_A:g} A")
-        supplies[block] = count * current
     return off, on, supplies
 
 
@@ -694,8 +693,9 @@ def parameters(corner, pool, code, edge=True):
     delay = pool.submit(simulate, corner, "delay", delay_deck(corner))
     # Below 0 C the sleep deck's currents do not settle (see sleep_figures), and at ss_cold it took 107 s, so it
     # is not run there and the model takes the current awake.
-    modes = {name: asleep for name, asleep in STANDBY_MODES.items() if not asleep or corner.temp >= 0}
-    standby = {name: pool.submit(simulate, corner, name, standby_deck(corner, asleep)) for name, asleep in modes.items()}
+    standby = [pool.submit(simulate, corner, "standby", standby_deck(corner))]
+    if corner.temp >= 0:
+        standby.append(pool.submit(simulate, corner, "sleep", standby_deck(corner, asleep=True)))
     sense = pool.submit(sense_runs, corner, code, edge)
 
     delay.result()
@@ -703,10 +703,10 @@ def parameters(corner, pool, code, edge=True):
     control.result()
     timing = control_figures(corner, table(corner, "control"))
     sense_results = sense.result()
-    for run in standby.values():
+    for run in standby:
         run.result()
-    off, on, supplies = standby_figures(corner, "standby")
-    sleeping = sleep_figures(corner) if "sleep" in standby else None
+    off, on, supplies = standby_figures(corner)
+    sleeping = sleep_figures(corner) if len(standby) > 1 else None
 
     values = {"vdd_v": corner.vdd, "rwl_ns": timing["rwl"] * 1e9}
     for index in trim.CODES:

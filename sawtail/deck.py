@@ -39,8 +39,7 @@ def macro_lines(bench, kind, max_step_ns):
     if bench == "power":
         lines = stimulus.stimulus(stimulus.power_cycles(), 0.45, "power", kind, max_step_ns)
         return lines + [".param power_from={:.3f}n power_to={:.3f}n".format(*stimulus.power_window())]
-    cycles = stimulus.pattern_with_sleep() if bench == "pattern" else stimulus.pattern_cycles()
-    return stimulus.stimulus(cycles, PATTERN_DUTY[bench], bench, kind, max_step_ns)
+    return stimulus.stimulus(stimulus.bench_cycles(bench), PATTERN_DUTY[bench], bench, kind, max_step_ns)
 
 
 def leakage_lines(kind):

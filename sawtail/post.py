@@ -18,14 +18,17 @@ RAILS = ["v(xmacro.xrdec.vwl)", "v(xmacro.xwdec.vwl)", "v(xmacro.xdelay.vse)"]
 
 def pattern(folder, vdd, bench="pattern"):
     table = waveform.read(folder / "pattern.raw")
-    cycles = stimulus.pattern_with_sleep() if bench == "pattern" else stimulus.pattern_cycles()
+    cycles = stimulus.bench_cycles(bench)
     array = stimulus.initial_array(cycles)
     reads = stimulus.expected_reads(cycles, array)
     asleep = next((index for index, cycle in enumerate(cycles) if cycle.get("sleep")), len(cycles))
     errors, access = measure.read_results(table, "v(clk)", vdd, [read for read in reads if read[0] < asleep],
                                           OUTPUTS)
+    # A cycle asleep selects no row, so its wordlines count as idle.
     selected = {}
     for index, cycle in enumerate(cycles):
+        if cycle.get("sleep"):
+            continue
         if cycle["write"]:
             selected.setdefault(f"v(xmacro.wwl{cycle['write'][0]})", []).append(index)
         if cycle["read"] is not None:

@@ -60,6 +60,11 @@ def pattern_with_sleep():
     return cycles + sleep_cycles(array)
 
 
+def bench_cycles(bench):
+    """The pattern bench's cycles with sleep appended; the 55% duty bench keeps the pattern alone."""
+    return pattern_with_sleep() if bench == "pattern" else pattern_cycles()
+
+
 def sleep_checks(cycles, array):
     """(cycle, bits) that the outputs must end each cycle with from the first cycle asleep on, and the first read
     after the wake-up cycle."""

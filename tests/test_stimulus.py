@@ -102,3 +102,8 @@ def test_a_read_or_write_asleep_would_change_the_outputs():
     reads = [bits for _, bits in checks[3:]]
     for before, after in zip(reads, reads[1:]):
         assert all(a != b for a, b in zip(before, after))
+
+
+def test_only_the_pattern_bench_appends_sleep():
+    assert stimulus.bench_cycles("pattern") == stimulus.pattern_with_sleep()
+    assert stimulus.bench_cycles("pattern55") == stimulus.pattern_cycles()

@@ -30,3 +30,12 @@ Things tried that did not help:
 What is left is a choice for the ramp: the steps and the code 7 edge are set by the legs and MIM
 units, so holding code 7 in time at tt, ff_hot and fs_hot needs a smaller half unit or a trim
 table and model taken from the new line.
+
+In the macro the later SE moved the trim edge: the model passed code 7 at every corner (margin at
+code 7 of +17.5 mV at ff_hot against -145 mV before), so trim_edge read 7 against its limit of 6,
+and `make trim-table` chose code 6 everywhere. Four more legs (36 against 32) raise the ramp's
+current by an eighth, which brings the steps back to their former size, and removing the
+always-on half unit (a 6 by 6 um MIM capacitor) takes the trip inverter's extra gate load and later
+trip back off the ramp. Code 7 then fired 67, 104 and 37 ps after RWL at tt, ss_cold and ff_hot
+against 63, 118 and 33 ps before (sizing/delay.py, schematic), the model's edge came back to code 6
+at every corner, and the trim table kept code 5 (signoff run of 28eaae1).

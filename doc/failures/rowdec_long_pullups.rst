@@ -21,3 +21,11 @@ against 36 fF. With the buf_4, EN to WL is 0.397 ns at ss_cold (+11%), 0.379 ns 
 and 0.244 ns at tt (+4%), and the fall is 16 to 26% later (sizing/rowdec.py, schematic). With a
 buf_8 on EN the same rows give -7% at ss_cold, +3% at sf_cold and -9% at tt, so the control's
 enable drivers one size up would recover it (run with ngspice outside signoff).
+
+With those rows in the macro, the model bench's control deck at ss_cold stopped with "2 predecoded
+lines moved, not 4": the last predecoded line (HIGH2) crossed half supply 8 ps after the rising
+edge. Each predecoded line now drives four 4 um address devices where it drove four of 0.84 um, and
+the kit's nor2_1 predecoders took too long. The predecoders are now nor2_4 and the address
+complements inv_2, and REN comes from an inv_8 in the control. The control deck then ran at every
+corner, and the pattern bench read 2.29 ns of access at ss_cold against 2.28 ns before the length
+change (signoff run of 28eaae1, extracted column).

@@ -67,7 +67,7 @@ driver and trip inverter from one behind a 700/0.25 header. SLEEP is latched wit
 every header off and forces the latched RE and WE low, so no wordline or SE rises and Q holds. The
 row gates and predecoders stay on VDD, so each driver's nMOS holds its wordline at 0 V, and the
 array's supply is never gated. The read decoder's replica driver stays on VDD, because on the rail
-it sagged it by 114 mV at ss_cold (sizing/rowdec.py, schematic). The write driver's clear and set
+it sagged it by 114 mV at ss_cold (run with ngspice outside signoff, schematic). The write driver's clear and set
 gates share one 2.0/0.25 pMOS that only WEN turns on, so the supply of their pull-ups floats in
 every cycle without a write, which is this kit's form of the floating write driver (the paper
 floats the pull-downs' ground, which leak little here).
@@ -91,7 +91,8 @@ macro drew 10,300 nA at ff_hot, 3,681 nA of it in each row decoder and 1,657 nA 
 | macro | 1.54 | 1.54 | 0.41 | 56.4 | 56.2 | 0.39 | 41.0 | 40.9 |
 
 At -40 C the rails asleep float on femtoamperes and the sleep deck's currents do not settle (a run
-of 20 us at ss_cold still drifted by tens of percent), so the sleep figures and cuts are judged at
+of 20 us at ss_cold with ngspice outside signoff still drifted by tens of percent,
+doc/failures/sleep_deck_settling.rst), so the sleep figures and cuts are judged at
 tt, ff_hot and fs_hot only, and the model takes the current awake as its sleep current at the cold
 corners. Against the stacking paper's cuts (96.8% for wordline-driver power gating, 78.7% for the
 floating write driver, 75% for the macro), sleep cuts the two decoders' current by 0.08, 0.98 and
@@ -372,7 +373,9 @@ minutes of wall time and 146 CPU-minutes (8,534 s user and 225 s sys) in the wor
 CI. The clean-clone runs of `.ci/run` on the commits that carry those circuits ended SIGNOFF PASS
 for both configurations (empty HOME, 8 cores): bd04388 took 41.0 minutes of wall time and 159.7
 CPU-minutes (9,327 s user and 258 s sys), and 7190cd2 took 36.2 minutes and 139.2 CPU-minutes
-(8,111 s user and 241 s sys), inside the 180 CPU-minutes.
+(8,111 s user and 241 s sys), inside the 180 CPU-minutes. The clean-clone run of `.ci/run` on bff7425, the first
+commit with sleep, ended SIGNOFF PASS for both configurations (empty HOME, 8 cores) in 41.5 minutes
+of wall time and 163.5 CPU-minutes (9,580 s user and 229 s sys), inside the 180 CPU-minutes.
 
 With sleep, the macro's `signoff run -j 5` on commit 28eaae1, whose figures stand under Results,
 took 41.5 minutes of wall time and 171 CPU-minutes (10,001 s user and 266 s sys) in the working

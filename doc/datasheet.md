@@ -198,7 +198,8 @@ The flow's slacks are the worst of both Liberty corners (setup at slow, hold at 
 leakage_ratio_stretch has no figure at ss_cold, where the read-port currents lie below what ngspice
 resolves. The offset sigma at ff_hot, 7.68 mV, is close to its 8 mV limit: the circuit of the
 amplifier did not change, but the cells' longer pull-ups changed the order of the extracted devices
-and with it each sample's mismatch draws (4.39 to 5.81 mV before with the same seeds). The model bench's figures at
+and with it each sample's mismatch draws (4.39 to 5.81 mV before with the same seeds, signoff run of
+e8b7ec4). The model bench's figures at
 each corner, with the model's access at the chosen code against the transistor read path's:
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
@@ -217,7 +218,7 @@ nominal offset includes the sampling step of the reference.
 ## Standby and sleep results
 
 With the clock stopped the macro draws 56.4 nA at ff_hot awake (standby_current, at most 300 nA),
-1.54 nA at tt and 0.4 nA at the cold corners, against 10,300 nA at ff_hot before every pMOS that
+1.54 nA at tt and 0.4 nA at the cold corners, against 10,300 nA at ff_hot (signoff run of e8b7ec4) before every pMOS that
 sits off in standby was drawn at L = 0.25 um. Most of what is left is in the columns (sense
 amplifiers and cells) and the control's kit cells, so sleep cuts little. The figures are each
 block's supply current in nanoamperes, all its copies included, from the model bench's standby deck
