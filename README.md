@@ -6,7 +6,8 @@ of one 200 MHz clock, and works from 1.62 to 1.98 V and from -40 to 85 C. The ar
 8T cells, a 6T write port plus a two-transistor read port. The read ports use fine-grained
 read-bitline stacking: the 16 read ports of a column return to a virtual ground through one
 shared footer (Ntail), which is on only while that column reads. In standby the virtual ground
-floats up, so every read port sees a negative gate-source voltage and leaks far less.
+floats up and the current through Ntail falls. The read ports' own current falls much less at the
+slow-nMOS corners, where the virtual ground barely rises.
 
 The macro is hand-written SPICE on nfet_01v8, pfet_01v8, the kit's MIM capacitor and
 sky130_fd_sc_hd cells, sized by the Python scripts in sizing/ from gm/ID and delay tables made in
@@ -200,7 +201,7 @@ run` on the same commit ended SIGNOFF PASS too. CI runs both again on every comm
 | read_margin_1 (mean - 3 sigma, 20 samples) | at least 60 mV | 173 | 178 | 167 | 167 | 183 |
 | sense_offset_sigma, project row (sigma of margin.offset_mv, 20 samples) | at most 8 mV | 6.11 | 5.52 | 7.68 | 6.51 | 5.79 |
 | offset mean, 20 samples (mV) | | 24.1 | 19.2 | 27.8 | 29.0 | 11.9 |
-| leakage.ratio (standby_leakage_ratio at ff_hot, at least 3; stretch at least 10) | | 29.7 | no figure | 55.9 | 134 | 59.1 |
+| leakage.ratio (current through Ntail, held on over standby), standby_leakage_ratio at ff_hot at least 3, stretch at least 10 | | 29.7 | no figure | 55.9 | 134 | 59.1 |
 | supply_power (power.average_mw) | at most 2.5 mW | 1.98 | | | | |
 | column_read (column.errors, sawtail_column) | 0 bits | 0 | 0 | 0 | | |
 | read_hold_55, project row (pattern55.errors) | 0 bits | | | 0 | | |
@@ -252,9 +253,17 @@ after the latch. Four output paths were drawn or simulated: buf_2 was slower, st
 inverters and 1.5/0.65 inverters raised the offset sigma at ff_hot above the budget, and the drawn
 1.0/0.42 first stage loads the latch about as buf_1 did (doc/failures/sense_sampled_reference.rst).
 
-The stretch rows gate nothing. leakage_ratio_stretch (10) has no figure at ss_cold, where the
-read-port currents lie below what ngspice resolves (doc/failures/leakage_ss_cold.rst). The leakage
-bench runs with abstol and gmin of 1e-15, because the defaults drained VVSS and gave 122 at tt.
+The stretch rows gate nothing. leakage.ratio is the current through Ntail's source with Ntail held
+on over the same current in standby. It is not the current that the read ports draw. In standby
+most of the ports' current leaves the floating VVSS into the substrate through its junctions, and
+the bitline's own drain junctions leak whatever the footer does. In a DC operating point of the
+extracted column with every cell storing 0 and gmin of 1e-15 (run with ngspice outside signoff),
+the current drawn from RBL with Ntail on over Ntail off was 14.6 at ff_hot, 8.0 at tt and 1.08 at
+fs_hot, where VVSS rises only 5 mV in standby. Counted that way, leakage_ratio_stretch (10) fails
+at fs_hot, and it has no figure at ss_cold, where the read-port currents lie below what ngspice
+resolves (doc/failures/leakage_ss_cold.rst). The binding row (at least 3 at ff_hot) is met either
+way. The leakage bench runs with abstol and gmin of 1e-15, because the defaults drained VVSS and
+gave 122 at tt.
 
 The pattern bench takes ngspice's default time step (up to 0.1 ns). At tt with a 20 ps largest
 step (`python3 -m sawtail.deck pattern --max-step-ps 20` in a scratch copy of the configuration,
@@ -308,7 +317,7 @@ whose circuits are those of the run named under Results. The script reported tha
 during the runs: signoff/pending was edited, which no bench reads, so every run simulated the same
 circuits.
 
-| Crossing | pattern (errors, access ns) | leakage ratio | margin0 / margin1 / offset, nominal (mV) | margin rows over 20 samples (mV) | trim (chosen, code 5 passes) | column errors |
+| Crossing | pattern (errors, access ns) | leakage.ratio (current through Ntail, held on over standby) | margin0 / margin1 / offset, nominal (mV) | margin rows over 20 samples (mV) | trim (chosen, code 5 passes) | column errors |
 |---|---|---|---|---|---|---|
 | ss, 1.62 V, 85 C | 0, 2.30 | 70.3 | 426 / 198 / 12.6 | | 5, yes | 0 |
 | ff, 1.98 V, -40 C | 0, 0.93 | 55.9 | 297 / 187 / 34.5 | | 5, yes | 0 |
@@ -328,8 +337,10 @@ which meets the 2.5 ns goal too.
 The project needs the `signoff` command, which is installed on the build machine and judges the
 benches against the locked limits in signoff/sawtail.limits.toml. Only a run whose last line is
 SIGNOFF PASS is signed off. Every figure that is not met yet, and every part of the specification not built yet, is
-listed with its reason in signoff/pending, which CI prints: today the stretch leakage ratio at
-ss_cold, which has no figure, and one item of the signoff command itself (reason starting 'tool:').
+listed with its reason in signoff/pending, which CI prints. Today these are the stretch leakage
+ratio and one item of the signoff command itself (reason starting 'tool:'). The stretch ratio has
+no figure at ss_cold, and counted as the current that the read ports draw rather than the current
+through Ntail it fails at fs_hot (1.08 against 10).
 
 ## Running it
 

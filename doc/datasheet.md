@@ -5,8 +5,8 @@ one 200 MHz clock, for SKY130 (nfet_01v8, pfet_01v8, the MIM capacitor and sky13
 works from 1.62 to 1.98 V and from -40 to 85 C. Each bit is an 8T cell, a 6T write port plus a
 two-transistor read port. The 16 read ports of a column return to a virtual ground through one
 shared footer (Ntail) that is on only while the column reads. In standby the virtual ground floats
-up and every read port sees a negative gate-source voltage, so the read ports leak tens of times
-less than with the footer held on.
+up and the current through Ntail falls. The read ports' own current falls much less at the
+slow-nMOS corners, where the virtual ground barely rises.
 
 A read is single-ended. The addressed cell pulls its precharged read bitline (RBL) down if it
 stores 0, and a StrongARM sense amplifier compares RBL with a local copy of VREF once a trimmed
@@ -87,7 +87,9 @@ All figures are at the chosen code (5 at every corner) and come from the `signof
 Results. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ff_hot (1.98 V,
 85 C, low R and C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C). Clock to Q is the rising
 clock's 50% point to Q's 50% point, worst over every bit and read of the pattern, into a
-sky130_fd_sc_hd__inv_2 and 10 fF. Setup and hold are estimates: setup is the larger of the pin to
+sky130_fd_sc_hd__inv_2 and 10 fF. It is measured with inputs that change early in the previous
+cycle, 0.3 ns after its rising edge. Inputs that arrive at the setup time start REN and SE later
+and lengthen clock to Q. Setup and hold are estimates: setup is the larger of the pin to
 latch output less CLK to latch enable and the pin to predecode less CLK to REN, and hold is CLK to
 latch enable less the pin to latch input, all between 50% points. The latch's own setup and hold
 (tens of picoseconds in the kit's Liberty) are not included. The 3.5 ns access limit and the
@@ -175,7 +177,7 @@ column's).
 | read_margin_0 (mV, mean - 3 sigma of 20 samples) | at least 60 | 307 | 322 | 289 | 295 | 191 | extracted column |
 | read_margin_1 (mV, mean - 3 sigma of 20 samples) | at least 60 | 173 | 178 | 167 | 167 | 183 | extracted column |
 | sense_offset_sigma (mV, 20 samples) | at most 8 | 6.11 | 5.52 | 7.68 | 6.51 | 5.79 | extracted column |
-| standby_leakage_ratio | at least 3 | | | 55.9 | | | extracted column |
+| standby_leakage_ratio, leakage.ratio (current through Ntail, held on over standby) | at least 3 | | | 55.9 | | | extracted column |
 | supply_power (mW) | at most 2.5 | 1.98 | | | | | extracted column |
 | model_access_agreement (%) | at most 10 | 2.30 | 2.22 | 1.37 | 2.03 | 6.50 | model against extracted column |
 | selftest_bench (failures) | 0 | 0 | | | | | model (25 cases) |
@@ -195,8 +197,11 @@ column's).
 | rail_sag (% of VDD) | at most 5 | 2.77 | 2.30 | 3.04 | 2.17 | 3.02 | extracted column |
 
 The flow's slacks are the worst of both Liberty corners (setup at slow, hold at fast).
-leakage_ratio_stretch has no figure at ss_cold, where the read-port currents lie below what ngspice
-resolves. The offset sigma at ff_hot, 7.68 mV, is close to its 8 mV limit: the circuit of the
+leakage.ratio is the current through Ntail, which is not all of the read ports' current. Counted
+as the current that the ports draw from RBL, the ratio is 14.6 at ff_hot and 1.08 at fs_hot (DC
+operating point of the extracted column, every cell storing 0, run with ngspice outside signoff),
+so leakage_ratio_stretch fails at fs_hot that way, and it has no figure at ss_cold, where the
+read-port currents lie below what ngspice resolves. The binding row is met either way. The offset sigma at ff_hot, 7.68 mV, is close to its 8 mV limit: the circuit of the
 amplifier did not change, but the cells' longer pull-ups changed the order of the extracted devices
 and with it each sample's mismatch draws (4.39 to 5.81 mV before with the same seeds, signoff run of
 e8b7ec4). The model bench's figures at
@@ -209,7 +214,7 @@ each corner, with the model's access at the chosen code against the transistor r
 | Sense amplifier offset, nominal die (mV) | 17.6 | 12.5 | 25.0 | 17.1 | 4.5 |
 | End of a read after CLK falls (ns) | 0.73 | 1.12 | 0.60 | 1.01 | 0.85 |
 | Standby supply current of the macro (nA) | 1.54 | 0.41 | 56.4 | 0.39 | 41.0 |
-| leakage.ratio (read ports, Ntail held on over standby) | 29.7 | no figure | 55.9 | 134 | 59.1 |
+| leakage.ratio (current through Ntail, held on over standby) | 29.7 | no figure | 55.9 | 134 | 59.1 |
 
 The transistor read path is one column with its control, delay line, decoders and the loads of
 the other 15 columns, so its access is a little shorter than the whole macro's pattern. The
