@@ -1,6 +1,7 @@
 """Read margin of one column with the control, delay line, decoders and 16 sense amplifiers on VREF.
 
-Run by signoff once for each corner and mismatch sample. Prints margin0_mv and margin1_mv.
+Run by signoff once for each corner and mismatch sample. Prints margin0_mv and margin1_mv, and at the slow
+process margin0_duty50_mv and margin0_duty55_mv.
 """
 
 import os
@@ -15,10 +16,31 @@ sys.path.insert(0, str(ROOT))
 from sawtail import deck, measure, netlist, rig, stimulus, waveform  # noqa: E402
 
 READ_ONE, WRITTEN_ZERO, READ_ZERO, WRITTEN_ONE = 5, 6, 9, 10
-# Only bit 0 has a column here; the data of the other bits stays low.
-CYCLES = [{"write": (WRITTEN_ZERO, [0] * 16), "read": READ_ONE},
-          {"write": (WRITTEN_ONE, [1] + [0] * 15), "read": READ_ZERO}]
-STORED = {row: 0 for row in range(16)} | {READ_ONE: 1, WRITTEN_ZERO: 1, READ_ZERO: 0, WRITTEN_ONE: 0}
+
+
+def schedule(read_one, read_zero):
+    """A read of a 1 beside a write of 0 into row 6, then a read of a 0 beside a write of 1 into row 10.
+
+    Only bit 0 has a column here; the data of the other bits stays low.
+    """
+    return [{"write": (WRITTEN_ZERO, [0] * 16), "read": read_one},
+            {"write": (WRITTEN_ONE, [1] + [0] * 15), "read": read_zero}]
+
+
+CYCLES = schedule(READ_ONE, READ_ZERO)
+
+# At the slow process the reads are repeated at the two longer clock-high phases that the datasheet allows, with
+# row 1 read after row 0. There a read ends latest after the falling clock edge, so the next read address has the
+# least of the low phase to reach the row gates, and a change of A0 alone is the last to settle in the predecoders.
+# The offset of the bisection below serves these reads too, since the bisection decides before the first falling
+# edge at every duty.
+DUTIES = (0.50, 0.55)
+DUTY_PROCESSES = ("ss",)
+DUTY_ONE, DUTY_ZERO = 0, 1
+DUTY_CYCLES = schedule(DUTY_ONE, DUTY_ZERO)
+
+STORED = {row: 0 for row in range(16)} | {READ_ONE: 1, WRITTEN_ZERO: 1, READ_ZERO: 0, WRITTEN_ONE: 0,
+                                          DUTY_ONE: 1, DUTY_ZERO: 0}
 
 # The logic settles from the initial conditions in 1 ns, half of what the macro benches give it, since every
 # bisection step repeats that settling.
@@ -68,12 +90,30 @@ def sampled(kind):
     return f"v({netlist.node('xcol', 'xsa.ref', kind)})"
 
 
+# the decoders' predecoded address lines, for how far each address leads its decoder's enable
+PREDECODED = {decoder: [f"v({decoder}.{group}{index})" for group in ("low", "high") for index in range(4)]
+              for decoder in ("xrdec", "xwdec")}
+
+
 def saved(kind):
     """The vectors that the measurements read, for .save and for the save command after each delete all."""
-    return f"v(se) v(rbl) v(vref) v(pre_b) v(q0) v(done0) v(rwl{READ_ZERO}) {sampled(kind)} " + " ".join(latch(kind))
+    return (f"v(se) v(rbl) v(vref) v(pre_b) v(q0) v(done0) v(rwlr) v(ren) v(wwlen) v(rwl{READ_ZERO}) "
+            f"v(rwl{DUTY_ZERO}) {sampled(kind)} " + " ".join(latch(kind) + PREDECODED["xrdec"] + PREDECODED["xwdec"]))
 
 
-def control(vdd, kind, code, hold):
+def nominal_reference(vdd):
+    """VREF's source level as benches/supplies.spice sets it."""
+    found = re.search(r"(?m)^\.param vref_drop=([0-9.]+)\s*$", (ROOT / "benches" / "supplies.spice").read_text())
+    if not found:
+        raise ValueError("benches/supplies.spice sets no vref_drop")
+    return vdd - float(found[1])
+
+
+def duty_name(duty):
+    return f"duty{round(duty * 100)}"
+
+
+def control(vdd, kind, code, hold, duties):
     """Both reads at the nominal reference, then a bisection of the reference in the read of the 1.
 
     Every run is a new transient in this one ngspice process, so the mismatch sample stays the same. A step
@@ -111,6 +151,18 @@ def control(vdd, kind, code, hold):
                   "let middle = (const.one + const.zero) / 2",
                   "if decided > 0", "let const.one = middle", "else", "let const.zero = middle", "end",
                   *taken(edge(0) + READ_NS)]
+
+    # both reads again at the nominal reference, row 1 after row 0, at each longer clock-high phase
+    if duties:
+        lines += [*cleared, f"alter vref_source dc = {nominal_reference(vdd):.4f}",
+                  f"stop when time > {(edge(1) + 0.2) * 1e-9:.4e} when v(q0) < {0.25 * vdd:.4f}"]
+    main = stimulus.pin_steps(CYCLES, rig.DUTY, FIRST_EDGE_NS)
+    for duty in duties:
+        steps = stimulus.pin_steps(DUTY_CYCLES, duty, FIRST_EDGE_NS)
+        lines += [f"alter @vsrc_{pin}[pwl] = {stimulus.pwl_vector(points, vdd)}"
+                  for pin, points in steps.items() if points != main[pin]]
+        lines += [f"tran {step.format(stop=edge(1) + READ_NS)}", f"write {duty_name(duty)}.raw",
+                  *taken(edge(1) + READ_NS)]
     return lines + [".endc"]
 
 
@@ -131,13 +183,13 @@ def alter_code(code, vdd):
     return [f"alter vsrc_trim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(3)]
 
 
-def simulate(vdd, process, hold):
+def simulate(vdd, process, hold, duties):
     header, included, folder = (os.environ[f"SIGNOFF_{key}"] for key in ("HEADER", "NETLIST", "DIR"))
     kind = netlist.column_kind(included)
     code = deck.corner_code(process)
     lines = ["* margin bench", f".include {header}", f".include {included}", f".include {ROOT}/benches/supplies.spice",
-            *rig.lines(CYCLES, STORED, code, kind, first=FIRST_EDGE_NS), f".save {saved(kind)}",
-             *control(vdd, kind, code, hold), ".end"]
+             *rig.lines(CYCLES, STORED, code, kind, first=FIRST_EDGE_NS), f".save {saved(kind)}",
+             *control(vdd, kind, code, hold, duties), ".end"]
     Path(folder, "margin.sp").write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", "margin.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
     log = done.stdout + done.stderr
@@ -172,7 +224,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     first, second = edge(0) * 1e-9, edge(1) * 1e-9
     hold = os.environ["SIGNOFF_CORNER"] in HOLD_CORNERS
-    folder, kind = simulate(vdd, os.environ["SIGNOFF_PROCESS"], hold)
+    duties = DUTIES if os.environ["SIGNOFF_PROCESS"] in DUTY_PROCESSES else ()
+    folder, kind = simulate(vdd, os.environ["SIGNOFF_PROCESS"], hold, duties)
     high, low = latch(kind)
 
     # Both reads at the nominal reference. The split is taken against the VREF pin, as the model takes it, not
@@ -215,6 +268,26 @@ def main():
     print(f"offset_mv = {offset * 1e3:.3f}")
     print(f"margin0_mv = {margin0 * 1e3:.3f}")
     print(f"margin1_mv = {margin1 * 1e3:.3f}")
+
+    # the longer clock-high phases. The wordline lag is the read-0 wordline's rise after the replica's, and the
+    # address leads are REN's and WWLEN's rise less the last move of a predecoded line since the first edge.
+    for duty in duties:
+        table = waveform.read(folder / f"{duty_name(duty)}.raw")
+        split_one = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, first, rig.SENSE_SHARE)
+        split_zero = measure.split_at_sense(table, "v(se)", "v(rbl)", "v(vref)", vdd, second, rig.SENSE_SHARE)
+        wordline = measure.first_crossing(table.time, table[f"v(rwl{DUTY_ZERO})"], vdd / 2, 1, second)
+        replica = measure.first_crossing(table.time, table["v(rwlr)"], vdd / 2, 1, second)
+        sense = measure.sense_time(table, "v(se)", vdd, second, rig.SENSE_SHARE)
+        margin0, _ = measure.margins(split_zero, split_one, offset)
+        lead = measure.address_lead(table.time, table["v(ren)"], [table[net] for net in PREDECODED["xrdec"]],
+                                    vdd / 2, first, second, sense)
+        write_lead = measure.address_lead(table.time, table["v(wwlen)"], [table[net] for net in PREDECODED["xwdec"]],
+                                          vdd / 2, first, second, sense)
+        print(f"split0_{duty_name(duty)}_mv = {split_zero * 1e3:.3f}")
+        print(f"address_lead_{duty_name(duty)}_ps = {lead * 1e12:.2f}")
+        print(f"write_address_lead_{duty_name(duty)}_ps = {write_lead * 1e12:.2f}")
+        print(f"wordline_lag_{duty_name(duty)}_ps = {(wordline - replica) * 1e12:.2f}")
+        print(f"margin0_{duty_name(duty)}_mv = {margin0 * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -219,7 +219,7 @@ def control_deck(corner):
         "cload_se se 0 165f",
     ]
     lines += loads({"rwl": [f"rwl{row}" for row in range(16)], "pre_b": ["pre_b"], "ntail_en": ["ntail_en"]})
-    saved = ["clk", "ren", "rwlr", "xctrl.gate_n", *[f"raddr{bit}" for bit in range(4)],
+    saved = ["clk", "ren", "rwlr", "xctrl.address_gate_n", *[f"raddr{bit}" for bit in range(4)],
              *[f"xctrl.raddr{bit}_d" for bit in range(4)], *[f"ra{bit}" for bit in range(4)],
              *[f"xrdec.{group}{index}" for group in ("low", "high") for index in range(4)],
              *[f"rwl{row}" for row in CONTROL_ROWS]]
@@ -268,7 +268,7 @@ def control_figures(corner, table):
                 predecode.append(moved[-1])
         if len(predecode) != 4:
             raise BlockError(f"{len(predecode)} predecoded lines moved, not 4")
-        close = crossing(table, "v(xctrl.gate_n)", vdd, 1, edge) - edge
+        close = crossing(table, "v(xctrl.address_gate_n)", vdd, 1, edge) - edge
         enable = crossing(table, "v(ren)", vdd, 1, edge) - edge
         start = moments["pin"]
         setup.append(max(moments["latch_out"] - start - close, max(predecode) - start - enable))

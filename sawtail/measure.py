@@ -117,6 +117,17 @@ def stray_wordline(table, clock, vdd, wordlines, selected, start=0.0):
     return worst
 
 
+def address_lead(time, enable, lines, level, start, edge, end=np.inf):
+    """The enable's first rise after edge less the last move of any of lines (an address's predecoded lines)
+    between start and end; negative when a line still moves after the enable has risen."""
+    rise = first_crossing(time, enable, level, 1, edge, end)
+    moves = [crossings(time, values, level) for values in lines]
+    moves = [moment for moment in np.concatenate(moves) if start < moment < end]
+    if not moves:
+        raise ValueError("no address line moved after the start")
+    return rise - max(moves)
+
+
 def integral(time, values, start, end):
     """Integral over [start, end], by the trapezoid rule on the simulator's own steps."""
     if not time[0] <= start < end <= time[-1]:

@@ -66,7 +66,11 @@ def words(name, count=16):
     return " ".join(f"{name}{i}" for i in range(count))
 
 
-def lines(cycles, stored, code, kind, duty=0.45, first=stimulus.FIRST_EDGE_NS):
+# the shortest clock-high phase that the datasheet allows, which gives the input latches the longest low phase
+DUTY = 0.45
+
+
+def lines(cycles, stored, code, kind, duty=DUTY, first=stimulus.FIRST_EDGE_NS):
     """Deck lines of the rig playing cycles, with the column's cells holding stored (row -> 0 or 1) at the start."""
     column = lambda path: netlist.node("xcol", path, kind)
     text = [

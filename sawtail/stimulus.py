@@ -161,19 +161,33 @@ def pwl(points):
     return "pwl(" + " ".join(text) + ")"
 
 
-def sources(cycles, duty, first=FIRST_EDGE_NS):
-    """A PWL source and a sky130_fd_sc_hd__buf_2 for every pin; inputs change just after each rising edge."""
+def pin_steps(cycles, duty, first=FIRST_EDGE_NS):
+    """{pin: [(time ns, level)]} of the clock and every input; inputs change just after each rising edge."""
     states = levels(cycles)
     clock = [(0, 0)]
     for cycle in range(len(cycles) + 1):
         clock += [(edge_time(cycle, first), 1), (edge_time(cycle, first) + duty * PERIOD_NS, 0)]
-    lines = [f"vsrc_clk src_clk 0 {pwl(clock)}"]
+    steps = {"clk": clock}
     for pin in PINS[1:]:
         points = [(0, states[0][pin])]
         for cycle in range(1, len(cycles)):
             if states[cycle][pin] != states[cycle - 1][pin]:
                 points.append((edge_time(cycle - 1, first) + INPUT_DELAY_NS, states[cycle][pin]))
-        lines.append(f"vsrc_{pin} src_{pin} 0 {pwl(points)}")
+        steps[pin] = points
+    return steps
+
+
+def pwl_vector(points, vdd):
+    """The same steps as pwl(), as the numeric vector that ngspice's alter takes."""
+    values = [0.0, vdd * points[0][1]]
+    for moment, bit in points[1:]:
+        values += [moment * 1e-9, vdd * (1 - bit), (moment + EDGE_NS) * 1e-9, vdd * bit]
+    return "[ " + " ".join(f"{value:.6g}" for value in values) + " ]"
+
+
+def sources(cycles, duty, first=FIRST_EDGE_NS):
+    """A PWL source and a sky130_fd_sc_hd__buf_2 for every pin."""
+    lines = [f"vsrc_{pin} src_{pin} 0 {pwl(points)}" for pin, points in pin_steps(cycles, duty, first).items()]
     for pin in PINS:
         lines.append(f"xdrive_{pin} src_{pin} 0 0 vbench vbench {pin} sky130_fd_sc_hd__buf_2")
     return lines

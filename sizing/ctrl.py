@@ -86,7 +86,7 @@ def bench(corner):
 
     half = vdd / 2
     measures = []
-    for name in ENABLES + ("xctrl.GATE_N",):
+    for name in ENABLES + ("xctrl.GATE_N", "xctrl.ADDRESS_GATE_N"):
         label = name.split(".")[-1]
         measures.append(f"meas tran rise_{label} trig v(CLK) val={half} rise=1 targ v({name}) val={half} rise=1")
         measures.append(f"meas tran fall_{label} trig v(CLK) val={half} fall=1 targ v({name}) val={half} fall=1")
@@ -94,10 +94,13 @@ def bench(corner):
         f"meas tran rise_clki trig v(CLK) val={half} rise=1 targ v(xctrl.CLKI) val={half} rise=1",
         f"meas tran fall_clki trig v(CLK) val={half} fall=1 targ v(xctrl.CLKI) val={half} fall=1",
         f"meas tran rise_SE trig v(CLK) val={half} rise=1 targ v(SE) val={half} rise=1",
-        # latches closed until the replicas fall
+        # data latches closed until the replicas fall, address latches until WWLEN and REN fall
         f"meas tran t_wwlr when v(WWLR)={half} fall=1",
         f"meas tran t_rwlr when v(RWLR)={half} fall=1",
+        f"meas tran t_ren when v(REN)={half} fall=1",
+        f"meas tran t_wwlen when v(WWLEN)={half} fall=1",
         f"meas tran t_gate when v(xctrl.GATE_N)={half} fall=1",
+        f"meas tran t_address_gate when v(xctrl.ADDRESS_GATE_N)={half} fall=1",
         f"meas tran t_dl0 when v(DL0)={half} fall=1",
         f"meas tran t_wa0 when v(WA0)={half} rise=1",
         f"meas tran t_ra0 when v(RA0)={half} fall=1",
@@ -119,8 +122,9 @@ def bench(corner):
 
 def simulate(name, corner):
     found = kit.values(kit.run(bench(corner), title=f"sawtail_ctrl at {name}"))
-    wanted = [f"{edge}_{signal.lower()}" for signal in ENABLES + ("GATE_N",) for edge in ("rise", "fall")]
-    wanted += ["rise_clki", "fall_clki", "rise_se", "t_wwlr", "t_rwlr", "t_gate", "t_dl0", "t_wa0", "t_ra0",
+    wanted = [f"{edge}_{signal.lower()}" for signal in ENABLES + ("GATE_N", "ADDRESS_GATE_N") for edge in ("rise", "fall")]
+    wanted += ["rise_clki", "fall_clki", "rise_se", "t_wwlr", "t_rwlr", "t_ren", "t_wwlen", "t_gate", "t_address_gate", "t_dl0",
+               "t_wa0", "t_ra0",
                "t_wen", "dq_rise", "dq_fall", "done_to_ren", "ren_end", "ren_restart", "done_fall", "hold_set",
                "hold_clear", "rise_ren_3"]
     missing = [key for key in wanted if key not in found]
@@ -179,7 +183,8 @@ def main():
         ps = {key: value * 1e12 for key, value in found.items()}
         fall_clock = (RISES[0] + HIGH + EDGE / 2) * 1e3
         fall_second = (RISES[1] + HIGH + EDGE / 2) * 1e3
-        changes = [ps["t_dl0"], ps["t_wa0"], ps["t_ra0"], ps["t_wen"]]
+        changes = [ps["t_dl0"], ps["t_wen"]]
+        addresses = [ps["t_wa0"], ps["t_ra0"]]
         first_change, last_change = min(changes), max(changes)
         rows.append({
             "corner": name,
@@ -189,6 +194,7 @@ def main():
             "clk_clki_fall_ps": round(ps["fall_clki"], 1),
             "clk_se_rise_code3_ps": round(ps["rise_se"], 1),
             "clk_gate_n_rise_ps": round(ps["rise_gate_n"], 1),
+            "clk_address_gate_n_rise_ps": round(ps["rise_address_gate_n"], 1),
             "latch_dq_rise_ps": round(ps["dq_rise"], 1),
             "latch_dq_fall_ps": round(ps["dq_fall"], 1),
             "gate_n_open_to_wen_ps": round(ps["t_wen"] - ps["t_gate"], 1),
@@ -200,6 +206,13 @@ def main():
             "latch_settled_before_next_wwlen_ps":
                 round((RISES[1] + EDGE / 2) * 1e3 + ps["rise_wwlen"] - last_change, 1),
             "latches_wait_replicas": int(first_change > max(ps["t_wwlr"], ps["t_rwlr"], ps["t_gate"])),
+            "clkfall_address_gate_n_ps": round(ps["t_address_gate"] - fall_clock, 1),
+            "address_latches_wait_enables": int(min(addresses) > ps["t_address_gate"] > max(ps["t_ren"], ps["t_wwlen"])),
+            "address_latches_settled_before_next_edge_ps": round((RISES[1] + EDGE / 2) * 1e3 - max(addresses), 1),
+            "read_address_settled_before_next_ren_ps":
+                round((RISES[1] + EDGE / 2) * 1e3 + ps["rise_ren"] - ps["t_ra0"], 1),
+            "write_address_settled_before_next_wwlen_ps":
+                round((RISES[1] + EDGE / 2) * 1e3 + ps["rise_wwlen"] - ps["t_wa0"], 1),
             "done_to_ren_fall_ps": round(ps["done_to_ren"], 1),
             "ren_waits_for_last_done": int(found["done_to_ren"] > 0),
             "ren_end_before_clock_fall_ps": round(fall_second - ps["ren_end"], 1),

@@ -9,12 +9,21 @@
 xclock CLK VSS VSS VDD VDD CLKI sky130_fd_sc_hd__clkbuf_4 $ fans out to four gates and the hold reset
 cclocki CLKI VSS 5f $ estimated wire load
 
-* latch enable
-* The latches stay closed until both replica wordlines have fallen, so pins that change
-* early in the low phase cannot reach a wordline or write bitline of the row still selected.
+* data latch enable
+* The write, data and sleep latches stay closed until both replica wordlines have fallen, so pins that change
+* early in the low phase cannot reach a write bitline of the row still selected.
 xgate CLKI WWLR RWLR VSS VSS VDD VDD GATE sky130_fd_sc_hd__nor3_4 $ replicas fall last, so they take the inner pMOS
-xgatebuffer GATE VSS VSS VDD VDD GATE_N sky130_fd_sc_hd__inv_8 $ 27 latch enables across the array
-cgate GATE_N VSS 30f $ estimated wire load
+xgatebuffer GATE VSS VSS VDD VDD GATE_N sky130_fd_sc_hd__inv_8 $ 18 latch enables across the array
+cgate GATE_N VSS 25f $ estimated wire load
+
+* address latch enable
+* The address and read-enable latches open once WWLEN and REN have fallen, since with its enable low every
+* row gate holds its wordline low whatever its address. Waiting for the replicas as well, which fall 1.25 ns
+* after CLK at ss_cold, left the predecoded addresses 0.20 ns ahead of REN and WWLEN at 55% duty, against
+* 0.72 ns now (margin bench, nominal die).
+xaddressgate CLKI WWLEN REN VSS VSS VDD VDD ADDRESS_GATE sky130_fd_sc_hd__nor3_2 $ REN falls last, so it takes the inner pMOS; nor3_1 opened 0.2 ns later
+xaddressbuffer ADDRESS_GATE VSS VSS VDD VDD ADDRESS_GATE_N sky130_fd_sc_hd__inv_4 $ 9 latch enables, closing with GATE_N (sizing/ctrl.py)
+caddressgate ADDRESS_GATE_N VSS 15f $ estimated wire load
 
 * input hold delays
 * The latches close 0.43 ns after the CLK pin rises at ss_cold, so each input is delayed by about
@@ -58,15 +67,15 @@ casleep ASLEEP VSS 20f $ estimated wire load
 
 * input latches, one decoder or driver input each
 xlatchwe WE_G GATE_N VSS VSS VDD VDD WE_L sky130_fd_sc_hd__dlxtn_1
-xlatchre RE_G GATE_N VSS VSS VDD VDD RE_L sky130_fd_sc_hd__dlxtn_1
-xlatchwa0 WADDR0_D GATE_N VSS VSS VDD VDD WA0 sky130_fd_sc_hd__dlxtn_1
-xlatchwa1 WADDR1_D GATE_N VSS VSS VDD VDD WA1 sky130_fd_sc_hd__dlxtn_1
-xlatchwa2 WADDR2_D GATE_N VSS VSS VDD VDD WA2 sky130_fd_sc_hd__dlxtn_1
-xlatchwa3 WADDR3_D GATE_N VSS VSS VDD VDD WA3 sky130_fd_sc_hd__dlxtn_1
-xlatchra0 RADDR0_D GATE_N VSS VSS VDD VDD RA0 sky130_fd_sc_hd__dlxtn_1
-xlatchra1 RADDR1_D GATE_N VSS VSS VDD VDD RA1 sky130_fd_sc_hd__dlxtn_1
-xlatchra2 RADDR2_D GATE_N VSS VSS VDD VDD RA2 sky130_fd_sc_hd__dlxtn_1
-xlatchra3 RADDR3_D GATE_N VSS VSS VDD VDD RA3 sky130_fd_sc_hd__dlxtn_1
+xlatchre RE_G ADDRESS_GATE_N VSS VSS VDD VDD RE_L sky130_fd_sc_hd__dlxtn_1
+xlatchwa0 WADDR0_D ADDRESS_GATE_N VSS VSS VDD VDD WA0 sky130_fd_sc_hd__dlxtn_1
+xlatchwa1 WADDR1_D ADDRESS_GATE_N VSS VSS VDD VDD WA1 sky130_fd_sc_hd__dlxtn_1
+xlatchwa2 WADDR2_D ADDRESS_GATE_N VSS VSS VDD VDD WA2 sky130_fd_sc_hd__dlxtn_1
+xlatchwa3 WADDR3_D ADDRESS_GATE_N VSS VSS VDD VDD WA3 sky130_fd_sc_hd__dlxtn_1
+xlatchra0 RADDR0_D ADDRESS_GATE_N VSS VSS VDD VDD RA0 sky130_fd_sc_hd__dlxtn_1
+xlatchra1 RADDR1_D ADDRESS_GATE_N VSS VSS VDD VDD RA1 sky130_fd_sc_hd__dlxtn_1
+xlatchra2 RADDR2_D ADDRESS_GATE_N VSS VSS VDD VDD RA2 sky130_fd_sc_hd__dlxtn_1
+xlatchra3 RADDR3_D ADDRESS_GATE_N VSS VSS VDD VDD RA3 sky130_fd_sc_hd__dlxtn_1
 xlatchd0 D0_D GATE_N VSS VSS VDD VDD DL0 sky130_fd_sc_hd__dlxtn_1
 xlatchd1 D1_D GATE_N VSS VSS VDD VDD DL1 sky130_fd_sc_hd__dlxtn_1
 xlatchd2 D2_D GATE_N VSS VSS VDD VDD DL2 sky130_fd_sc_hd__dlxtn_1

@@ -202,10 +202,36 @@ def test_scratch_holds_every_row_at_the_crossings(tmp_path, monkeypatch):
     path = crossings.scratch(configuration, apart)
     own = tomllib.loads((tmp_path / path).read_text())
     limits = tomllib.loads((tmp_path / "config" / "sawtail.limits.toml").read_text())
-    rows = limits["spec"] + own["spec"]
-    assert {entry["name"] for entry in rows} == {entry["name"] for entry in configuration.rows}
-    assert all(entry["corners"] == ["ss_cold_rc_low", "ff_hot_rc_high"] for entry in rows)
+    rows = {entry["name"]: entry for entry in limits["spec"] + own["spec"]}
+    for entry in configuration.rows:
+        processes = {corner["process"] for corner in configuration.corners
+                     if corner["name"] in entry.get("corners", [corner["name"]])}
+        expected = [crossing.name for crossing in apart if crossing.process in processes]
+        assert rows.get(entry["name"], {}).get("corners", []) == expected, entry["name"]
+    assert rows["checkerboard"]["corners"] == ["ss_cold_rc_low", "ff_hot_rc_high"]
+    assert rows["read_margin_0_duty55"]["corners"] == ["ss_cold_rc_low"]
+    assert "function_tt" not in rows
     assert "fault" not in own
+
+
+def test_row_held_at_named_corners_follows_their_process():
+    corners = crossings.load("signoff/sawtail.toml").corners
+    slow = row(corners=["ss_cold"])
+    assert crossings.held_at(slow, CROSSING["ss_hot"], corners)
+    assert crossings.held_at(slow, CROSSING["ss_cold_rc_low"], corners)
+    assert not crossings.held_at(slow, CROSSING["ff_cold"], corners)
+    assert crossings.held_at(row(), CROSSING["ff_cold"], corners)
+    assert not crossings.held_at(row(corners=["tt"]), CROSSING["ss_hot"], corners)
+
+
+def test_margin_rows_at_a_fast_crossing_leave_out_the_slow_duty_rows():
+    configurations = {"signoff/sawtail.toml": crossings.load("signoff/sawtail.toml")}
+    fast = {entry["name"] for entry in crossings.rows_of(SAMPLED, configurations, CROSSING["ff_hot_rc_high"])}
+    slow = {entry["name"] for entry in crossings.rows_of(SAMPLED, configurations, CROSSING["ss_cold_rc_low"])}
+    assert {"read_margin_0", "read_margin_1"} <= fast
+    assert "read_margin_0_duty50" not in fast and "read_margin_0_duty55" not in fast
+    assert slow - fast == {f"{name}_duty{duty}" for duty in (50, 55)
+                           for name in ("read_margin_0", "read_address_lead", "write_address_lead")}
 
 
 # the margin bench over its mismatch samples at the crossings of the passives

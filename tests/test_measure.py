@@ -386,3 +386,46 @@ def test_rail_sag_without_cycles_or_past_the_run_fails():
         measure.rail_sag(waves, "clk", VDD, "vdd", ["a"], [])
     with pytest.raises(ValueError):
         measure.rail_sag(waves, "clk", VDD, "vdd", ["a"], [3])
+
+
+# read address settled ahead of the decoder's enable
+def enable_pulses(*edges):
+    """REN rising and falling at the given (rise, fall) pairs, 50% points at the given times."""
+    signal = np.zeros_like(TIME)
+    for rise, fall in edges:
+        signal += ramp(rise - 25e-12, 0, VDD) - ramp(fall - 25e-12, 0, VDD)
+    return signal
+
+
+def test_address_lead_of_the_last_line_to_move():
+    enable = enable_pulses((4e-9, 6e-9), (9e-9, 11e-9))
+    lines = [ramp(7.1e-9 - 25e-12, VDD, 0), ramp(7.4e-9 - 25e-12, 0, VDD)]
+    assert measure.address_lead(TIME, enable, lines, VDD / 2, 5e-9, 5e-9) == pytest.approx(1.6e-9, abs=2e-12)
+    assert measure.address_lead(TIME, enable, lines[::-1], VDD / 2, 5e-9, 5e-9) == pytest.approx(1.6e-9, abs=2e-12)
+
+
+def test_address_lead_takes_the_rise_not_the_fall():
+    enable = enable_pulses((4e-9, 8e-9), (9e-9, 11e-9))
+    lines = [ramp(7.4e-9 - 25e-12, 0, VDD)]
+    assert measure.address_lead(TIME, enable, lines, VDD / 2, 5e-9, 5e-9) == pytest.approx(1.6e-9, abs=2e-12)
+
+
+def test_address_lead_is_negative_for_a_line_moving_after_the_enable():
+    enable = enable_pulses((4e-9, 6e-9), (9e-9, 11e-9))
+    lines = [ramp(7.1e-9 - 25e-12, VDD, 0), ramp(9.3e-9 - 25e-12, 0, VDD)]
+    assert measure.address_lead(TIME, enable, lines, VDD / 2, 5e-9, 5e-9) == pytest.approx(-0.3e-9, abs=2e-12)
+
+
+def test_address_lead_needs_a_line_that_moved_and_an_enable_that_rose():
+    enable = enable_pulses((4e-9, 6e-9), (9e-9, 11e-9))
+    with pytest.raises(ValueError):
+        measure.address_lead(TIME, enable, [np.zeros_like(TIME)], VDD / 2, 5e-9, 5e-9)
+    with pytest.raises(ValueError):
+        measure.address_lead(TIME, np.zeros_like(TIME), [ramp(7e-9, 0, VDD)], VDD / 2, 5e-9, 5e-9)
+
+
+def test_address_lead_takes_the_enable_after_the_edge():
+    enable = enable_pulses((4e-9, 6e-9), (9e-9, 11e-9))
+    lines = [ramp(7.4e-9 - 25e-12, 0, VDD)]
+    assert measure.address_lead(TIME, enable, lines, VDD / 2, 3e-9, 7e-9) == pytest.approx(1.6e-9, abs=2e-12)
+    assert measure.address_lead(TIME, enable, lines, VDD / 2, 3e-9, 3e-9) == pytest.approx(-3.4e-9, abs=2e-12)

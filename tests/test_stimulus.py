@@ -1,3 +1,5 @@
+import pytest
+
 from sawtail import stimulus
 
 
@@ -107,3 +109,22 @@ def test_a_read_or_write_asleep_would_change_the_outputs():
 def test_only_the_pattern_bench_appends_sleep():
     assert stimulus.bench_cycles("pattern") == stimulus.pattern_with_sleep()
     assert stimulus.bench_cycles("pattern55") == stimulus.pattern_cycles()
+
+
+def test_clock_falls_at_the_duty_share_of_the_period():
+    for duty in (0.45, 0.55):
+        clock = stimulus.pin_steps(stimulus.pattern_cycles(), duty)["clk"]
+        rises = [moment for moment, level in clock[1:] if level]
+        falls = [moment for moment, level in clock[1:] if not level]
+        assert [fall - rise for rise, fall in zip(rises, falls)] == pytest.approx([duty * stimulus.PERIOD_NS] * len(rises))
+
+
+def test_altered_vector_holds_the_deck_source_steps():
+    points = [(0, 1), (2.0, 0), (7.3, 1)]
+    vdd = 1.62
+    deck_words = stimulus.pwl(points).removeprefix("pwl(").removesuffix(")").replace("{vdd}", str(vdd)).split()
+    deck_values = [float(word[:-1]) * 1e-9 if word.endswith("n") else float(word) for word in deck_words]
+    vector = [float(word) for word in stimulus.pwl_vector(points, vdd).strip("[ ]").split()]
+    assert vector == pytest.approx(deck_values, abs=1e-15)
+    assert vector[:2] == [0.0, vdd]
+    assert vector[2:6] == pytest.approx([2.0e-9, vdd, 2.05e-9, 0.0])
