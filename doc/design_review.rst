@@ -10,7 +10,7 @@ voltages in the failing cases of R1 to R13 and R20 to R26 are the reviewers' est
 kit's Liberty and models, not simulations. R14 to R19 come from a reading of the first cut with
 the pattern bench rerun on the schematic. R27 to R35 come from a review of the built specification
 that read its netlists, benches and run files; R30 and R36 to R41 came with the standby and sleep
-work and are closed by it. The design's own figures, with the runs that made them
+work and are closed by it, and R42 came from a review of the clock's duty range. The design's own figures, with the runs that made them
 and whether they are schematic or extracted, are in the README.
 
 .. list-table::
@@ -333,6 +333,12 @@ and whether they are schematic or extracted, are in the README.
      - The clear and set gates share one WEN-gated pMOS (2.0/0.25) as the switch of their pull-ups'
        supply, which floats in every idle cycle.
      - standby_wdrv and write_driver_cut rows
+   * - R42
+     - serious
+     - At 55% duty and ss_cold the latches waited for both replicas, so addresses led REN and WWLEN
+       by only 0.20 ns.
+     - Address and RE latches open once WWLEN and REN are low.
+     - read_margin_0_duty50/55 and the address-lead rows
 
 Repairs from the review of the first cut: the leakage bench reads femtoamperes at every corner
 but ss_cold (R17), the pattern bench's step was checked (R16), a margin sample takes 26 to 28.5

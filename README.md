@@ -21,7 +21,8 @@ come with it, and doc/datasheet.md gives the pins, timing, trim procedure and re
       |          |           |            |       |
  +----v----------v-----------v------------v-------v----+
  | sawtail_ctrl: input latches (open while CLK |
- | low and both replica wordlines low), enables|
+ | low, addresses once WWLEN and REN are low,  |
+ | data once both replicas are low), enables   |
  | from the rising edge, HOLD after all DONE   |
  +----+--------------+--------------+----------+               TRIM[2:0]
       | WWLEN        | DL, WEN      | REN, PRE_B, NTAIL_EN         |

@@ -38,7 +38,10 @@ there, so a read-0 margin means the same in both.
 ## Operation
 
 The input latches are open while CLK is low, so addresses, enables and data must be set up before
-the rising edge and held briefly after it. The rising edge starts the cycle's read and write. A
+the rising edge and held briefly after it. Inside the low phase the address and RE latches open as
+soon as the previous cycle's wordline enables have fallen, and the data, WE and SLEEP latches once
+both replica wordlines have fallen, so a change early in the low phase never reaches the row still
+selected. The rising edge starts the cycle's read and write. A
 write raises the addressed write wordline until CLK falls and writes the whole 16-bit row. A read
 raises the addressed read wordline and turns Ntail on, SE fires at the trimmed time, and the sense
 amplifiers drive Q. Once every column has decided, the read ends (wordline, Ntail and SE fall and
