@@ -84,13 +84,13 @@ macro drew 10,300 nA at ff_hot, 3,681 nA of it in each row decoder and 1,657 nA 
 
 | Block (copies) | tt awake | tt asleep | ss_cold awake | ff_hot awake | ff_hot asleep | sf_cold awake | fs_hot awake | fs_hot asleep |
 |---|---|---|---|---|---|---|---|---|
-| control (1) | 0.347 | 0.347 | 0.088 | 13.42 | 13.22 | 0.096 | 6.20 | 6.19 |
+| control (1) | 0.355 | 0.355 | 0.088 | 13.83 | 13.64 | 0.098 | 6.31 | 6.30 |
 | delay line (1) | 0.0026 | 0.0026 | 0.0003 | 0.572 | 0.567 | 0.0003 | 0.110 | 0.102 |
 | write decoder (1) | 0.034 | 0.034 | 0.0059 | 1.892 | 1.873 | 0.0078 | 0.619 | 0.588 |
 | read decoder (1) | 0.034 | 0.034 | 0.0059 | 1.892 | 1.873 | 0.0078 | 0.619 | 0.588 |
 | write drivers (16) | 0.045 | 0.045 | 0.0059 | 5.16 | 5.16 | 0.0076 | 0.250 | 0.250 |
 | columns (16) | 1.078 | 1.078 | 0.301 | 33.49 | 33.49 | 0.271 | 33.21 | 33.21 |
-| macro | 1.54 | 1.54 | 0.41 | 56.4 | 56.2 | 0.39 | 41.0 | 40.9 |
+| macro | 1.55 | 1.55 | 0.41 | 56.8 | 56.6 | 0.39 | 41.1 | 41.0 |
 
 At -40 C the rails asleep float on femtoamperes and the sleep deck's currents do not settle (a run
 of 20 us at ss_cold with ngspice outside signoff still drifted by tens of percent,
@@ -106,9 +106,9 @@ times where the paper's techniques would have cut it about four times.
 | Sleep row (pattern bench) | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | sleep_pattern (bit errors, 128 judged) | 0 | 0 | 0 | 0 | 0 | 0 |
-| wake_access (ns) | at most 3.5 | 1.428 | 2.282 | 1.084 | 1.862 | 1.993 |
-| rail_sag (% of VDD) | at most 5 | 2.77 | 2.30 | 3.04 | 2.17 | 3.02 |
-| standby_current (uA, model bench) | at most 0.3 at ff_hot | 0.0015 | 0.0004 | 0.0564 | 0.0004 | 0.0410 |
+| wake_access (ns) | at most 3.5 | 1.440 | 2.307 | 1.099 | 1.914 | 2.004 |
+| rail_sag (% of VDD) | at most 5 | 2.80 | 2.12 | 3.04 | 2.16 | 2.98 |
+| standby_current (uA, model bench) | at most 0.3 at ff_hot | 0.0015 | 0.0004 | 0.0568 | 0.0004 | 0.0411 |
 
 In the pattern bench, after the checkerboard reads, SLEEP is high for three cycles in which RE and
 WE are asserted (writes of inverted data to rows 5, 2 and 13, reads of rows 7, 9 and 11), low for
@@ -132,8 +132,8 @@ datasheet gives the procedure step by step.
 The delay line starts its ramp when the read decoder's replica wordline rises. The replica row has
 no address stack and a strong driver, so it leads every read wordline, and 32 copies of the read
 stack discharge the ramp. TRIM switches binary-weighted MIM units onto the ramp (code 0 all of them,
-code 7 none), so the steps are nearly equal. The smallest step between two codes is 39 to 122 ps
-(delay bench's se_step_min_ps), which is 210 to 308 mV of read-0 bitline fall at the model
+code 7 none), so the steps are nearly equal. The smallest step between two codes is 34 to 120 ps
+(delay bench's se_step_min_ps), which is 193 to 305 mV of read-0 bitline fall at the model
 bench's bitline slope, depending on the corner (run named under Results; the schematic's delays by code are in
 sizing/tables/delay.csv). Code 7 fires SE before the bitline has fallen to VREF at every
 corner, so the model's fastest passing code is 6 and the chosen code 5 at every corner. The step is
@@ -188,65 +188,79 @@ Every transistor figure below comes from the extracted column (the drawn read co
 capacitance only) in the macro, at the chosen codes; the periphery is simulated from its SPICE
 netlists. The model rows compare the real-number model with the transistor read path, and the
 logic rows come from Icarus and the stock flow. All come from `signoff run -j 5 signoff/sawtail.toml`
-on commit 28eaae1, run in the working tree outside CI (41.5 minutes wall, 171 CPU-minutes), which
-ended SIGNOFF PASS with every row met and every planted fault caught; the drawn column's `signoff
-run` on the same commit ended SIGNOFF PASS too. CI runs both again on every commit. The datasheet
+on commit 2311a0d, run in a clone outside CI with other simulations beside it (69.2 minutes wall,
+284 CPU-minutes), which ended SIGNOFF PASS with every row met and every planted fault caught. The
+drawn column did not change, and its `signoff run` on 28eaae1 ended SIGNOFF PASS. CI runs both again on every commit. The datasheet
 (doc/datasheet.md) gives the same table with each row's source, and the timing at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | function_tt, checkerboard (pattern.errors) | 0 bits | 0 | 0 | 0 | 0 | 0 |
-| access (pattern.access_ns) | at most 3.5 ns | 1.43 | 2.29 | 1.09 | 1.87 | 1.99 |
-| access_stretch (stretch, same figure) | at most 2.5 ns | met | 2.29, met | met | met | met |
-| read_margin_0 (mean - 3 sigma, 20 samples) | at least 60 mV | 307 | 322 | 289 | 295 | 191 |
-| read_margin_1 (mean - 3 sigma, 20 samples) | at least 60 mV | 173 | 178 | 167 | 167 | 183 |
-| sense_offset_sigma, project row (sigma of margin.offset_mv, 20 samples) | at most 8 mV | 6.11 | 5.52 | 7.68 | 6.51 | 5.79 |
-| offset mean, 20 samples (mV) | | 24.1 | 19.2 | 27.8 | 29.0 | 11.9 |
+| access (pattern.access_ns) | at most 3.5 ns | 1.45 | 2.31 | 1.10 | 1.91 | 1.99 |
+| access_stretch (stretch, same figure) | at most 2.5 ns | met | 2.31, met | met | met | met |
+| read_margin_0 (mean - 3 sigma, 20 samples) | at least 60 mV | 271 | 275 | 258 | 268 | 148 |
+| read_margin_0_duty50 and _duty55, project rows (50 and 55% duty, row 1 after row 0, 20 samples) | at least 60 mV | | 281, 256 | | | |
+| read_address_lead and write_address_lead at 50 and 55% duty, project rows (least of 20 samples, ps) | at least 0 | | 910, 663; 893, 643 | | | |
+| read_margin_1 (mean - 3 sigma, 20 samples) | at least 60 mV | 175 | 179 | 169 | 170 | 184 |
+| sense_offset_sigma, project row (sigma of margin.offset_mv, 20 samples) | at most 8 mV | 5.28 | 4.48 | 6.77 | 5.15 | 5.12 |
+| offset mean, 20 samples (mV) | | 22.4 | 18.8 | 26.7 | 28.5 | 11.5 |
 | leakage.ratio (current through Ntail, held on over standby), standby_leakage_ratio at ff_hot at least 3, stretch at least 10 | | 29.7 | no figure | 55.9 | 134 | 59.1 |
-| supply_power (power.average_mw) | at most 2.5 mW | 1.98 | | | | |
+| supply_power (power.average_mw) | at most 2.5 mW | 2.00 | | | | |
 | column_read (column.errors, sawtail_column) | 0 bits | 0 | 0 | 0 | | |
 | read_hold_55, project row (pattern55.errors) | 0 bits | | | 0 | | |
 | trim_table, project row | 0 mismatches | 0 | 0 | 0 | 0 | 0 |
 | trim_edge, project row (model's fastest passing code) | 2 to 6 | 6 | 6 | 6 | 6 | 6 |
-| stray_wordline, project row (V) | at most 0.3 | 0.177 | 0.115 | 0.217 | 0.082 | 0.175 |
+| stray_wordline, project row (V) | at most 0.3 | 0.176 | 0.113 | 0.216 | 0.080 | 0.178 |
 | column_wiring and column_wiring_margin, project rows (fF) | at least 100 | 191.2 | 191.2 | 191.2 | 191.2 | 191.2 |
-| model_access_agreement (model.access_error_pct) | at most 10% | 2.30 | 2.22 | 1.37 | 2.03 | 6.50 |
+| model_access_agreement (model.access_error_pct) | at most 10% | 3.32 | 2.49 | 1.34 | 1.37 | 6.48 |
 | sense_enable_step, project row (delay.se_step_min_ps) | at least 10 ps | 61.6 | 120.0 | 34.4 | 68.3 | 94.3 |
-| standby_current, project row (model.standby_current_ua, uA) | at most 0.3 at ff_hot | 0.0015 | 0.0004 | 0.0564 | 0.0004 | 0.0410 |
-| sleep_pattern, wake_access (ns), rail_sag (%), project rows | 0, at most 3.5, at most 5 | 0, 1.43, 2.77 | 0, 2.28, 2.30 | 0, 1.08, 3.04 | 0, 1.86, 2.17 | 0, 1.99, 3.02 |
+| standby_current, project row (model.standby_current_ua, uA) | at most 0.3 at ff_hot | 0.0015 | 0.0004 | 0.0568 | 0.0004 | 0.0411 |
+| sleep_pattern, wake_access (ns), rail_sag (%), project rows | 0, at most 3.5, at most 5 | 0, 1.44, 2.80 | 0, 2.31, 2.12 | 0, 1.10, 3.04 | 0, 1.91, 2.16 | 0, 2.00, 2.98 |
 | selftest_bench (selftest.failures) | 0 | 0 | | | | |
 | flow_setup_slack, flow_hold_slack (ns), flow_violations | at least 0, 0 | 0.357, 0.097, 0 | | | | |
 
 The header costs 0.9% of access at tt and 0.7% at ss_cold: the pattern bench read 1.417 and 2.270 ns
 with every header's rail tied to VDD through 1 mOhm, against 1.430 and 2.287 ns with the headers
-(`signoff sim` of the pattern bench on a copy of commit 28eaae1, outside CI). The offset sigma at
-ff_hot, 7.68 mV, lies close to its 8 mV limit. The amplifier did not change, but the cells' longer
-pull-ups changed the order of the extracted devices and so the mismatch draws of each sample.
+(`signoff sim` of the pattern bench on a copy of commit 28eaae1, outside CI).
 
-The five planted faults were caught in that run: the wordline drivers' pull-ups drawn back at
+At ss_cold the margin bench repeats its two reads at 50 and 55% duty, reading row 1 after row 0,
+which changes A0 alone and so the predecoder that settles last. These reads share the offset of
+the bisection, which decides before the first falling edge at any duty. The rows
+read_address_lead and write_address_lead hold every sample's predecoded address ahead of REN and
+WWLEN. The address and RE latches open once WWLEN and REN have fallen, and the leads were 197 and
+200 ps on the nominal die at 55% duty when they waited for the replica wordlines
+(doc/failures/address_latch_replica_wait.rst). The read-0 margins at 45% duty lie 31 to 47 mV
+below those of the run of 28eaae1 (307, 322, 289, 295 and 191 mV). On the nominal die at ss_cold
+the same bench gave 561 mV with the new control and 560 mV with the old one, but the control's
+added devices shift every later device's mismatch draw under the same seed, and with a read-0
+sigma of 47 to 81 mV three sigma of 20 samples moves by tens of millivolts between draws. The
+offset sigma is 4.5 to 6.8 mV with these draws, against 5.5 to 7.7 mV before.
+
+The four planted faults of the macro's configuration were caught in that run: the wordline drivers' pull-ups drawn back at
 4/0.15 (standby_current), Ntail's enable inverted in the control
 (standby_leakage_ratio), the four-unit TRIM2 group of the delay line drawn with three MIM units
 (sense_enable_step: codes 3 and 4 then give the same delay), the self-test reporting the address of
-the next read (selftest_bench) and the broken VVSS rail of the drawn column (column_read). Each
+the next read (selftest_bench). The broken VVSS rail of the drawn column (column_read) was caught in
+the column's run on 28eaae1. Each
 margin sample is two reads at the nominal reference (a 1 and a 0) and a bisection of the reference
 in the read of the 1 in four steps; at ff_hot, where REF's switch leaks most, a third read of a 1
 at code 2 measures how far REF drifts while it floats. Over the 20 samples at ff_hot REF moved by
-at most 0.69 mV in 0.20 ns, against the 5 mV allowed. The 15 amplifiers of the other columns,
+at most 1.01 mV in 0.20 ns, against the 5 mV allowed. The 15 amplifiers of the other columns,
 which only load RBL, VREF, PRE_B and SE, are simulated as one whose currents are scaled by 15
 (sawtail/rig.py).
 
 The sense amplifier compares RBL with a sampled copy of VREF, so its kickback is common mode, and
 its offset sigma fell from 12.4 to 17.0 mV (first design, clean-clone CI run of 0a1c310) to 4.4 to
-5.8 mV (signoff run of e8b7ec4), and reads 5.5 to 7.7 mV with the draws of the present column. The margin bench finds each sample's offset by bisection to within 6.25 mV, so the sigma of
+5.8 mV (signoff run of e8b7ec4), and reads 4.5 to 6.8 mV with the draws of the present netlists. The margin bench finds each sample's offset by bisection to within 6.25 mV, so the sigma of
 20 samples depends on where the gaps fall: the earlier bisection over 0.2 V in five steps gave 4.6
 to 7.5 mV on the amplifier with the kit's buf_1 after each latch output (clean-clone CI run of
 8726dce), where the present bisection gave 5.3 to 6.3 mV (clean-clone CI run of e067f53). It
 also depends on the draws: on the amplifier signed off before this one, three sets of 20 seeds at
 ff_hot gave 6.29, 8.64 and 6.82 mV, and a netlist with other devices takes other draws under the
-same seed, so two amplifiers were compared over 60 samples (doc/failures/sense_sampled_reference.rst). The offset's mean of 12
-to 29 mV includes the sampling step, PRE_B's rise lifting REF through its switch by 12.7 to 19.7 mV
+same seed, so two amplifiers were compared over 60 samples (doc/failures/sense_sampled_reference.rst). The offset's mean of 11
+to 29 mV includes the sampling step, PRE_B's rise lifting REF through its switch by 13.0 to 19.5 mV
 before the read (margin bench's reference_step_mv over all 100 samples), and the margin rows
-include the whole offset. Its time from SE to Q at ss_cold is 0.796 ns (model bench, decide_ns plus
+include the whole offset. Its time from SE to Q at ss_cold is 0.811 ns (model bench, decide_ns plus
 output_ns at 200 mV of overdrive), within the 0.9 ns aimed for, against 1.27 ns in the first design
 and 0.910 ns with the kit's buf_1 after each latch output. Each latch output now drives two
 high-threshold inverters and Q comes from an o21ai, so that a read of 0 reaches Q one inverter
@@ -313,10 +327,10 @@ temperature of a locked corner runs on the project's configuration with `--at`; 
 change the passives run on a scratch configuration that holds every row at the crossing. Each
 row's verdict is the one that `signoff sim` printed. The margin bench also runs its 20 mismatch samples
 at the two crossings of the passives, where signoff judges the margin rows. The figures below come
-from its run on commit e8b7ec4 (extracted column, `--jobs 3`, 33.6 minutes and 94.5 CPU-minutes),
-whose circuits are those of the run named under Results. The script reported that the tree changed
-during the runs: signoff/pending was edited, which no bench reads, so every run simulated the same
-circuits.
+from its run on commit e8b7ec4 (extracted column, `--jobs 3`, 33.6 minutes and 94.5 CPU-minutes).
+The longer pull-ups, sleep and the address latch enable came after that commit, and `make
+crossings` has not been rerun in full since. The script reported that the tree changed during the
+runs: signoff/pending was edited, which no bench reads, so every run simulated the same circuits.
 
 | Crossing | pattern (errors, access ns) | leakage.ratio (current through Ntail, held on over standby) | margin0 / margin1 / offset, nominal (mV) | margin rows over 20 samples (mV) | trim (chosen, code 5 passes) | column errors |
 |---|---|---|---|---|---|---|
@@ -332,6 +346,17 @@ ss_cold (standby current about 4e-21 A, below what ngspice resolves; see
 doc/failures/leakage_ss_cold.rst and signoff/pending). No block stopped working at a crossing, and
 every other row was met. ss at 85 C gives the slowest access, 2.30 ns against 2.28 ns at ss_cold,
 which meets the 2.5 ns goal too.
+
+On commit 2311a0d the margin bench ran again at ss, 1.62 V, -40 C with low R and C
+(`python3 -m sawtail.crossings --bench margin --crossing ss_cold_rc_low --jobs 2`, extracted
+column, 35.8 CPU-minutes). The nominal die gave 410 / 198 / 15.6 mV (margin0 / margin1 / offset),
+and 406 and 384 mV of read-0 margin at 50 and 55% duty. Over 20 samples every row was met:
+read_margin_0 174 mV, read_margin_1 179 mV, offset sigma 4.75 mV, read_margin_0_duty50 172 mV and
+read_margin_0_duty55 143 mV, with the read address at least 663 ps ahead of REN and the write
+address at least 644 ps ahead of WWLEN at 55% duty. A whole `make crossings` on the same commit
+was stopped after its first run to leave the machine to the CI run. That run, the pattern bench at
+ss, 1.62 V, 85 C, read every bit right with 2.33 ns of access, 2.30 ns of wake access and a stray
+wordline of 0.175 V.
 
 ## Sign-off
 

@@ -80,11 +80,11 @@ wake-up cycle and makes the row of a write in it unknown.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|
-| Setup at the pins (ns) | 0.21 | 0.90 | 0.07 | 0.84 | 0.33 | control block run of the model bench, schematic periphery |
-| Hold at the pins (ns) | 0.15 | 0.23 | 0.13 | 0.21 | 0.18 | control block run of the model bench, schematic periphery |
-| Clock to Q, whole macro (ns) | 1.44 | 2.28 | 1.09 | 1.84 | 1.97 | pattern bench, extracted column |
-| Clock to Q, model (ns) | 1.36 | 2.15 | 1.05 | 1.74 | 1.79 | model bench, model |
-| SE to Q at 200 mV of overdrive (ns) | 0.53 | 0.80 | 0.42 | 0.69 | 0.68 | sense decks of the model bench, extracted column |
+| Setup at the pins (ns) | 0.25 | 0.64 | 0.17 | 0.64 | 0.18 | control block run of the model bench, schematic periphery |
+| Hold at the pins (ns) | 0.16 | 0.24 | 0.13 | 0.21 | 0.19 | control block run of the model bench, schematic periphery |
+| Clock to Q, whole macro (ns) | 1.45 | 2.31 | 1.10 | 1.91 | 1.99 | pattern bench, extracted column |
+| Clock to Q, model (ns) | 1.40 | 2.20 | 1.07 | 1.84 | 1.83 | model bench, model |
+| SE to Q at 200 mV of overdrive (ns) | 0.53 | 0.81 | 0.43 | 0.71 | 0.69 | sense decks of the model bench, extracted column |
 
 All figures are at the chosen code (5 at every corner) and come from the `signoff run` named under
 Results. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ff_hot (1.98 V,
@@ -124,17 +124,24 @@ schematic).
 |---|---|---|---|---|---|
 | Fastest passing code (model / transistors) | 6 / 7 | 6 / 7 | 6 / 7 | 6 / 7 | 6 / 7 |
 | Chosen code | 5 | 5 | 5 | 5 | 5 |
-| Smallest SE step between codes (ps) | 62.9 | 121.9 | 39.2 | 68.0 | 94.7 |
-| The same step in read-0 bitline fall (mV) | 244 | 308 | 210 | 237 | 213 |
-| Model's read-0 margin at codes 7 / 6 / 5 (mV) | -150 / 95 / 342 | -167 / 155 / 465 | -145 / 65 / 284 | -183 / 57 / 303 | -178 / 40 / 255 |
+| Smallest SE step between codes (ps) | 61.6 | 120.0 | 34.4 | 68.3 | 94.3 |
+| The same step in read-0 bitline fall (mV) | 246 | 305 | 193 | 251 | 213 |
+| Model's read-0 margin at codes 7 / 6 / 5 (mV) | -57 / 189 / 450 | -119 / 187 / 501 | -23 / 178 / 394 | -109 / 161 / 436 | -108 / 112 / 332 |
 
 The edge lies between codes 6 and 7 at every corner. Code 7 fires SE before the bitline has fallen
-to VREF, so the model fails it, and code 6 passes with 40 to 155 mV on the nominal die, so the trim
+to VREF, so the model fails it, and code 6 passes with 112 to 189 mV on the nominal die, so the trim
 chooses code 5 everywhere. Each step is sized to cover 60 mV plus three sigma of the read-0
 margin's spread near the edge (about 50 mV, most of it the selected cell's turn-on) and the shift
 of the mismatch mean, so code 5 keeps the margin rows at every corner. The transistor read path
 still passes code 7, because the latch goes on integrating the falling bitline after the sense
 point, so the model chooses conservatively.
+
+The trim bench and the model fit their timing at 45% duty. The address latches open once the
+previous cycle's wordline enables have fallen, so at 55% duty and ss_cold the read address still
+settles at least 663 ps ahead of REN over 20 samples and row 1's wordline rises 148 to 176 ps after
+the replica, which is the decoder's own delay. The read-0 margin at the chosen code is then 281 mV
+at 50% duty and 256 mV at 55% (mean less three sigma of 20 samples, margin bench, extracted column),
+so the guard band of one code holds over the duty range.
 
 ## Self-test
 
@@ -163,26 +170,28 @@ of 7,687 um2, at 39% utilisation.
 
 ## Results
 
-Every row at every corner comes from `signoff run -j 5` of the macro on commit 28eaae1, run in
-the working tree outside CI, which ended SIGNOFF PASS (the README gives its time); CI runs it
-again on every commit. The column is drawn and
+Every row at every corner comes from `signoff run -j 5` of the macro on commit 2311a0d, run in a
+clone outside CI, which ended SIGNOFF PASS (the README gives its time); CI runs it again on every
+commit. The column is drawn and
 extracted (capacitance only) in every bench of the macro, which the rows column_wiring and
 column_wiring_margin show, and the rest of the macro is simulated from its SPICE netlists. Rows
 marked model come from the real-number model with parameters from the same corner's block runs.
-The five planted faults were caught (four in the macro's configuration, the VVSS break in the
-column's).
+The four planted faults of the macro's configuration were caught, and the VVSS break was caught
+in the column's run on 28eaae1 (the column has not changed since).
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|---|
 | function_tt, checkerboard (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column |
-| access (ns) | at most 3.5 | 1.43 | 2.29 | 1.09 | 1.87 | 1.99 | extracted column |
-| access_stretch (ns, goal) | at most 2.5 | 1.43 | 2.29 | 1.09 | 1.87 | 1.99 | extracted column |
-| read_margin_0 (mV, mean - 3 sigma of 20 samples) | at least 60 | 307 | 322 | 289 | 295 | 191 | extracted column |
-| read_margin_1 (mV, mean - 3 sigma of 20 samples) | at least 60 | 173 | 178 | 167 | 167 | 183 | extracted column |
-| sense_offset_sigma (mV, 20 samples) | at most 8 | 6.11 | 5.52 | 7.68 | 6.51 | 5.79 | extracted column |
+| access (ns) | at most 3.5 | 1.45 | 2.31 | 1.10 | 1.91 | 1.99 | extracted column |
+| access_stretch (ns, goal) | at most 2.5 | 1.45 | 2.31 | 1.10 | 1.91 | 1.99 | extracted column |
+| read_margin_0 (mV, mean - 3 sigma of 20 samples) | at least 60 | 271 | 275 | 258 | 268 | 148 | extracted column |
+| read_margin_0 at 50 / 55% duty, row 1 after row 0 (mV, 20 samples) | at least 60 | | 281 / 256 | | | | extracted column |
+| read / write address ahead of REN / WWLEN at 55% duty (ps, least of 20 samples) | at least 0 | | 663 / 643 | | | | schematic periphery, extracted column |
+| read_margin_1 (mV, mean - 3 sigma of 20 samples) | at least 60 | 175 | 179 | 169 | 170 | 184 | extracted column |
+| sense_offset_sigma (mV, 20 samples) | at most 8 | 5.28 | 4.48 | 6.77 | 5.15 | 5.12 | extracted column |
 | standby_leakage_ratio, leakage.ratio (current through Ntail, held on over standby) | at least 3 | | | 55.9 | | | extracted column |
-| supply_power (mW) | at most 2.5 | 1.98 | | | | | extracted column |
-| model_access_agreement (%) | at most 10 | 2.30 | 2.22 | 1.37 | 2.03 | 6.50 | model against extracted column |
+| supply_power (mW) | at most 2.5 | 2.00 | | | | | extracted column |
+| model_access_agreement (%) | at most 10 | 3.32 | 2.49 | 1.34 | 1.37 | 6.48 | model against extracted column |
 | selftest_bench (failures) | 0 | 0 | | | | | model (25 cases) |
 | flow_setup_slack (ns) | at least 0 | 0.357 | | | | | stock flow, slow and fast Liberty |
 | flow_hold_slack (ns) | at least 0 | 0.097 | | | | | stock flow, slow and fast Liberty |
@@ -191,32 +200,33 @@ column's).
 | sense_enable_step (ps) | at least 10 | 61.6 | 120.0 | 34.4 | 68.3 | 94.3 | delay line, schematic |
 | trim_edge (model's fastest passing code) | 2 to 6 | 6 | 6 | 6 | 6 | 6 | model |
 | trim_table (mismatches) | 0 | 0 | 0 | 0 | 0 | 0 | model |
-| stray_wordline (V) | at most 0.3 | 0.177 | 0.115 | 0.217 | 0.082 | 0.175 | extracted column |
+| stray_wordline (V) | at most 0.3 | 0.176 | 0.113 | 0.216 | 0.080 | 0.178 | extracted column |
 | read_hold_55 (bit errors) | 0 | | | 0 | | | extracted column |
 | column_wiring (fF) | at least 100 | 191.2 | 191.2 | 191.2 | 191.2 | 191.2 | extracted column |
-| standby_current (uA, clock stopped) | at most 0.3 at ff_hot | 0.0015 | 0.0004 | 0.0564 | 0.0004 | 0.0410 | model bench's standby deck, extracted column |
+| standby_current (uA, clock stopped) | at most 0.3 at ff_hot | 0.0015 | 0.0004 | 0.0568 | 0.0004 | 0.0411 | model bench's standby deck, extracted column |
 | sleep_pattern (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column |
-| wake_access (ns) | at most 3.5 | 1.43 | 2.28 | 1.08 | 1.86 | 1.99 | extracted column |
-| rail_sag (% of VDD) | at most 5 | 2.77 | 2.30 | 3.04 | 2.17 | 3.02 | extracted column |
+| wake_access (ns) | at most 3.5 | 1.44 | 2.31 | 1.10 | 1.91 | 2.00 | extracted column |
+| rail_sag (% of VDD) | at most 5 | 2.80 | 2.12 | 3.04 | 2.16 | 2.98 | extracted column |
 
 The flow's slacks are the worst of both Liberty corners (setup at slow, hold at fast).
 leakage.ratio is the current through Ntail, which is not all of the read ports' current. Counted
 as the current that the ports draw from RBL, the ratio is 14.6 at ff_hot and 1.08 at fs_hot (DC
 operating point of the extracted column, every cell storing 0, run with ngspice outside signoff),
 so leakage_ratio_stretch fails at fs_hot that way, and it has no figure at ss_cold, where the
-read-port currents lie below what ngspice resolves. The binding row is met either way. The offset sigma at ff_hot, 7.68 mV, is close to its 8 mV limit: the circuit of the
-amplifier did not change, but the cells' longer pull-ups changed the order of the extracted devices
-and with it each sample's mismatch draws (4.39 to 5.81 mV before with the same seeds, signoff run of
-e8b7ec4). The model bench's figures at
+read-port currents lie below what ngspice resolves. The binding row is met either way. The
+read-0 margins lie 31 to 47 mV below those of the run of 28eaae1. The nominal die did not move
+(561 mV at ss_cold against 560 mV with the former control, margin bench), but the control's added
+gate shifts the mismatch draw of every later device under the same seed, and with a read-0 sigma
+of 47 to 81 mV three sigma of 20 samples moves by tens of millivolts between draws. The model bench's figures at
 each corner, with the model's access at the chosen code against the transistor read path's:
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Model access at code 5 (ns) | 1.381 | 2.170 | 1.059 | 1.812 | 1.810 |
-| Transistor read path at code 5 (ns) | 1.414 | 2.219 | 1.074 | 1.850 | 1.936 |
+| Model access at code 5 (ns) | 1.396 | 2.195 | 1.071 | 1.837 | 1.825 |
+| Transistor read path at code 5 (ns) | 1.444 | 2.251 | 1.086 | 1.863 | 1.951 |
 | Sense amplifier offset, nominal die (mV) | 17.6 | 12.5 | 25.0 | 17.1 | 4.5 |
-| End of a read after CLK falls (ns) | 0.73 | 1.12 | 0.60 | 1.01 | 0.85 |
-| Standby supply current of the macro (nA) | 1.54 | 0.41 | 56.4 | 0.39 | 41.0 |
+| End of a read after CLK falls (ns) | 0.75 | 1.14 | 0.61 | 1.02 | 0.87 |
+| Standby supply current of the macro (nA) | 1.55 | 0.41 | 56.8 | 0.39 | 41.1 |
 | leakage.ratio (current through Ntail, held on over standby) | 29.7 | no figure | 55.9 | 134 | 59.1 |
 
 The transistor read path is one column with its control, delay line, decoders and the loads of
@@ -225,8 +235,8 @@ nominal offset includes the sampling step of the reference.
 
 ## Standby and sleep results
 
-With the clock stopped the macro draws 56.4 nA at ff_hot awake (standby_current, at most 300 nA),
-1.54 nA at tt and 0.4 nA at the cold corners, against 10,300 nA at ff_hot (signoff run of e8b7ec4) before every pMOS that
+With the clock stopped the macro draws 56.8 nA at ff_hot awake (standby_current, at most 300 nA),
+1.55 nA at tt and 0.4 nA at the cold corners, against 10,300 nA at ff_hot (signoff run of e8b7ec4) before every pMOS that
 sits off in standby was drawn at L = 0.25 um. Most of what is left is in the columns (sense
 amplifiers and cells) and the control's kit cells, so sleep cuts little. The figures are each
 block's supply current in nanoamperes, all its copies included, from the model bench's standby deck
@@ -235,13 +245,13 @@ asleep float on femtoamperes, so asleep is given at tt, ff_hot and fs_hot.
 
 | Block (copies) | tt awake | tt asleep | ss_cold awake | ff_hot awake | ff_hot asleep | sf_cold awake | fs_hot awake | fs_hot asleep |
 |---|---|---|---|---|---|---|---|---|
-| control (1) | 0.347 | 0.347 | 0.088 | 13.42 | 13.22 | 0.096 | 6.20 | 6.19 |
+| control (1) | 0.355 | 0.355 | 0.088 | 13.83 | 13.64 | 0.098 | 6.31 | 6.30 |
 | delay line (1) | 0.0026 | 0.0026 | 0.0003 | 0.572 | 0.567 | 0.0003 | 0.110 | 0.102 |
 | write decoder (1) | 0.034 | 0.034 | 0.0059 | 1.892 | 1.873 | 0.0078 | 0.619 | 0.588 |
 | read decoder (1) | 0.034 | 0.034 | 0.0059 | 1.892 | 1.873 | 0.0078 | 0.619 | 0.588 |
 | write drivers (16) | 0.045 | 0.045 | 0.0059 | 5.16 | 5.16 | 0.0076 | 0.250 | 0.250 |
 | columns (16) | 1.078 | 1.078 | 0.301 | 33.49 | 33.49 | 0.271 | 33.21 | 33.21 |
-| macro | 1.54 | 1.54 | 0.41 | 56.4 | 56.2 | 0.39 | 41.0 | 40.9 |
+| macro | 1.55 | 1.55 | 0.41 | 56.8 | 56.6 | 0.39 | 41.1 | 41.0 |
 
 The stacking paper reports cuts of 96.8% for wordline-driver power gating, 78.7% for the floating
 write driver and 75% for the macro. Here sleep cuts the decoders' current by 0.08, 0.98 and 5.04%
@@ -286,8 +296,8 @@ hold violation, or a read and write of one row, also gives X.
 
 The model takes the bitline at the sense point, where SE rises through 10% of the supply, and
 the margin bench takes it at the same point. The transistors go on integrating the falling bitline
-after it, so on a read of 0 the model gives up 130 to 243 ps of wordline lateness before the
-transistors do (zero_edge_margin_ps: 160 at tt, 242 at ss_cold, 130 at ff_hot, 193 at sf_cold and
-243 at fs_hot, model bench of the run named under Results, against the extracted column). This is
+after it, so on a read of 0 the model gives up 128 to 246 ps of wordline lateness before the
+transistors do (zero_edge_margin_ps: 172 at tt, 246 at ss_cold, 128 at ff_hot, 215 at sf_cold and
+236 at fs_hot, model bench of the run named under Results, against the extracted column). This is
 why the model fails code 7 at every corner while the transistor read path still passes it, and
 the trim, which runs on the model, chooses one code slower than the transistors would.
