@@ -18,10 +18,10 @@ cgate GATE_N VSS 25f $ estimated wire load
 
 * address latch enable
 * The address and read-enable latches open once WWLEN and REN have fallen, since with its enable low every
-* row gate holds its wordline low whatever its address. Waiting for the replicas as well, which fall 1.25 ns
-* after CLK at ss_cold, left the predecoded addresses 0.20 ns ahead of REN and WWLEN at 55% duty, against
-* 0.72 ns now (margin bench, nominal die).
-xaddressgate CLKI WWLEN REN VSS VSS VDD VDD ADDRESS_GATE sky130_fd_sc_hd__nor3_2 $ REN falls last, so it takes the inner pMOS; nor3_1 opened 0.2 ns later
+* row gate holds its wordline low whatever its address. They need not wait for the replicas, which fall
+* 1.25 ns after CLK at ss_cold, and the predecoded addresses settle 0.72 ns ahead of REN and WWLEN at 55%
+* duty there (margin bench, nominal die).
+xaddressgate CLKI WWLEN REN VSS VSS VDD VDD ADDRESS_GATE sky130_fd_sc_hd__nor3_2 $ REN falls last, so it takes the inner pMOS; a nor3_1 opens 0.2 ns later
 xaddressbuffer ADDRESS_GATE VSS VSS VDD VDD ADDRESS_GATE_N sky130_fd_sc_hd__inv_4 $ 9 latch enables, closing with GATE_N (sizing/ctrl.py)
 caddressgate ADDRESS_GATE_N VSS 15f $ estimated wire load
 

@@ -224,17 +224,14 @@ with every header's rail tied to VDD through 1 mOhm, against 1.430 and 2.287 ns 
 (`signoff sim` of the pattern bench on a copy of commit 28eaae1, outside CI).
 
 At ss_cold the margin bench repeats its two reads at 50 and 55% duty, reading row 1 after row 0,
-which changes A0 alone and so the predecoder that settles last. These reads share the offset of
+where only A0 changes. These reads share the offset of
 the bisection, which decides before the first falling edge at any duty. The rows
 read_address_lead and write_address_lead hold every sample's predecoded address ahead of REN and
-WWLEN. The address and RE latches open once WWLEN and REN have fallen, and the leads were 197 and
-200 ps on the nominal die at 55% duty when they waited for the replica wordlines
-(doc/failures/address_latch_replica_wait.rst). The read-0 margins at 45% duty lie 31 to 47 mV
-below those of the run of 28eaae1 (307, 322, 289, 295 and 191 mV). On the nominal die at ss_cold
-the same bench gave 561 mV with the new control and 560 mV with the old one, but the control's
-added devices shift every later device's mismatch draw under the same seed, and with a read-0
-sigma of 47 to 81 mV three sigma of 20 samples moves by tens of millivolts between draws. The
-offset sigma is 4.5 to 6.8 mV with these draws, against 5.5 to 7.7 mV before.
+WWLEN, which the address and RE latches ensure by opening once WWLEN and REN have fallen
+(doc/failures/address_latch_replica_wait.rst). The margin rows depend on the mismatch draws, which
+shift for every later device under the same seed whenever a netlist gains or loses devices, and
+with a read-0 sigma of 47 to 81 mV three sigma of 20 samples moves by tens of millivolts between
+draws.
 
 The four planted faults of the macro's configuration were caught in that run: the wordline drivers' pull-ups drawn back at
 4/0.15 (standby_current), Ntail's enable inverted in the control

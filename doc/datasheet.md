@@ -213,11 +213,7 @@ leakage.ratio is the current through Ntail, which is not all of the read ports' 
 as the current that the ports draw from RBL, the ratio is 14.6 at ff_hot and 1.08 at fs_hot (DC
 operating point of the extracted column, every cell storing 0, run with ngspice outside signoff),
 so leakage_ratio_stretch fails at fs_hot that way, and it has no figure at ss_cold, where the
-read-port currents lie below what ngspice resolves. The binding row is met either way. The
-read-0 margins lie 31 to 47 mV below those of the run of 28eaae1. The nominal die did not move
-(561 mV at ss_cold against 560 mV with the former control, margin bench), but the control's added
-gate shifts the mismatch draw of every later device under the same seed, and with a read-0 sigma
-of 47 to 81 mV three sigma of 20 samples moves by tens of millivolts between draws. The model bench's figures at
+read-port currents lie below what ngspice resolves. The binding row is met either way. The model bench's figures at
 each corner, with the model's access at the chosen code against the transistor read path's:
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
