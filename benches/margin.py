@@ -1,7 +1,7 @@
 """Read margin of one column with the control, delay line, decoders and 16 sense amplifiers on VREF.
 
 Run by signoff once for each corner and mismatch sample. Prints margin0_mv and margin1_mv, and at the slow
-process margin0_duty50_mv and margin0_duty55_mv.
+process the read-0 margin and the address leads at 50 and 55% duty.
 """
 
 import os
@@ -30,10 +30,9 @@ def schedule(read_one, read_zero):
 CYCLES = schedule(READ_ONE, READ_ZERO)
 
 # At the slow process the reads are repeated at the two longer clock-high phases that the datasheet allows, with
-# row 1 read after row 0. There a read ends latest after the falling clock edge, so the next read address has the
-# least of the low phase to reach the row gates, and a change of A0 alone is the last to settle in the predecoders.
-# The offset of the bisection below serves these reads too, since the bisection decides before the first falling
-# edge at every duty.
+# row 1 read after row 0, where only A0 changes. There a read ends latest after the falling clock edge, so the next
+# addresses have the least of the low phase to reach the row gates. The offset of the bisection below serves these
+# reads too, since the bisection decides before the first falling edge at every duty.
 DUTIES = (0.50, 0.55)
 DUTY_PROCESSES = ("ss",)
 DUTY_ONE, DUTY_ZERO = 0, 1
