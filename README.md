@@ -417,6 +417,17 @@ tree, outside CI, with other simulations beside it. The sleep cycles lengthen ea
 quarter, and the sleep deck took 107 s at ss_cold without settling, so it is no longer run below
 0 C, which saves about 7 CPU-minutes over the model and trim benches.
 
+The clean-clone run of `.ci/run` on commit b895fbc, the first with the address latch enable and
+the margin bench's reads at 50 and 55% duty, ended SIGNOFF PASS for both configurations (empty
+HOME, 8 cores) in 66.9 minutes of wall time and 274 CPU-minutes (16,165 s user and 287 s sys).
+That is over the 180 CPU-minutes within which a 2-core machine would finish in CI's 120 minutes.
+Most of the rise comes from the host on which it ran: each of the five whole-macro pattern runs
+took 17 to 19 minutes beside the others, where the run of e067f53 took 9.7 to 11.7 minutes for a
+pattern a quarter shorter, and the margin samples at tt took 56 s each against about 35 s. The
+duty reads add two reads to each of the 20 samples at ss_cold, 34 CPU-seconds a sample on this
+host (86 s for a sample with them and 52 s without, `signoff sim` of the margin bench at
+ss_cold on the nominal die), so about 11 CPU-minutes in all.
+
 ## Layout of the repository
 
 | Folder | Contents |
