@@ -423,7 +423,8 @@ HOME, 8 cores) in 66.9 minutes of wall time and 274 CPU-minutes (16,165 s user a
 That is over the 180 CPU-minutes within which a 2-core machine would finish in CI's 120 minutes.
 Most of the rise comes from the host on which it ran: each of the five whole-macro pattern runs
 took 17 to 19 minutes beside the others, where the run of e067f53 took 9.7 to 11.7 minutes for a
-pattern a quarter shorter, and the margin samples at tt took 56 s each against about 35 s. The
+pattern a quarter shorter, and the margin samples away from ss_cold took 50 to 72 s each against
+35 s on average. The
 duty reads add two reads to each of the 20 samples at ss_cold, 34 CPU-seconds a sample on this
 host (86 s for a sample with them and 52 s without, `signoff sim` of the margin bench at
 ss_cold on the nominal die), so about 11 CPU-minutes in all.
