@@ -411,7 +411,7 @@ CPU-minutes (9,327 s user and 258 s sys), and 7190cd2 took 36.2 minutes and 139.
 commit with sleep, ended SIGNOFF PASS for both configurations (empty HOME, 8 cores) in 41.5 minutes
 of wall time and 163.5 CPU-minutes (9,580 s user and 229 s sys), inside the 180 CPU-minutes.
 
-With sleep, the macro's `signoff run -j 5` on commit 28eaae1, whose figures stand under Results,
+With sleep, the macro's `signoff run -j 5` on commit 28eaae1
 took 41.5 minutes of wall time and 171 CPU-minutes (10,001 s user and 266 s sys) in the working
 tree, outside CI, with other simulations beside it. The sleep cycles lengthen each pattern run by a
 quarter, and the sleep deck took 107 s at ss_cold without settling, so it is no longer run below
