@@ -321,7 +321,8 @@ caught by column_read. The planted circuit fault with Ntail's enable inverted in
 locked corners leave out, each on the nominal die at the code of the locked corner with the same
 process, and writes build/crossings/results.md. A crossing that only moves the supply or the
 temperature of a locked corner runs on the project's configuration with `--at`; the two that
-change the passives run on a scratch configuration that holds every row at the crossing. Each
+change the passives run on a scratch configuration that holds each row at the crossing when it
+shares a process with the row's own corners. Each
 row's verdict is the one that `signoff sim` printed. The margin bench also runs its 20 mismatch samples
 at the two crossings of the passives, where signoff judges the margin rows. The figures below come
 from its run on commit e8b7ec4 (extracted column, `--jobs 3`, 33.6 minutes and 94.5 CPU-minutes).
